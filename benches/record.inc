@@ -1,0 +1,11 @@
+* one transient over the whole sequence, CLK and Q written for model/reads.py
+.option method=gear
+.save v(CLK) v(Q0) v(Q1) v(Q2) v(Q3)
+.tran 100p {t_stop} 0 1n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata reads.txt v(CLK) v(Q0) v(Q1) v(Q2) v(Q3)
+.endc

@@ -1,0 +1,8 @@
+runt: a 100 MHz stream with one 150 ps CLK-low runt
+.param ripple=0
+.include $ROOT/cells/aarom.spice
+.include $ROOT/benches/supplies.inc
+.include $ROOT/benches/macro.inc
+.include $ROOT/build/stim/runt.inc
+.include $ROOT/benches/record.inc
+.end

@@ -1,0 +1,32 @@
+.subckt aarom_coldec AT0 AT1 AB0 AB1 PCH Y0 Y1 Y2 Y3 PCB0 PCB1 PCB2 PCB3 VDD VSS
+
+* column select, y high on the addressed column
+xy0 AB1 AB0 PCH Y0 PCB0 VDD VSS aarom_coldec_col
+xy1 AB1 AT0 PCH Y1 PCB1 VDD VSS aarom_coldec_col
+xy2 AT1 AB0 PCH Y2 PCB2 VDD VSS aarom_coldec_col
+xy3 AT1 AT0 PCH Y3 PCB3 VDD VSS aarom_coldec_col
+
+* pch along the four columns
+xcwp PCH VSS cparasitic c=3f
+.ends aarom_coldec
+
+.subckt aarom_coldec_col A B PCH Y PCB VDD VSS
+
+* nand2, sized as the latch outputs assume
+xmpa yb A VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xmpb yb B VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xmna yb A yn VSS sg13_lv_nmos w=0.5u l=0.13u
+xmnb yn B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* y driver, four mux gates, 12 fF and the pcb gate
+* nmos as wide as the pmos, so the old column drops before the new one rises
+xmpy Y yb VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+xmny Y yb VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+
+* pcb = nand(pch, y), four precharge gates and 8 fF
+* pch next to the output: y is static when pch moves
+xmpp PCB PCH VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+xmpy2 PCB Y VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xmnp PCB PCH pn VSS sg13_lv_nmos w=1.0u l=0.13u
+xmny2 pn Y VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+.ends aarom_coldec_col
