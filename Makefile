@@ -33,6 +33,7 @@ pending:
 
 # off current of each array device type at ff_hot, recorded in docs/records/leakage.md
 leakage:
+	mkdir -p build
 	$(PYTHON) benches/blocks/run.py benches/blocks/leakage.sp ff_hot | tee build/leakage.log
 	$(PYTHON) benches/blocks/leakage_record.py build/leakage.log docs/records/leakage.md
 

@@ -3,16 +3,19 @@ energy: 32 reads of a seeded random address sequence at 100 MHz
 .include $ROOT/cells/aarom.spice
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/macro.inc
+.include $ROOT/benches/idle.inc
 .include $ROOT/build/stim/energy.inc
 
-* the first two reads warm the macro up; the 32 after them are counted
-.meas tran charge integ i(vsupply) from=25n to=345n
-.meas tran e_read_pj param='-charge*vdd/32*1e12'
-.option method=gear
-.save v(CLK) i(vsupply)
+.include $ROOT/benches/options.inc
+.save v(VDD_SOURCE) i(vsupply)
 .tran 100p {t_stop} 0 1n
 
 .control
 run
+* the first two reads warm the macro up; the 32 after them are counted
+meas tran q_supply integ i(vsupply) from=25n to=345n
+meas tran v_supply avg v(VDD_SOURCE) from=25n to=345n
+let e_read_pj = -q_supply*v_supply/32*1e12
+echo "e_read_pj = $&e_read_pj"
 .endc
 .end

@@ -3,6 +3,7 @@ margin: every row of each bit's all-0 column and the lone 1, then the trip point
 .include $ROOT/cells/aarom.spice
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/macro.inc
+.include $ROOT/benches/idle.inc
 .include $ROOT/build/stim/margin.inc
 
 * trip sweep: after the reads SAE is forced high and SAEB low, and every data line ramps 0 to vdd in 20 ns
@@ -17,7 +18,7 @@ sdl2 xdut.dl2 RAMP FORCE 0 forcing
 sdl3 xdut.dl3 RAMP FORCE 0 forcing
 .model forcing sw vt={vdd/2} vh=0.05 ron=1 roff=1e12
 
-.option method=gear
+.include $ROOT/benches/options.inc
 .save v(FORCE) v(xdut.sae) v(xdut.dl0) v(xdut.dl1) v(xdut.dl2) v(xdut.dl3)
 + v(xdut.xsense.sn0) v(xdut.xsense.sn1) v(xdut.xsense.sn2) v(xdut.xsense.sn3)
 .tran 100p {t_stop+23n} 0 1n

@@ -3,6 +3,7 @@ ripple: the 64 words, then the all-0 and all-1 words alternating, under antiphas
 .include $ROOT/cells/aarom.spice
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/macro.inc
+.include $ROOT/benches/idle.inc
 .include $ROOT/build/stim/ripple.inc
 .include $ROOT/benches/record.inc
 .end

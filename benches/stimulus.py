@@ -61,6 +61,10 @@ def runt_sequence():
     return [ALL_ONE_WORD, 0, ALL_ONE_WORD, 0, ALL_ONE_WORD, 3, 7, 0, ALL_ONE_WORD, 0]
 
 
+def narrow_sequence():
+    return [ALL_ONE_WORD, 0, ALL_ONE_WORD, 60, 31, 30, 3, 0, ALL_ONE_WORD, 4]
+
+
 def powerup_sequence():
     return [ALL_ONE_WORD, 0, ALL_ONE_WORD, 0, 3, 7]
 
@@ -72,10 +76,14 @@ SEQUENCES = {
     "ripple": ripple_sequence,
     "energy": energy_sequence,
     "runt": runt_sequence,
+    "narrow": narrow_sequence,
     "powerup": powerup_sequence,
 }
 
 POWERUP_CASES = 5
+
+# the narrow bench's CLK high time: nothing may depend on how long CLK stays high
+NARROW_HIGH_NS = 1.5
 
 # the one CLK-low runt: this long after the named read's CLK rise, this wide
 RUNT_AFTER_READ = 3
@@ -83,7 +91,7 @@ RUNT_AT_NS = 2.0
 RUNT_WIDTH_NS = 0.15
 
 
-def clock_edges(reads, runt=False):
+def clock_edges(reads, runt=False, high=PERIOD_NS / 2):
     """Times (ns) and levels (0 or 1) of the CLK source's edges."""
     edges = []
     for index in range(reads):
@@ -92,7 +100,7 @@ def clock_edges(reads, runt=False):
         if runt and index == RUNT_AFTER_READ:
             edges.append((rise + RUNT_AT_NS, 0))
             edges.append((rise + RUNT_AT_NS + RUNT_WIDTH_NS, 1))
-        edges.append((rise + PERIOD_NS / 2, 0))
+        edges.append((rise + high, 0))
     return edges
 
 
@@ -129,7 +137,8 @@ def stop_ns(reads):
 def include_text(bench):
     words = SEQUENCES[bench]()
     lines = [f"* {bench}: {len(words)} reads, written by benches/stimulus.py\n"]
-    clock = clock_edges(len(words), runt=bench == "runt")
+    high = NARROW_HIGH_NS if bench == "narrow" else PERIOD_NS / 2
+    clock = clock_edges(len(words), runt=bench == "runt", high=high)
     if bench == "powerup":
         # the clock is held at clk_hold until t_wait, then falls and runs
         lines.append(pwl("vclk_source", "CLK_SOURCE", [(1.0, 0)] + clock, 1, "{clk_hold*vdd}", "{t_wait}"))

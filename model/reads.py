@@ -3,18 +3,18 @@
 
 usage: model/reads.py BENCH [--dir DIR] [--vdd V] [--show]
 
-BENCH is one of access, readall, ripple, runt, powerup. The bench's deck wrote
+BENCH is one of access, readall, ripple, runt, narrow, powerup. The bench's deck wrote
 reads.txt (powerup: powerup_1.txt ...) with CLK and Q0..Q3; the sequence of
 addresses comes from benches/stimulus.py. A read starts at a CLK rise through
 vdd/2 and a Q bit is 1 above vdd/2 (the middle of the rails also under
 antiphase ripple).
 
-- readall, runt, powerup: a read is right if Q holds the stored word at the
+- readall, runt, narrow, powerup: a read is right if Q holds the stored word at the
   next CLK rise, where the flip-flop behind Q samples it.
 - ripple: a read is right only if Q holds the stored word from ACCESS_LIMIT_NS
   after its CLK rise until the next rise.
-- access: CLK to the last Q crossing of each bit that the word toggles, worst
-  over bits and reads; a wrong word counts as half a period.
+- access: CLK to the last Q crossing of each bit that the read changes, worst
+  over bits and reads from the second on; a wrong word counts as half a period.
 """
 import argparse
 import os
@@ -89,11 +89,11 @@ def access_time(time, outputs, results, vdd, period):
     worst = 0.0
     for index in range(1, len(results)):
         _, stored, _, right, rise = results[index]
-        previous = results[index - 1][1]
         stop = results[index + 1][4] if index + 1 < len(results) else rise + period
         if not right:
             worst = max(worst, period / 2)
             continue
+        previous = word_at(time, outputs, rise, vdd)
         for bit, wave in enumerate(outputs):
             if not ((stored ^ previous) >> bit) & 1:
                 continue
@@ -115,7 +115,7 @@ def load_reads(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["access", "readall", "ripple", "runt", "powerup"])
+    parser.add_argument("bench", choices=["access", "readall", "ripple", "runt", "narrow", "powerup"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--contents", default=str(stimulus.CONTENTS))
@@ -151,6 +151,8 @@ def main(argv=None):
     elif args.bench == "runt":
         lost = {stimulus.RUNT_AFTER_READ, stimulus.RUNT_AFTER_READ + 1}
         print(f"reads_ok = {sum(r[3] for i, r in enumerate(results) if i not in lost)}")
+    elif args.bench == "narrow":
+        print(f"reads_ok = {sum(result[3] for result in results)}")
     else:
         print(f"words_ok = {words_ok(results)}")
     return 0

@@ -136,7 +136,9 @@ def main():
     source = pathlib.Path(args.contents).resolve()
     if source.is_relative_to(ROOT):
         source = source.relative_to(ROOT)
-    pathlib.Path(args.out).write_text(netlist(words, source.as_posix()))
+    out = pathlib.Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(netlist(words, source.as_posix()))
 
 
 if __name__ == "__main__":

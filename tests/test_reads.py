@@ -10,7 +10,7 @@ NS = 1e-9
 VDD = 1.2
 
 
-def reads_file(path, words, delay=None, wrong=None, runt=False, name="reads.txt", step=0.02):
+def reads_file(path, words, delay=None, wrong=None, runt=False, name="reads.txt", step=0.02, high=5.0):
     """CLK rising at 5 + 10k ns; each Q moves to the stored bit delay[(read, bit)] ns
     (default 1.5) after its read's rise, or to the opposite of it where wrong[(read, bit)]."""
     delay, wrong = delay or {}, wrong or set()
@@ -19,7 +19,7 @@ def reads_file(path, words, delay=None, wrong=None, runt=False, name="reads.txt"
     time = synthetic.grid(stop * NS, step * NS)
     ns = [t / NS for t in time]
     clock = [(0, 0)]
-    for time_edge, level in stimulus.clock_edges(len(words), runt=runt):
+    for time_edge, level in stimulus.clock_edges(len(words), runt=runt, high=high):
         clock += [(time_edge, clock[-1][1]), (time_edge + 0.05, VDD * level)]
     columns = [synthetic.piecewise(clock, ns)]
     for bit in range(4):
@@ -141,3 +141,16 @@ def test_powerup_judges_every_case_from_the_second_read(tmp_path):
 def test_powerup_fails_on_a_missing_case(tmp_path):
     reads_file(tmp_path, stimulus.powerup_sequence(), name="powerup_1.txt")
     assert run(tmp_path, "powerup").returncode != 0
+
+
+def test_access_times_bits_against_what_q_showed_before(tmp_path):
+    # the first read is not timed; when it leaves Q wrong, the second read's
+    # changed bits are those Q really changes
+    reads_file(tmp_path, stimulus.access_sequence(), wrong={(0, b) for b in range(4)}, delay={(1, 1): 2.9})
+    assert figure(run(tmp_path, "access"), "t_access_ns") == pytest.approx(1.5 - 0.025, abs=0.005)
+
+
+def test_narrow_counts_every_read(tmp_path):
+    words = stimulus.narrow_sequence()
+    reads_file(tmp_path, words, wrong={(6, 2)}, high=stimulus.NARROW_HIGH_NS)
+    assert figure(run(tmp_path, "narrow"), "reads_ok") == len(words) - 1

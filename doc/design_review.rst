@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan of aarom was reviewed before any circuit existed, and again later by
+reading the plan and the specification. The table keeps every failing case
+found, its severity, the fix taken into the design, and the test or run that
+covers it. A case marked open is on ``signoff/pending`` or waits for the part
+named.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - A replica as fast as a nominal data bitline fires SAE while a stored 0's
+       data line is still near VDD, because a data line only follows its
+       bitline once the bitline is below Y - Vtn.
+     - Wrong reads
+     - The replica is slower by design: two cells on RWL discharge six
+       replica columns (k = 3), through a mux like a data path, into RDL with
+       its own precharge and a copy of the sense inverter as detector.
+     - ``margin`` at every corner with 10 fixed-seed samples (rows margin_0 and
+       margin_1). Block run: ``benches/blocks/aarom_core_read.sp`` at five
+       corners; the note ``docs/notes/aarom_core-replica-load.md`` records the
+       step from k = 2 to k = 3.
+   * - R2
+     - Replica cells on the data wordlines join the discharge on the selected
+       row; a copy of one data wordline cannot gate several replica cells.
+     - Timing depends on the row
+     - The replica columns' sixteen load cells have their gates on VSS; one
+       added row RWL crosses every column and its two contacted cells in the
+       replica columns discharge RBL.
+     - ``benches/blocks/aarom_core_read.sp`` reads rows 0, 7, 8 and 15: RWL to
+       SAE spread under 10 ps at every corner. The ``margin`` bench reads all
+       sixteen rows of the all-0 column.
+   * - R3
+     - A control that resets WLEN only on an SAE edge can hold itself after
+       power-up or a runt CLK-low pulse.
+     - Dead macro
+     - Every interlock is a level: SAE = WLEN AND DET, WLEN reset by SAE, WLEN
+       set by CLK only with the replica re-armed and precharge off.
+     - Project rows ``powerup`` (ramps of 10 ns and 10 us with CLK held high
+       and low, and a forced start with WLEN high and RDL low) and ``runt``
+       (one 150 ps CLK-low runt), at ss_cold and ff_hot.
+   * - R4
+     - Reading a few chosen cells misses the weakest of about 160 stored 0s
+       under mismatch.
+     - Optimistic margin
+     - ``margin`` reads all sixteen rows of each bit's all-0 column and the
+       lone 1 twice (first after its column sat discharged).
+     - ``tests/test_margin.py`` has a worst cell in the last row read and in
+       the middle of the sequence. The recorded ss_cold comparison of chosen
+       reads against the whole column is not run yet.
+   * - R5
+     - A word read once meets the ripple's worst phase only by chance.
+     - Missed misreads
+     - ``ripple`` adds alternating reads of the all-0 and all-1 words so that
+       the ripple phase walks over the cycle (100 reads, see S2).
+     - ``ripple`` at ss_cold and ff_hot (row ripple_read). The rerun with the
+       ripple delayed by half a period is not run yet.
+   * - R6
+     - Off current at ff_hot is 10 to 15 times the room-temperature figure, and
+       bench cells on the macro's supply would be counted.
+     - Standby over 1 uA
+     - Minimum channel length; the macro's own supply measured alone, the
+       bench's kit cells on their own source; 6 us of settling.
+     - ``make leakage`` (``docs/records/leakage.md``) and ``standby`` at
+       ff_hot.
+   * - R7
+     - A minimum cell 4.5 sigma weak in the ripple trough at ss_cold leaves
+       almost no margin_0.
+     - Margin in the trough
+     - Cells are 0.40/0.13 um (sigma Vt about 17 mV) and the replica carries
+       the slack.
+     - Open: the read-path model (row model_margin) and the ``margin`` run
+       with the rails held at trough levels are not built yet.
+   * - R8
+     - Two planned faults could not be caught.
+     - Faults that prove nothing
+     - The circuit fault is the precharge select on the wrong phase (fails
+       access_time); the model fault halves the replica's dummy load.
+     - Open: the planted faults come with the model and the layout.
+   * - R9
+     - The CI budget of 30 minutes had no arithmetic behind it.
+     - CI over time
+     - The margin bench reads 18 cycles, the mismatch run is 10 seeds, and the
+       CPU time of each bench is measured and listed in the README.
+     - CI's log times each run; the README lists the times.
+   * - R10
+     - The clock and control energy was underestimated.
+     - Energy budget
+     - 0.3 pJ for clock, latches, replica and control; 0.65 pJ in all.
+     - ``energy`` at tt (row energy).
+   * - R11
+     - Shared drain contacts would program two cells together.
+     - Wrong contents
+     - Cells in pairs share a source; each has its own drain and contact.
+     - Open: LVS of the drawn core, when it is drawn.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - S1
+     - No bench holds the 4.0 ns access time while the supply ripples; the
+       ripple bench judged Q only by the next clock edge. In the trough at
+       ss_cold (0.88 V across the macro) the access time grows.
+     - Late reads pass
+     - ``model/reads.py`` judges each ripple read as right only if Q holds
+       the stored word from 4.0 ns after its CLK rise until the next rise.
+     - ``ripple`` at ss_cold and ff_hot; ``tests/test_reads.py`` has a word
+       that arrives 4.5 ns after its edge and must fail.
+   * - S2
+     - 44 alternating reads leave gaps of up to 3.5 ns in the ripple phase.
+     - Missed misreads
+     - 100 alternating reads, so each of the two words is read at 50 phases
+       0.87 ns apart.
+     - ``ripple`` (``benches/stimulus.py``, ``ripple_sequence``).
+   * - S3
+     - With a short CLK-high pulse, precharge and the address latches could
+       start when CLK and WLEN are low while SAE is still high at the output
+       latches.
+     - Wrong reads
+     - Precharge and LAT open only when CLK, WLEN, SAE (read back from the
+       SAE net) and RWL are all low.
+     - Project row ``narrow`` (1.5 ns CLK-high pulses at 100 MHz) at ss_cold
+       and ff_hot.

@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""Plots the data lines and SAE of two reads from a margin bench run.
+
+usage: docs/plots/plot_read.py RUN_DIR VDD OUT.png TITLE
+
+Reads RUN_DIR/margin.txt (the margin deck's output): bit 0 in the sixteenth read
+of the all-0 column and in the first read of the lone 1 after it, with the trip
+point of bit 0's sense inverter.
+"""
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+
+from benches import stimulus  # noqa: E402
+from model import margin, waveform  # noqa: E402
+
+
+def main(folder, vdd, out, title):
+    vdd = float(vdd)
+    time, wave = waveform.load(pathlib.Path(folder) / "margin.txt", margin.columns())
+    trip = margin.trip_point(time, wave[margin.data_line(0)], wave[margin.sense_node(0)], wave[margin.FORCE], vdd)
+    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.0), dpi=110, sharey=True)
+    for axis, read, label in zip(axes, (15, 16), ("stored 0 (row 15, all-0 column)", "stored 1 (lone 1, first read)")):
+        rise = (stimulus.START_NS + read * stimulus.PERIOD_NS) * 1e-9
+        keep = [i for i, t in enumerate(time) if rise - 0.2e-9 <= t <= rise + 2.3e-9]
+        ns = [(time[i] - rise) * 1e9 for i in keep]
+        axis.plot(ns, [wave[margin.SAE][i] for i in keep], label="SAE", color="tab:gray")
+        axis.plot(ns, [wave[margin.data_line(0)][i] for i in keep], label="DL0", color="tab:blue")
+        axis.axhline(trip, color="tab:red", linestyle="--", label=f"trip point, {trip * 1e3:.0f} mV")
+        axis.set_xlabel("time after the CLK source edge (ns)")
+        axis.set_title(label, fontsize=8)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("V")
+    axes[1].legend(fontsize=7, loc="center right")
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 5:
+        sys.exit(__doc__)
+    main(*sys.argv[1:])
