@@ -87,7 +87,11 @@ First review of the plan
      - Faults that prove nothing
      - The circuit fault is the precharge select on the wrong phase (fails
        access_time); the model fault halves the replica's dummy load.
-     - Open: the planted faults come with the model and the layout.
+     - Open. The circuit fault was tried on a copy with ``access`` at tt:
+       access_time stayed 0.85 ns, because a 0.40 um cell overpowers the
+       0.30 um bitline precharge PMOS and the data-line precharge charges the
+       bitline through the mux in the precharge phase. Another slip must be
+       chosen; the model and layout faults come with the model and the layout.
    * - R9
      - The CI budget of 30 minutes had no arithmetic behind it.
      - CI over time

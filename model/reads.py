@@ -17,7 +17,6 @@ antiphase ripple).
   over bits and reads from the second on; a wrong word counts as half a period.
 """
 import argparse
-import os
 import pathlib
 import sys
 
@@ -116,13 +115,7 @@ def load_reads(path):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["access", "readall", "ripple", "runt", "narrow", "powerup"])
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--contents", default=str(stimulus.CONTENTS))
-    parser.add_argument("--show", action="store_true")
-    args = parser.parse_args(argv)
-    if args.vdd is None:
-        parser.error("no supply: give --vdd or set SIGNOFF_VDD")
+    args = waveform.parse_run_arguments(parser, argv, stimulus.CONTENTS)
     folder = pathlib.Path(args.dir)
     period = stimulus.PERIOD_NS * NANO
     contents = stimulus.load_contents(args.contents)

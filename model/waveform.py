@@ -1,6 +1,7 @@
 """Waveform files written by ngspice's wrdata, and the few operations the checks need."""
 import bisect
 import math
+import os
 import pathlib
 
 
@@ -73,3 +74,16 @@ def extremes(time, wave, start, stop):
     first, last = bisect.bisect_right(time, start), bisect.bisect_left(time, stop)
     values += wave[first:last]
     return min(values), max(values)
+
+
+def parse_run_arguments(parser, argv, contents):
+    """Adds the options every post script shares (run folder, supply, stored
+    pattern, --show) and parses argv; the supply defaults to SIGNOFF_VDD."""
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--contents", default=str(contents))
+    parser.add_argument("--show", action="store_true")
+    args = parser.parse_args(argv)
+    if args.vdd is None:
+        parser.error("no supply: give --vdd or set SIGNOFF_VDD")
+    return args

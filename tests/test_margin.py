@@ -12,23 +12,22 @@ VDD = 1.2
 TRIPS = [0.60, 0.62, 0.58, 0.61]
 
 
-def margin_file(path, zero=None, one=None, reads=None, force=True):
+def margin_file(path, zero=None, one=None, reads=None, trips=TRIPS):
     """margin.txt for the margin sequence: a stored 0's DL is zero[(read, bit)] at SAE rise
-    (falling through the window), a stored 1's DL is one[(read, bit)] at SAE fall (drooping)."""
+    (falling through the window), a stored 1's DL is one[(read, bit)] at SAE fall (drooping);
+    and trip.txt, a DC sweep whose sense nodes cross their data lines at `trips`."""
     zero, one = zero or {}, one or {}
     contents = stimulus.load_contents()
     words = stimulus.margin_sequence()
     reads = len(words) if reads is None else reads
-    t_force = 10 + 10 * len(words)
-    time = synthetic.grid((t_force + 24) * NS, 0.01 * NS)
+    stop = 10 + 10 * len(words)
+    time = synthetic.grid(stop * NS, 0.01 * NS)
     ns = [t / NS for t in time]
     sae = [(0, 0)]
     for k in range(reads):
         start = 10 + 10 * k
         sae += [(start + 0.975, 0), (start + 1.025, VDD), (start + 1.475, VDD), (start + 1.525, 0)]
-    force = [(0, 0), (t_force, 0), (t_force + 0.1, VDD)] if force else [(0, 0)]
-    columns = [synthetic.piecewise(sae, ns), synthetic.piecewise(force, ns)]
-    lines, nodes = [], []
+    lines = []
     for bit in range(4):
         points = [(0, VDD)]
         for k, address in enumerate(words):
@@ -40,13 +39,13 @@ def margin_file(path, zero=None, one=None, reads=None, force=True):
                 high = zero.get((k, bit), 0.20)
                 points += [(start + 0.5, VDD), (start + 1.0, high), (start + 1.5, high - 0.1),
                            (start + 2.0, high - 0.1), (start + 4.0, VDD)]
-        points += [(t_force, VDD), (t_force + 0.1, 0), (t_force + 2, 0), (t_force + 22, VDD)]
-        line = synthetic.piecewise(points, ns)
-        trip = TRIPS[bit]
-        sense = [min(VDD, max(0.0, trip + 5 * (trip - v))) if t > t_force else VDD - v for t, v in zip(ns, line)]
-        lines.append(line)
-        nodes.append(sense)
-    synthetic.write(path / "margin.txt", margin.columns(), time, columns + lines + nodes)
+        lines.append(synthetic.piecewise(points, ns))
+    synthetic.write(path / "margin.txt", margin.read_columns(), time, [synthetic.piecewise(sae, ns)] + lines)
+
+    sweep = [0.002 * step for step in range(int(VDD / 0.002) + 1)]
+    data = [[v for v in sweep] for _ in range(4)]
+    sense = [[min(VDD, max(0.0, trip + 5 * (trip - v))) for v in sweep] for trip in trips]
+    synthetic.write(path / "trip.txt", margin.trip_columns(), sweep, data + sense)
 
 
 def run(path, *extra):
@@ -128,8 +127,8 @@ def test_truncated_row_fails(tmp_path):
 
 def test_missing_column_fails(tmp_path):
     margin_file(tmp_path)
-    text = (tmp_path / "margin.txt").read_text().replace("v(xdut.xsense.sn2)", "v(xdut.xsense.snx)")
-    (tmp_path / "margin.txt").write_text(text)
+    text = (tmp_path / "trip.txt").read_text().replace("v(xdut.xsense.sn2)", "v(xdut.xsense.snx)")
+    (tmp_path / "trip.txt").write_text(text)
     result = run(tmp_path)
     assert result.returncode != 0
     assert "no column" in result.stderr
@@ -143,6 +142,16 @@ def test_a_missing_read_fails(tmp_path):
 
 
 def test_a_missing_trip_sweep_fails(tmp_path):
-    margin_file(tmp_path, force=False)
+    margin_file(tmp_path)
+    (tmp_path / "trip.txt").unlink()
     result = run(tmp_path)
     assert result.returncode != 0
+    assert "trip.txt: no such waveform file" in result.stderr
+
+
+def test_a_sweep_that_never_crosses_fails(tmp_path):
+    # a sense node stuck low never meets its data line
+    margin_file(tmp_path, trips=[0.60, 0.62, -0.3, 0.61])
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "0 places where SN crosses DL" in result.stderr

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Plots the data lines and SAE of two reads from a margin bench run.
 
-usage: docs/plots/plot_read.py RUN_DIR VDD OUT.png TITLE
+usage: docs/plots/plot_read.py RUN_DIR OUT.png TITLE
 
-Reads RUN_DIR/margin.txt (the margin deck's output): bit 0 in the sixteenth read
+Reads RUN_DIR/margin.txt and trip.txt (the margin deck's output): bit 0 in the sixteenth read
 of the all-0 column and in the first read of the lone 1 after it, with the trip
 point of bit 0's sense inverter.
 """
@@ -21,10 +21,10 @@ from benches import stimulus  # noqa: E402
 from model import margin, waveform  # noqa: E402
 
 
-def main(folder, vdd, out, title):
-    vdd = float(vdd)
-    time, wave = waveform.load(pathlib.Path(folder) / "margin.txt", margin.columns())
-    trip = margin.trip_point(time, wave[margin.data_line(0)], wave[margin.sense_node(0)], wave[margin.FORCE], vdd)
+def main(folder, out, title):
+    time, wave = waveform.load(pathlib.Path(folder) / "margin.txt", margin.read_columns())
+    sweep, sweep_wave = waveform.load(pathlib.Path(folder) / "trip.txt", margin.trip_columns())
+    trip = margin.trip_point(sweep, sweep_wave[margin.data_line(0)], sweep_wave[margin.sense_node(0)])
     figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.0), dpi=110, sharey=True)
     for axis, read, label in zip(axes, (15, 16), ("stored 0 (row 15, all-0 column)", "stored 1 (lone 1, first read)")):
         rise = (stimulus.START_NS + read * stimulus.PERIOD_NS) * 1e-9
@@ -44,6 +44,6 @@ def main(folder, vdd, out, title):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
+    if len(sys.argv) != 4:
         sys.exit(__doc__)
     main(*sys.argv[1:])

@@ -34,7 +34,30 @@ The stored pattern has one hex digit a line, word 0 first, 64 lines. The default
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistors with estimated wire loads), from one whole run of `signoff run signoff/aarom.toml` on this checkout. Worst means the worst over the row's corners and, for the margin rows, over 10 fixed-seed mismatch samples at each corner.
+
+| row | limit | worst | corner | from |
+|---|---|---|---|---|
+| access_time | at most 4.0 ns | 1.41 ns | ss_cold | schematic |
+| access_time_stretch (stretch) | at most 2.5 ns at tt | 0.85 ns | tt | schematic |
+| read_tt | 64 words at tt | 64 | tt | schematic |
+| read_all | 64 words | 64 at every corner | all five | schematic |
+| margin_0 | at least 250 mV | MARGIN0 | MARGIN0_CORNER | schematic, 10 samples a corner |
+| margin_1 | at least 250 mV | MARGIN1 | MARGIN1_CORNER | schematic, 10 samples a corner |
+| ripple_read | 64 words | 64 | ss_cold and ff_hot | schematic |
+| energy | at most 1.2 pJ | 0.79 pJ | tt | schematic |
+| standby | at most 1.0 uA | 0.50 uA | ff_hot | schematic |
+| model_margin | at least 60 mV | not measured | | the model is not built yet |
+| model_agreement | at most 30 mV | not measured | | the model and the drawn core are not built yet |
+| powerup (project) | 25 reads | 25 | ss_cold and ff_hot | schematic |
+| runt (project) | 8 reads | 8 | ss_cold and ff_hot | schematic |
+| narrow (project) | 10 reads | 10 | ss_cold and ff_hot | schematic |
+
+The specification asks for access_time, read_all and ripple_read on the extracted array. The core is not drawn yet, so these rows are met on the schematic only, and the drawing stands on `signoff/pending` with the read-path model and the planted faults.
+
+The `ripple` bench judges a read as right only if Q holds the stored word from 4.0 ns after its CLK rise until the next rise, so ripple_read also holds the access time in the ripple's trough. `margin` reads every row of each bit's all-0 column and the lone 1 twice, and a DC sweep of each data line with SAE forced high then finds the trip point of the same sense inverters; `model/margin.py` takes the margins from the waveforms. The plot below is bit 0 in the last all-0 read and in the first read of the lone 1 after it.
+
+![bit 0 in two reads at tt](docs/plots/read_tt.png)
 
 ## Commands
 
@@ -49,7 +72,23 @@ The project needs `signoff`, the sign-off command installed on these machines, w
 
 ## CI
 
-CI_PLAN
+`.ci/run` installs the Python packages of `requirements.txt` and runs `make test`, which builds the array netlist and the stimulus, runs pytest, runs `signoff run signoff/aarom.toml`, and prints `signoff/pending`. CI fails on SIGNOFF FAIL or ERROR and on any pytest failure.
+
+The whole signoff run took 22 minutes on 8 cores here. Each run is one ngspice process on one thread, and signoff runs them side by side. Times are the wall time of each run in that whole run, with eight runs sharing the cores.
+
+| bench | simulated | corners | runs | time a run |
+|---|---|---|---|---|
+| ripple | 164 reads, 1.65 us, steps of at most 0.2 ns | ss_cold, ff_hot | 2 | 630 to 645 s |
+| powerup | five cases, two with a 10 us ramp | ss_cold, ff_hot | 2 | 430 to 490 s |
+| readall | 64 reads, 0.65 us | all five | 5 | 210 to 280 s |
+| margin | 18 reads and a DC trip sweep | all five, 10 samples each | 50 | 50 to 160 s |
+| energy | 34 reads | tt | 1 | 133 s |
+| access | 13 reads | all five | 5 | 50 to 75 s |
+| runt | 10 reads | ss_cold, ff_hot | 2 | 40 to 60 s |
+| narrow | 10 reads | ss_cold, ff_hot | 2 | 35 to 50 s |
+| standby | 6 us, CLK held low | ff_hot | 1 | 50 s |
+
+A whole-macro read costs 3 to 4 s of one core at 100 MHz (a `readall` run at tt alone took about 180 s for 64 reads). The benches list the longest runs first, so that the two ripple runs start at once. Longer sweeps (more mismatch samples at the worst corner, the crossings of corners for each block's bench, the ripple delayed by half a period) are not in CI and are not run yet.
 
 ## Layout of the project
 
