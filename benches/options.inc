@@ -1,6 +1,5 @@
-* gear integration, and 1 Tohm from every node to ground: the floating drains of the
-* uncontacted cells made each step at -40 C five times slower; with the shunts a
-* readall run at ss_cold gives the same Q crossing times, and they add about 1 nA
-* to the supply current. The transients also keep steps at or below 0.2 ns, since
-* with 1 ns steps gear stalled now and then at ss_cold and tt.
-.option method=gear rshunt=1e12
+* trapezoidal integration: gear stalled on the macro's VDD node in a few runs in a
+* hundred at ss_cold and tt ('timestep too small'), at no one place; 1 Tohm from every
+* node to ground, because the floating drains of the uncontacted cells made each step
+* at -40 C five times slower (the shunts add about 1 nA to the supply current)
+.option method=trap rshunt=1e12
