@@ -10,4 +10,4 @@ In the full run, 2 of the 50 `margin` samples (tt sample 2 and fs_cold sample 6)
 
 The first CI run of the whole configuration still lost 2 of its 50 `margin` samples: ss_cold sample 1 stopped at 136.2 ns in the middle of a read, and in ss_cold sample 7 the transient's operating point failed, both with the trouble on the macro's VDD node. That node had nothing but device capacitance behind its 1 ohm, because the schematic lacked the supply net's own capacitance: the n-well to substrate junction under the PMOS and the VDD and VSS rails beside each other. The top cell now carries it as an estimated load of 60 fF between VDD and VSS. Both samples then ran through (with 60 fF and with 200 fF). With the 1 ohm source it forms a time constant of 0.06 ps, so it filters none of the ripple's 1 ns edges.
 
-The second CI run still lost one sample, ss_cold sample 9, at 16.1 ns in its first read. A copy of that run went through with steps of at most 0.2 ns (and with trapezoidal integration, which moved Q crossings by 50 to 80 ps against gear in a readall run, so it was not taken). Every read deck now limits its steps to 0.2 ns; the powerup deck keeps 0.1 ns in its short ramps and 1 ns in its 10 us ones.
+The second CI run still lost one sample, ss_cold sample 9, at 16.1 ns in its first read. A copy of that run went through with steps of at most 0.2 ns, and also with trapezoidal integration. With 0.2 ns steps and gear, the third CI run lost `readall` at ss_cold (496.1 ns) and `margin` ss_cold sample 1 (126.1 ns), again on VDD. Every stalled run that was tried again with trapezoidal integration went through (ripple at ss_cold to 560 ns, margin ss_cold samples 1 and 9), so the decks now use it, with steps of at most 0.2 ns in the read decks. In one readall run at ss_cold it moved Q crossings by 50 to 80 ps against gear, against a limit of 4.0 ns and a worst access time of 1.41 ns.
