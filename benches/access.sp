@@ -1,5 +1,5 @@
 access: a dozen reads that toggle every Q both ways on the slowest cells
-.param ripple=0
+.param ripple=0 t_max=1n
 .include $ROOT/cells/aarom.spice
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/macro.inc

@@ -8,7 +8,7 @@ energy: 32 reads of a seeded random address sequence at 100 MHz
 
 .include $ROOT/benches/options.inc
 .save v(VDD_SOURCE) i(vsupply)
-.tran 100p {t_stop} 0 0.2n
+.tran 100p {t_stop} 0 1n
 
 .control
 run

@@ -23,7 +23,7 @@ sdl3 xdut.dl3 SWEEP FORCE 0 forcing
 .include $ROOT/benches/options.inc
 .save v(xdut.sae) v(xdut.dl0) v(xdut.dl1) v(xdut.dl2) v(xdut.dl3)
 + v(xdut.xsense.sn0) v(xdut.xsense.sn1) v(xdut.xsense.sn2) v(xdut.xsense.sn3)
-.tran 100p {t_stop} 0 0.2n
+.tran 100p {t_stop} 0 1n
 .dc vsweep 0 {vdd} 2m
 
 .control

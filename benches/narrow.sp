@@ -1,5 +1,5 @@
 narrow: a 100 MHz stream with 1.5 ns CLK-high pulses, so the control ends each read after CLK falls
-.param ripple=0
+.param ripple=0 t_max=1n
 .include $ROOT/cells/aarom.spice
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/macro.inc

@@ -1,5 +1,5 @@
 readall: all 64 words at 100 MHz
-.param ripple=0
+.param ripple=0 t_max=1n
 .include $ROOT/cells/aarom.spice
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/macro.inc

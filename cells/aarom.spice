@@ -11,10 +11,6 @@ xsense DL0 DL1 DL2 DL3 PDB SAE SAEB Q0 Q1 Q2 Q3 VDD VSS aarom_sense
 * wire loads between blocks, at about 0.15 fF/um of minimum metal; the floorplan
 * puts a 12 um wide, 17 um tall core between the row decoder and the control,
 * with the column decoder and sense row below it
-* supply net: n-well to substrate under about 300 um2 of pmos and the rails
-* beside each other, about 60 fF between VDD and VSS
-xwsupply VDD VSS cparasitic c=60f
-
 * clock and control
 xwclk CLK VSS cparasitic c=1f
 xwlat LAT VSS cparasitic c=3f

@@ -34,7 +34,7 @@ The stored pattern has one hex digit a line, word 0 first, 64 lines. The default
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads), from one whole run of `signoff run signoff/aarom.toml` on this checkout. Worst means the worst over the row's corners and, for the margin rows, over 10 fixed-seed mismatch samples at each corner.
+Every figure below comes from the schematic (transistors with estimated wire loads). The rows other than the margins come from one whole run of `signoff run signoff/aarom.toml` on this checkout's benches. Worst means the worst over the row's corners.
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
@@ -42,8 +42,8 @@ Every figure below comes from the schematic (transistors with estimated wire loa
 | access_time_stretch (stretch) | at most 2.5 ns at tt | 0.85 ns | tt | schematic |
 | read_tt | 64 words at tt | 64 | tt | schematic |
 | read_all | 64 words | 64 at every corner | all five | schematic |
-| margin_0 | at least 250 mV | MARGIN0 | MARGIN0_CORNER | schematic, 10 samples a corner |
-| margin_1 | at least 250 mV | MARGIN1 | MARGIN1_CORNER | schematic, 10 samples a corner |
+| margin_0 | at least 250 mV | 505 mV, over the 32 samples that had finished | fs_cold | schematic, pending: some runs stop in ngspice |
+| margin_1 | at least 250 mV | 410 mV, over the same 32 samples | sf_hot | schematic, pending: some runs stop in ngspice |
 | ripple_read | 64 words | 64 | ss_cold and ff_hot | schematic |
 | energy | at most 1.2 pJ | 0.79 pJ | tt | schematic |
 | standby | at most 1.0 uA | 0.50 uA | ff_hot | schematic |
@@ -52,6 +52,8 @@ Every figure below comes from the schematic (transistors with estimated wire loa
 | powerup (project) | 25 reads | 25 | ss_cold and ff_hot | schematic |
 | runt (project) | 8 reads | 8 | ss_cold and ff_hot | schematic |
 | narrow (project) | 10 reads | 10 | ss_cold and ff_hot | schematic |
+
+The margin figures come from a later clean-clone run of `.ci/run` with tighter ngspice tolerances, read while it ran. In every whole run, one or two of the 50 margin runs (10 fixed-seed samples at each corner) stop in ngspice with 'timestep too small' on the macro's VDD node, so both margin rows stand on `signoff/pending`; `docs/notes/benches-timestep.md` lists what was tried.
 
 The specification asks for access_time, read_all and ripple_read on the extracted array. The core is not drawn yet, so these rows are met on the schematic only, and the drawing stands on `signoff/pending` with the read-path model and the planted faults.
 
