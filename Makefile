@@ -1,20 +1,29 @@
 PYTHON ?= python3
 CONFIG := signoff/aarom.toml
+CORE_CONFIG := signoff/aarom_core.toml
 SIM := build/signoff/aarom.sim
+JOBS ?= 8
 
-.PHONY: all build stimulus read test pytest signoff pending leakage blocks clean
+# the corners of the least margin_0 and margin_1 in the last whole run
+MISMATCH_ZERO ?= fs_cold
+MISMATCH_ONE ?= sf_hot
+
+.PHONY: all build stimulus read test pytest signoff pending leakage extract rules crossings mismatch layout-plot clean
 
 all: build
 
-build: build/rom/aarom_core.spice stimulus
+build: build/rom/aarom_core.spice build/gds/aarom_core.gds stimulus
 
 build/rom/aarom_core.spice: rom/program.py rom/contents.hex
 	$(PYTHON) rom/program.py --out $@
 
+build/gds/aarom_core.gds: layout/core.py rom/program.py rom/contents.hex
+	$(PYTHON) layout/core.py --out $@
+
 stimulus: benches/stimulus.py rom/contents.hex
 	$(PYTHON) benches/stimulus.py
 
-# the main job: all 64 words at typical, each against its stored value
+# the main job: all 64 words at typical on the extracted core, each against its stored value
 read: build
 	signoff sim $(CONFIG) readall --corner tt
 	$(PYTHON) model/reads.py readall --dir $(SIM).readall/spec/readall/tt --vdd 1.2 --show
@@ -25,11 +34,30 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+extract: build
+	signoff extract $(CORE_CONFIG) aarom_core
+
+# the kit's latch-up tie distance and wide-metal spacing, measured on the drawn core
+rules: build
+	$(PYTHON) layout/rules.py build/gds/aarom_core.gds
+
+# each block's shortest bench and the macro's access bench at the crossings, recorded
+crossings: extract
+	$(PYTHON) benches/crossings.py --core extracted --jobs $(JOBS) --record docs/records/crossings.md
+
+# 100 margin samples at each state's worst corner, and the review runs R4 and R5, recorded
+mismatch: extract
+	$(PYTHON) benches/mismatch.py --zero $(MISMATCH_ZERO) --one $(MISMATCH_ONE) --jobs $(JOBS) --record docs/records/mismatch.md
+
+layout-plot: build/gds/aarom_core.gds
+	$(PYTHON) layout/plot.py
 
 # off current of each array device type at ff_hot, recorded in docs/records/leakage.md
 leakage:

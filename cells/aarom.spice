@@ -9,8 +9,9 @@ xcore WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL 
 xsense DL0 DL1 DL2 DL3 PDB SAE SAEB Q0 Q1 Q2 Q3 VDD VSS aarom_sense
 
 * wire loads between blocks, at about 0.15 fF/um of minimum metal; the floorplan
-* puts a 12 um wide, 17 um tall core between the row decoder and the control,
-* with the column decoder and sense row below it
+* puts the 16 um wide, 21 um tall drawn core between the row decoder and the control,
+* with the column decoder and sense row below it. wires inside the core come from
+* its extraction, so only the runs from each block to the core's edge are here
 * clock and control
 xwclk CLK VSS cparasitic c=1f
 xwlat LAT VSS cparasitic c=3f
@@ -18,7 +19,7 @@ xwpch PCH VSS cparasitic c=2f
 xwpdb PDB VSS cparasitic c=3f
 xwpcbr PCBR VSS cparasitic c=1.5f
 xwwlen WLEN VSS cparasitic c=4f
-xwrwl RWL VSS cparasitic c=3f
+xwrwl RWL VSS cparasitic c=1f
 xwsae SAE VSS cparasitic c=3f
 xwsaeb SAEB VSS cparasitic c=3f
 xwrdl RDL VSS cparasitic c=1.5f
@@ -37,33 +38,33 @@ xwab3 AB3 VSS cparasitic c=1.5f
 xwab4 AB4 VSS cparasitic c=1.5f
 xwab5 AB5 VSS cparasitic c=1.5f
 
-* wordlines across the core and 5 um from the drivers
-xwwl0 WL0 VSS cparasitic c=3f
-xwwl1 WL1 VSS cparasitic c=3f
-xwwl2 WL2 VSS cparasitic c=3f
-xwwl3 WL3 VSS cparasitic c=3f
-xwwl4 WL4 VSS cparasitic c=3f
-xwwl5 WL5 VSS cparasitic c=3f
-xwwl6 WL6 VSS cparasitic c=3f
-xwwl7 WL7 VSS cparasitic c=3f
-xwwl8 WL8 VSS cparasitic c=3f
-xwwl9 WL9 VSS cparasitic c=3f
-xwwl10 WL10 VSS cparasitic c=3f
-xwwl11 WL11 VSS cparasitic c=3f
-xwwl12 WL12 VSS cparasitic c=3f
-xwwl13 WL13 VSS cparasitic c=3f
-xwwl14 WL14 VSS cparasitic c=3f
-xwwl15 WL15 VSS cparasitic c=3f
+* wordlines, 5 um from the drivers to the core
+xwwl0 WL0 VSS cparasitic c=1f
+xwwl1 WL1 VSS cparasitic c=1f
+xwwl2 WL2 VSS cparasitic c=1f
+xwwl3 WL3 VSS cparasitic c=1f
+xwwl4 WL4 VSS cparasitic c=1f
+xwwl5 WL5 VSS cparasitic c=1f
+xwwl6 WL6 VSS cparasitic c=1f
+xwwl7 WL7 VSS cparasitic c=1f
+xwwl8 WL8 VSS cparasitic c=1f
+xwwl9 WL9 VSS cparasitic c=1f
+xwwl10 WL10 VSS cparasitic c=1f
+xwwl11 WL11 VSS cparasitic c=1f
+xwwl12 WL12 VSS cparasitic c=1f
+xwwl13 WL13 VSS cparasitic c=1f
+xwwl14 WL14 VSS cparasitic c=1f
+xwwl15 WL15 VSS cparasitic c=1f
 
-* column selects and precharges across the mux and precharge rows
-xwy0 Y0 VSS cparasitic c=3.5f
-xwy1 Y1 VSS cparasitic c=3.5f
-xwy2 Y2 VSS cparasitic c=3.5f
-xwy3 Y3 VSS cparasitic c=3.5f
-xwpcb0 PCB0 VSS cparasitic c=3.5f
-xwpcb1 PCB1 VSS cparasitic c=3.5f
-xwpcb2 PCB2 VSS cparasitic c=3.5f
-xwpcb3 PCB3 VSS cparasitic c=3.5f
+* column selects and precharges, 5 um from the column decoder to the core
+xwy0 Y0 VSS cparasitic c=1f
+xwy1 Y1 VSS cparasitic c=1f
+xwy2 Y2 VSS cparasitic c=1f
+xwy3 Y3 VSS cparasitic c=1f
+xwpcb0 PCB0 VSS cparasitic c=1f
+xwpcb1 PCB1 VSS cparasitic c=1f
+xwpcb2 PCB2 VSS cparasitic c=1f
+xwpcb3 PCB3 VSS cparasitic c=1f
 
 * data lines, mux row to sense row
 xwdl0 DL0 VSS cparasitic c=1.5f

@@ -66,23 +66,45 @@ def trip_point(sweep, data, sense):
     return waveform.value_at(sweep, data, places[0])
 
 
-def margins(time, wave, trips, words, contents, vdd):
-    """Worst margin of each state, and where it was found, in volts."""
+def read_margins(time, wave, trips, words, contents, vdd):
+    """Margin of every bit of every read, as (volts, read, address, bit, stored state)."""
     windows = sense_windows(time, wave[SAE], vdd)
     if len(windows) != len(words):
         raise WaveformError(f"{len(windows)} sense windows found, the sequence has {len(words)} reads")
-    worst = {0: None, 1: None}
+    values = []
     for read, ((rise, fall), address) in enumerate(zip(windows, words)):
         for bit in range(BITS):
             low, high = waveform.extremes(time, wave[data_line(bit)], rise, fall)
             state = (contents[address] >> bit) & 1
             value = low - trips[bit] if state else trips[bit] - high
-            if worst[state] is None or value < worst[state][0]:
-                worst[state] = (value, read, address, bit)
+            values.append((value, read, address, bit, state))
+    return values
+
+
+def worst_margins(values):
+    """Least margin of each state, as (volts, read, address, bit)."""
+    worst = {0: None, 1: None}
+    for value, read, address, bit, state in values:
+        if worst[state] is None or value < worst[state][0]:
+            worst[state] = (value, read, address, bit)
     for state in (0, 1):
         if worst[state] is None:
             raise WaveformError(f"no stored {state} among the reads")
     return worst
+
+
+def margins(time, wave, trips, words, contents, vdd):
+    """Worst margin of each state, and where it was found, in volts."""
+    return worst_margins(read_margins(time, wave, trips, words, contents, vdd))
+
+
+def load_run(folder):
+    """The margin run's waveforms and the trip point of each bit."""
+    folder = pathlib.Path(folder)
+    time, wave = waveform.load(folder / "margin.txt", read_columns())
+    sweep, trip = waveform.load(folder / "trip.txt", trip_columns())
+    trips = [trip_point(sweep, trip[data_line(b)], trip[sense_node(b)]) for b in range(BITS)]
+    return time, wave, trips
 
 
 def main(argv=None):
@@ -91,9 +113,7 @@ def main(argv=None):
     folder = pathlib.Path(args.dir)
     try:
         contents = stimulus.load_contents(args.contents)
-        time, wave = waveform.load(folder / "margin.txt", read_columns())
-        sweep, trip = waveform.load(folder / "trip.txt", trip_columns())
-        trips = [trip_point(sweep, trip[data_line(b)], trip[sense_node(b)]) for b in range(BITS)]
+        time, wave, trips = load_run(folder)
         worst = margins(time, wave, trips, stimulus.margin_sequence(), contents, args.vdd)
     except (WaveformError, ValueError) as error:
         print(f"margin.py: {error}", file=sys.stderr)

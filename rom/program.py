@@ -23,8 +23,6 @@ REPLICA_COLUMNS = REPLICA_LOAD * REPLICA_CELLS
 CELL = "w=0.40u l=0.13u"
 PRECHARGE = "w=0.30u l=0.13u"
 MUX = "w=0.30u l=0.13u"
-BITLINE_WIRE = "3f"
-REPLICA_WIRE = f"{3 * REPLICA_COLUMNS}f"
 
 PORTS = (
     [f"WL{row}" for row in range(ROWS)]
@@ -97,10 +95,6 @@ def netlist(words, source):
         bit, column = divmod(bitline, COLUMNS)
         lines.append(f"xmx{bitline} BL{bitline} Y{column} DL{bit} VSS sg13_lv_nmos {MUX}")
 
-    lines.append("* bitline wire: 16 cells at 0.5 um pitch with the mux and precharge rows")
-    for bitline in range(BITLINES):
-        lines.append(f"xcw{bitline} BL{bitline} VSS cparasitic c={BITLINE_WIRE}")
-
     lines.append("* replica columns: load cells off, wordlines stop short")
     for column in range(REPLICA_COLUMNS):
         for row in range(ROWS):
@@ -116,9 +110,6 @@ def netlist(words, source):
         lines.append(f"xpr{column} RBL PCBR VDD VDD sg13_lv_pmos {PRECHARGE}")
     for column in range(REPLICA_COLUMNS):
         lines.append(f"xmr{column} RBL VDD RDL VSS sg13_lv_nmos {MUX}")
-
-    lines.append("* replica bitline wire")
-    lines.append(f"xcwr RBL VSS cparasitic c={REPLICA_WIRE}")
 
     lines.append(".ends aarom_core")
     return "\n".join(lines) + "\n"

@@ -64,6 +64,11 @@ def test_contact_count_per_bitline(netlist):
     assert lone == [7, 7, 7, 7]
 
 
+def test_no_estimated_wire_loads(netlist):
+    # the extraction of the drawn core carries the wires
+    assert "cparasitic" not in netlist
+
+
 def test_every_cell_is_its_own_instance(netlist):
     names = re.findall(r"^(x\S+) ", netlist, re.M)
     assert len(names) == len(set(names))

@@ -44,20 +44,20 @@ xbwl15 WL15 wl15_in VDD VSS sg13g2_buf_2
 xbrwl RWL rwl_in VDD VSS sg13g2_buf_2
 
 * wire loads of the top cell
-xcwwl0 WL0 VSS cparasitic c=2f
-xcwwl7 WL7 VSS cparasitic c=2f
-xcwwl8 WL8 VSS cparasitic c=2f
-xcwwl15 WL15 VSS cparasitic c=2f
-xcwrwl RWL VSS cparasitic c=2f
-xcwy0 Y0 VSS cparasitic c=2f
-xcwy1 Y1 VSS cparasitic c=2f
-xcwy2 Y2 VSS cparasitic c=2f
-xcwy3 Y3 VSS cparasitic c=2f
-xcwdl0 DL0 VSS cparasitic c=3f
-xcwdl1 DL1 VSS cparasitic c=3f
-xcwdl2 DL2 VSS cparasitic c=3f
-xcwdl3 DL3 VSS cparasitic c=3f
-xcwrdl RDL VSS cparasitic c=3f
+xcwwl0 WL0 VSS cparasitic c=1f
+xcwwl7 WL7 VSS cparasitic c=1f
+xcwwl8 WL8 VSS cparasitic c=1f
+xcwwl15 WL15 VSS cparasitic c=1f
+xcwrwl RWL VSS cparasitic c=1f
+xcwy0 Y0 VSS cparasitic c=1f
+xcwy1 Y1 VSS cparasitic c=1f
+xcwy2 Y2 VSS cparasitic c=1f
+xcwy3 Y3 VSS cparasitic c=1f
+xcwdl0 DL0 VSS cparasitic c=1.5f
+xcwdl1 DL1 VSS cparasitic c=1.5f
+xcwdl2 DL2 VSS cparasitic c=1.5f
+xcwdl3 DL3 VSS cparasitic c=1.5f
+xcwrdl RDL VSS cparasitic c=1.5f
 
 * core and sense
 xcore WL0 VSS VSS VSS VSS VSS VSS WL7 WL8 VSS VSS VSS VSS VSS VSS WL15 RWL PCB0 PCB1 PCB2 PCB3 PCBR
