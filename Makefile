@@ -28,7 +28,7 @@ read: build
 	signoff sim $(CONFIG) readall --corner tt
 	$(PYTHON) model/reads.py readall --dir $(SIM).readall/spec/readall/tt --vdd 1.2 --show
 
-test: build pytest signoff pending
+test: build pytest rules signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

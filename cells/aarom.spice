@@ -7,6 +7,7 @@ xcoldec AT0 AT1 AB0 AB1 PCH Y0 Y1 Y2 Y3 PCB0 PCB1 PCB2 PCB3 VDD VSS aarom_coldec
 xcore WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL PCB0 PCB1 PCB2 PCB3 PCBR
 + Y0 Y1 Y2 Y3 DL0 DL1 DL2 DL3 RDL VDD VSS aarom_core
 xsense DL0 DL1 DL2 DL3 PDB SAE SAEB Q0 Q1 Q2 Q3 VDD VSS aarom_sense
+xdecap VDD VSS aarom_decap
 
 * wire loads between blocks, at about 0.15 fF/um of minimum metal; the floorplan
 * puts the 16 um wide, 21 um tall drawn core between the row decoder and the control,

@@ -85,13 +85,17 @@ First review of the plan
    * - R8
      - Two planned faults could not be caught.
      - Faults that prove nothing
-     - The circuit fault is the precharge select on the wrong phase (fails
-       access_time); the model fault halves the replica's dummy load.
-     - Open. The circuit fault was tried on a copy with ``access`` at tt:
-       access_time stayed 0.85 ns, because a 0.40 um cell overpowers the
-       0.30 um bitline precharge PMOS and the data-line precharge charges the
-       bitline through the mux in the precharge phase. Another slip must be
-       chosen; the model and layout faults come with the model and the layout.
+     - The circuit fault is the column decoder's middle two columns taking
+       each other's address inputs, so that a column-1 address reads column 2
+       (``tests/faults/column_select_swap.patch``). The precharge select on
+       the wrong phase, tried first, is not caught: a 0.40 um cell
+       overpowers the 0.30 um bitline precharge PMOS, and the data-line
+       precharge charges the bitline through the mux. The layout fault leaves
+       out one bitline contact (``tests/faults/missing_contact.patch``).
+     - signoff's faults check: the column swap fails access_time (5 ns, a
+       wrong word counts half a period; tried on a copy at tt first), and the
+       missing contact fails lvs of aarom_core. The model's fault comes with
+       the model.
    * - R9
      - The CI budget of 30 minutes had no arithmetic behind it.
      - CI over time
@@ -107,7 +111,9 @@ First review of the plan
      - Shared drain contacts would program two cells together.
      - Wrong contents
      - Cells in pairs share a source; each has its own drain and contact.
-     - Open: LVS of the drawn core, when it is drawn.
+     - LVS of the drawn core against ``cells/aarom_core.spice`` (418 devices
+       and 33 ports match, ``signoff/aarom_core.toml``), and the layout fault
+       with one contact left out fails it.
 
 Second review of the plan
 -------------------------
@@ -145,3 +151,65 @@ Second review of the plan
        SAE net) and RWL are all low.
      - Project row ``narrow`` (1.5 ns CLK-high pulses at 100 MHz) at ss_cold
        and ff_hot.
+
+Third review: the corners, the drawn core and the model
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - T1
+     - At the macro's SAE a stored 0's data line is near 0 V, so a model
+       with too little bitline capacitance (the drains' junctions left out)
+       still agrees with the macro on margin_0; block runs carry no mismatch.
+     - Optimistic model
+     - The agreement also compares earlier sense instants; sigmas come from
+       the kit's mismatch coefficients and threshold-shift sensitivities.
+     - Open: waits for the read-path model (rows model_margin and
+       model_agreement on ``signoff/pending``).
+   * - T2
+     - A solver setting that cleared one stalled margin run let another stop
+       in the next whole run, so a met row could turn into a failure.
+     - Unmeasured samples
+     - The cause was found: the macro's VDD, fed through 1 ohm, had no
+       capacitance of its own, and Newton did not settle on it when the
+       replica detector, SAE and the sense inverters switched together. The
+       macro now has its own decoupling (``cells/aarom_decap.spice``, eight
+       thick-oxide gates, about 0.5 pF); no solver setting was changed.
+       ``docs/notes/benches-timestep.md`` has the runs.
+     - Every margin run of CI on the extracted core, and ``make mismatch``
+       (220 margin runs and two ripple runs), recorded in
+       ``docs/records/mismatch.md``; ``make crossings`` on the extracted core.
+   * - T3
+     - New items (the circuit fault, the core's checks, the extraction's
+       capacitors, a slower solver) could push CI past 30 minutes on 8 cores.
+     - CI over time
+     - A budget of core-seconds per bench in the README, from measured runs;
+       the stall's cure is a circuit change that made the stalled run faster,
+       not a tighter solver setting.
+     - The README's table of run times from the last whole run.
+   * - T4
+     - A model fault planted in the drawn core changes nothing once every
+       bench simulates the extraction.
+     - Fault that proves nothing
+     - The model's fault goes on the replica path in a block that stays
+       schematic (the control's detector).
+     - Open: waits for the model.
+   * - T5
+     - The core's block bench would simulate the schematic core without its
+       wire loads once the core is drawn, and crossings run before the
+       drawing never see the drawn core.
+     - Missed wire load
+     - ``benches/blocks/run.py --core extracted`` includes
+       ``build/extracted/aarom_core.spice`` in place of the schematic;
+       ``make crossings`` runs on it.
+     - ``docs/records/crossings.md`` (extracted core, 36 runs pass) beside
+       ``docs/records/crossings-schematic.md`` (before the drawing). The
+       record says that the core's extracted wires do not follow the
+       capacitance corner.

@@ -23,7 +23,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 STDCELL = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-LEAVES = ["aarom_alatch", "aarom_rowdec", "aarom_coldec", "aarom_core", "aarom_sense", "aarom_ctrl"]
+LEAVES = ["aarom_alatch", "aarom_rowdec", "aarom_coldec", "aarom_core", "aarom_sense", "aarom_ctrl", "aarom_decap"]
 EXTRACTED_CORE = ROOT / "build/extracted/aarom_core.spice"
 
 

@@ -18,4 +18,26 @@ In every whole run since, one or two of the 50 `margin` samples stopped in the s
 | and the trapezoidal rule | fourth | margin tt samples 4 and 5 |
 | and gear with abstol 1 nA, vntol 10 uV | fifth | margin sf_hot sample 7 and ss_cold sample 1, powerup ss_cold |
 
-Each change let the one or two stalled runs it was tried on go through, and then other runs stopped. The benches are back to the first set, which lost only `margin` samples, and `margin_0` and `margin_1` stand on `signoff/pending` until the cause is found. Every margin sample that ran through met both rows by a wide margin.
+Each change let the one or two stalled runs it was tried on go through, and then other runs stopped. The benches went back to the first set, which lost only `margin` samples.
+
+## Cause: a supply node with no capacitance of its own
+
+With the drawn core extracted, the 50 margin runs of a whole run (`signoff sim signoff/aarom.toml margin`, seeds 1 to 10 at each corner) lost one, ss_cold sample 8, at 146.09 ns, 1.09 ns after read 14's CLK rise, again on node vdd. That deck was rerun by hand with every node saved. Over the replica's discharge the step had grown to 90 to 124 ps, so RDL fell from 1.05 V to 0.65 V and then to 0.17 V in two accepted steps, and at the last accepted point the detector output had just started to rise (0.43 V). The next point puts the detector, the SAE driver, the four sense inverters and their latches in transition at once. Their current all flows through the 1 ohm feed into VDD, and VDD had no capacitance of its own: only device terminals, whose other ends move too. Its value in each Newton iteration depended on every switching device's current, the iterations did not settle, and cutting the step did not help, since a shorter step adds nothing that holds a node with no capacitor on it. ngspice stopped at a step of 1.25e-21 s. The earlier stalls (ss_cold sample 1 at 136.15 ns, sample 7 at 181.6 ns on the schematic core) came at the same point of a read.
+
+Run by hand on the stalled deck, all with the same seed (run times are rough, since other runs shared the machine):
+
+| change to the deck | result | run time |
+|---|---|---|
+| none | stops at 146.09 ns | 152 s to the stop |
+| reltol 3e-4 | runs through | 183 s |
+| trtol 1 | runs through | 231 s |
+| steps of at most 0.2 ns | runs through | 171 s |
+| 1 mohm feeds in place of 1 ohm (no supply resistance) | runs through | 103 s |
+| 1 pF between VDD and VSS | runs through | 97 s |
+| 250 fF between VDD and VSS | runs through | 93 s |
+| four 10 x 10 um kit mim capacitors (0.6 pF) | runs through | 130 s |
+| eight 10/2 um thick-oxide nmos gates (0.5 pF) | runs through | 99 s |
+
+The first three rows change only the numerical path, as the five settings of the table above did, each of which let another sample stop in the next whole run. The supply rows cure the node itself. The macro now has its own decoupling, `cells/aarom_decap.spice`, eight thick-oxide NMOS gate capacitors of 10/2 um between VDD and VSS (about 0.5 pF). 80 um2 of thin-oxide gate did the same numerically, but raised standby at ff_hot from 0.50 to 0.83 uA by gate tunnelling; the kit's MIM capacitor carries a 55 mohm series resistor, which made every run about a fifth slower. The thick-oxide gates leak about 4e-17 A each at ff_hot, and standby stays at 0.50 uA. No solver setting was changed. The decoupling does not filter the specification's ripple: with the 1 ohm feeds its time constant is about 1 ps, against the ripple's 1 ns edges.
+
+The proof is every run that CI and `make mismatch` make on the extracted core: the 50 margin runs of CI, 100 samples at each state's worst corner and 20 at ss_cold, and the ripple bench half a period later; `docs/records/mismatch.md` lists any run that stopped.
