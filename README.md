@@ -34,39 +34,33 @@ The stored pattern has one hex digit a line, word 0 first, 64 lines. The default
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads). The rows other than the margins come from one whole run of `signoff run signoff/aarom.toml` on this checkout's benches. Worst means the worst over the row's corners.
+The core is drawn (`layout/core.py`, 334.0 um2 by signoff's `aarom_core.area_um2`, against 600 um2 in the plan) and every macro bench simulates its extraction; the other blocks are schematics with estimated wire loads. The core's extracted wires are plain capacitors and do not follow the capacitance corner. Figures come from the last clean-clone run of `.ci/run` (both configurations, SIGNOFF PASS for aarom_core and SIGNOFF FAIL for aarom, see below). Worst means the worst over the row's corners.
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
-| access_time | at most 4.0 ns | 1.41 ns | ss_cold | schematic |
-| access_time_stretch (stretch) | at most 2.5 ns at tt | 0.85 ns | tt | schematic |
-| read_tt | 64 words at tt | 64 | tt | schematic |
-| read_all | 64 words | 64 at every corner | all five | schematic |
-| margin_0 | at least 250 mV | 505 mV, over the 32 samples that had finished | fs_cold | schematic, pending: some runs stop in ngspice |
-| margin_1 | at least 250 mV | 410 mV, over the same 32 samples | sf_hot | schematic, pending: some runs stop in ngspice |
-| ripple_read | 64 words | 64 | ss_cold and ff_hot | schematic |
-| energy | at most 1.2 pJ | 0.79 pJ | tt | schematic |
-| standby | at most 1.0 uA | 0.50 uA | ff_hot | schematic |
-| model_margin | at least 60 mV | not measured | | the model is not built yet |
-| model_agreement | at most 30 mV | not measured | | the model and the drawn core are not built yet |
-| powerup (project) | 25 reads | 25 | ss_cold and ff_hot | schematic |
-| runt (project) | 8 reads | 8 | ss_cold and ff_hot | schematic |
-| narrow (project) | 10 reads | 10 | ss_cold and ff_hot | schematic |
+| access_time | at most 4.0 ns | 1.31 ns | ss_cold | extracted array |
+| access_time_stretch (stretch) | at most 2.5 ns at tt | 0.79 ns | tt | extracted array |
+| read_tt | 64 words at tt | 64 | tt | extracted array |
+| read_all | 64 words | 64 at every corner | all five | extracted array |
+| margin_0 | at least 250 mV | 510.9 mV, all 50 samples finished | fs_cold | extracted array |
+| margin_1 | at least 250 mV | 314.2 mV, all 50 samples finished | sf_hot | extracted array |
+| ripple_read | 64 words | ss_cold run stopped in ngspice; 64 at ff_hot | | extracted array, pending |
+| energy | at most 1.2 pJ | 0.76 pJ | tt | extracted array |
+| standby | at most 1.0 uA | 0.50 uA | ff_hot | extracted array |
+| model_margin, model_agreement | | not measured | | the model is not built yet |
+| powerup (project) | 25 reads | ss_cold run stopped in ngspice | | extracted array, pending |
+| runt (project) | 8 reads | 8 | ss_cold and ff_hot | extracted array |
+| narrow (project) | 10 reads | 10 | ss_cold and ff_hot | extracted array |
+| core_discharge (aarom_core, project) | at most 1.2 ns | 0.26 ns | ss_cold | extracted core, `signoff sim` run while drawing |
 
-The margin figures come from a later clean-clone run of `.ci/run` with tighter ngspice tolerances, read while it ran. In every whole run, one or two of the 50 margin runs (10 fixed-seed samples at each corner) stop in ngspice with 'timestep too small' on the macro's VDD node, so both margin rows stand on `signoff/pending`; `docs/notes/benches-timestep.md` lists what was tried.
-
-The specification asks for access_time, read_all and ripple_read on the extracted array. The core is not drawn yet, so these rows are met on the schematic only, and the drawing stands on `signoff/pending` with the read-path model and the planted faults.
-
-The `ripple` bench judges a read as right only if Q holds the stored word from 4.0 ns after its CLK rise until the next rise, so ripple_read also holds the access time in the ripple's trough. `margin` reads every row of each bit's all-0 column and the lone 1 twice, and a DC sweep of each data line with SAE forced high then finds the trip point of the same sense inverters; `model/margin.py` takes the margins from the waveforms. The plot below is bit 0 in the last all-0 read and in the first read of the lone 1 after it.
-
-![bit 0 in two reads at tt](docs/plots/read_tt.png)
+The last run ended SIGNOFF FAIL: after the macro got its own supply decoupling (`cells/aarom_decap.spice`, the cure of the margin stalls, `docs/notes/benches-timestep.md`), the ripple and powerup runs at ss_cold stopped in ngspice. Both rows stand on `signoff/pending`. `layout/rules.py` on the drawn core: LU.b largest distance 8.07 um (at most 20), least space beside a wide Metal2 line 0.30 um (at least 0.24), no wide line on the other metals. `make crossings` passed all 36 runs (`docs/records/crossings.md`); `make mismatch` finished all 220 margin runs (`docs/records/mismatch.md`). The whole `.ci/run` took 27 minutes on 8 cores here, with 138 minutes of user CPU time (about 8,300 core-seconds); its spec runs took 1488 s of wall time. The table of run times under CI below is from the run before the core was drawn and is not yet brought up to date.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make read` | the main job: simulates the macro reading all 64 words at typical and prints each word against its stored value |
-| `make test` | the tests: pytest, then `signoff run signoff/aarom.toml`, then prints `signoff/pending` |
+| `make test` | the tests: pytest, `layout/rules.py` on the drawn core, `signoff run` on `signoff/aarom_core.toml` and `signoff/aarom.toml`, then prints `signoff/pending` |
 
 `make leakage` writes the off current of each array device type at ff_hot to `docs/records/leakage.md`. Each block has its own bench in `benches/blocks/`, run at one corner with `python3 benches/blocks/run.py benches/blocks/DECK.sp CORNER`.
 

@@ -41,3 +41,7 @@ Run by hand on the stalled deck, all with the same seed (run times are rough, si
 The first three rows change only the numerical path, as the five settings of the table above did, each of which let another sample stop in the next whole run. The supply rows cure the node itself. The macro now has its own decoupling, `cells/aarom_decap.spice`, eight thick-oxide NMOS gate capacitors of 10/2 um between VDD and VSS (about 0.5 pF). 80 um2 of thin-oxide gate did the same numerically, but raised standby at ff_hot from 0.50 to 0.83 uA by gate tunnelling; the kit's MIM capacitor carries a 55 mohm series resistor, which made every run about a fifth slower. The thick-oxide gates leak about 4e-17 A each at ff_hot, and standby stays at 0.50 uA. No solver setting was changed. The decoupling does not filter the specification's ripple: with the 1 ohm feeds its time constant is about 1 ps, against the ripple's 1 ns edges.
 
 The proof is every run that CI and `make mismatch` make on the extracted core: the 50 margin runs of CI, 100 samples at each state's worst corner and 20 at ss_cold, and the ripple bench half a period later; `docs/records/mismatch.md` lists any run that stopped.
+
+## After the decoupling
+
+In the last clean-clone run of `.ci/run`, the first with the decoupling on the extracted core, all 50 margin runs finished, and so did the 220 margin runs of `make mismatch`. Two other runs stopped: `ripple` at ss_cold at 786.8 ns (node vdd) and `powerup` at ss_cold at 7.37 us (node xbclk.net1, the bench's clock buffer); the ripple run half a period later at ss_cold stopped too. Both rows were met before the change and stand on `signoff/pending` until these stops are understood. Their decks were not yet studied at the instant they stop.
