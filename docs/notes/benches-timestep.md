@@ -44,4 +44,15 @@ The proof is every run that CI and `make mismatch` make on the extracted core: t
 
 ## After the decoupling
 
-In the last clean-clone run of `.ci/run`, the first with the decoupling on the extracted core, all 50 margin runs finished, and so did the 220 margin runs of `make mismatch`. Two other runs stopped: `ripple` at ss_cold at 786.8 ns (node vdd) and `powerup` at ss_cold at 7.37 us (node xbclk.net1, the bench's clock buffer); the ripple run half a period later at ss_cold stopped too. Both rows were met before the change and stand on `signoff/pending` until these stops are understood. Their decks were not yet studied at the instant they stop.
+In the last clean-clone run of `.ci/run`, the first with the decoupling on the extracted core, all 50 margin runs finished, and so did the 220 margin runs of `make mismatch`. Two other runs stopped: `ripple` at ss_cold at 786.8 ns (node vdd) and `powerup` at ss_cold at 7.37 us (node xbclk.net1, the bench's clock buffer); the ripple run half a period later at ss_cold stopped too. Both rows were met before the change and stand on `signoff/pending` until these stops are understood.
+
+The two stalled decks of that run were rerun by hand with the same seed, the decoupling changed:
+
+| decoupling | ripple at ss_cold | powerup at ss_cold |
+|---|---|---|
+| eight thick-oxide gates, as committed | stops at 786.8 ns, node vdd | stops at 7.369 us, node xbclk.net1 |
+| none | runs through (844 s) | stops at the same 7.369 us |
+| ideal 0.5 pF capacitor | runs through (750 s) | runs through |
+| four 10 x 10 um kit mim capacitors | stops at 1091.0 ns, node vdd | runs through |
+
+The powerup stop does not come from the decoupling, since the deck without it stops at the same instant; it is new with the extracted core. Both ripple stops fall in the middle of a 1 ns ripple edge (786.3 to 787.3 ns and 1090.7 to 1091.7 ns), away from the sense step. The thick-oxide gates stay, because they are the decoupling that every margin run was proven on; the ripple and powerup stops are the next thing to find, at the ripple edge and at 0.74 of the 10 us ramp with CLK held high.
