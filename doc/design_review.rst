@@ -57,15 +57,20 @@ First review of the plan
      - ``margin`` reads all sixteen rows of each bit's all-0 column and the
        lone 1 twice (first after its column sat discharged).
      - ``tests/test_margin.py`` has a worst cell in the last row read and in
-       the middle of the sequence. The recorded ss_cold comparison of chosen
-       reads against the whole column is not run yet.
+       the middle of the sequence. ``make mismatch`` compared rows 0 and 15
+       alone with the whole column over 20 samples at ss_cold on the
+       extracted core: the whole column was at most 0.4 mV lower, because a
+       stored 0's data line is near 0 V at SAE and the trip point sets
+       margin_0 (``docs/records/mismatch.md``).
    * - R5
      - A word read once meets the ripple's worst phase only by chance.
      - Missed misreads
      - ``ripple`` adds alternating reads of the all-0 and all-1 words so that
        the ripple phase walks over the cycle (100 reads, see S2).
      - ``ripple`` at ss_cold and ff_hot (row ripple_read). The rerun with the
-       ripple delayed by half a period is not run yet.
+       ripple delayed by half a period (``make mismatch``) read 64 of 64 at
+       ff_hot; at ss_cold it stopped in ngspice, as the CI ripple run at
+       ss_cold did, so ripple_read stands on ``signoff/pending``.
    * - R6
      - Off current at ff_hot is 10 to 15 times the room-temperature figure, and
        bench cells on the macro's supply would be counted.

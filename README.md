@@ -23,9 +23,10 @@ The macro is hand-written SPICE on the kit's `sg13_lv` devices, one leaf block a
 | `aarom_alatch` | `cells/aarom_alatch.spice` | six static address latches, transparent while LAT is low |
 | `aarom_rowdec` | `cells/aarom_rowdec.spice` | two 2-to-4 predecoders and sixteen NAND3-inverter wordline drivers gated by WLEN |
 | `aarom_coldec` | `cells/aarom_coldec.spice` | column select Y0..Y3 and the selected-bitline precharge PCBc = NAND(PCH, Yc) |
-| `aarom_core` | `cells/aarom_core.spice` (generated) | 16 x 16 cells of 0.40/0.13 um, bitline precharge and 4:1 mux, replica of two cells on RWL into six columns |
+| `aarom_core` | `cells/aarom_core.spice` (generated), drawn by `layout/core.py` | 16 x 16 cells of 0.40/0.13 um, bitline precharge and 4:1 mux, replica of two cells on RWL into six columns |
 | `aarom_sense` | `cells/aarom_sense.spice` | per bit: data-line precharge, clocked sense inverter, latch while SAE is low, Q buffer |
 | `aarom_ctrl` | `cells/aarom_ctrl.spice` | clock input, interlocks, WLEN latch, RWL driver, RDL precharge and detector, SAE pulse |
+| `aarom_decap` | `cells/aarom_decap.spice` | the macro's own supply decoupling, eight thick-oxide NMOS gates of 10/2 um (about 0.5 pF) |
 | `aarom` | `cells/aarom.spice` | the top: the six blocks and the estimated wire loads between them |
 
 Ports of `aarom`: `CLK A0 A1 A2 A3 A4 A5 Q0 Q1 Q2 Q3 VDD VSS`. Word w = 4 x row + column, with A1:A0 the column and A5:A2 the row. A read starts at each rising edge of CLK. Precharge and the address latches open only while CLK, WLEN, SAE and RWL are all low, and SAE ends the read by itself, so the read does not depend on how long CLK stays high.
@@ -53,7 +54,7 @@ The core is drawn (`layout/core.py`, 334.0 um2 by signoff's `aarom_core.area_um2
 | narrow (project) | 10 reads | 10 | ss_cold and ff_hot | extracted array |
 | core_discharge (aarom_core, project) | at most 1.2 ns | 0.26 ns | ss_cold | extracted core, `signoff sim` run while drawing |
 
-The last run ended SIGNOFF FAIL: after the macro got its own supply decoupling (`cells/aarom_decap.spice`, the cure of the margin stalls, `docs/notes/benches-timestep.md`), the ripple and powerup runs at ss_cold stopped in ngspice. Both rows stand on `signoff/pending`. `layout/rules.py` on the drawn core: LU.b largest distance 8.07 um (at most 20), least space beside a wide Metal2 line 0.30 um (at least 0.24), no wide line on the other metals. `make crossings` passed all 36 runs (`docs/records/crossings.md`); `make mismatch` finished all 220 margin runs (`docs/records/mismatch.md`). The whole `.ci/run` took 27 minutes on 8 cores here, with 138 minutes of user CPU time (about 8,300 core-seconds); its spec runs took 1488 s of wall time. The table of run times under CI below is from the run before the core was drawn and is not yet brought up to date.
+The last run ended SIGNOFF FAIL: after the macro got its own supply decoupling (`cells/aarom_decap.spice`, the cure of the margin stalls, `docs/notes/benches-timestep.md`), the ripple and powerup runs at ss_cold stopped in ngspice. Both rows stand on `signoff/pending`. `layout/rules.py` on the drawn core: LU.b largest distance 8.07 um (at most 20), least space beside a wide Metal2 line 0.30 um (at least 0.24), no wide line on the other metals. `make crossings` passed all 36 runs (`docs/records/crossings.md`); `make mismatch` finished all 220 margin runs (`docs/records/mismatch.md`). The whole `.ci/run` took 27 minutes on 8 cores here, with 138 minutes of user CPU time.
 
 ## Commands
 
@@ -62,30 +63,32 @@ The last run ended SIGNOFF FAIL: after the macro got its own supply decoupling (
 | `make read` | the main job: simulates the macro reading all 64 words at typical and prints each word against its stored value |
 | `make test` | the tests: pytest, `layout/rules.py` on the drawn core, `signoff run` on `signoff/aarom_core.toml` and `signoff/aarom.toml`, then prints `signoff/pending` |
 
-`make leakage` writes the off current of each array device type at ff_hot to `docs/records/leakage.md`. Each block has its own bench in `benches/blocks/`, run at one corner with `python3 benches/blocks/run.py benches/blocks/DECK.sp CORNER`.
+`make crossings` runs each block's shortest bench and the access bench at the crossings on the extracted core (`docs/records/crossings.md`), `make mismatch` runs 100 margin samples at each state's worst corner and the review runs R4 and R5 (`docs/records/mismatch.md`), `make rules` measures LU.b and the wide-metal spacing on the drawn core, and `make leakage` writes the off current of each array device type at ff_hot to `docs/records/leakage.md`. Each block has its own bench in `benches/blocks/`, run at one corner with `python3 benches/blocks/run.py benches/blocks/DECK.sp CORNER`.
 
 The project needs `signoff`, the sign-off command installed on these machines, with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Only its last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything failing is on `signoff/pending`, which lists every row not yet met and every part not yet built. The configuration is of kind `models`, so signoff does not check that each corner is present, that the blocks are transistors, or that a post script's figure comes from a simulation. The decks instantiate `aarom` from `cells/aarom.spice`, whose blocks are all transistor netlists, and every figure is printed from that deck's own run.
 
 ## CI
 
-`.ci/run` installs the Python packages of `requirements.txt` and runs `make test`, which builds the array netlist and the stimulus, runs pytest, runs `signoff run signoff/aarom.toml`, and prints `signoff/pending`. CI fails on SIGNOFF FAIL or ERROR and on any pytest failure.
+`.ci/run` installs the Python packages of `requirements.txt` and runs `make test`, which builds the array netlist, the core's GDS and the stimulus, runs pytest, measures the two layout rules with `layout/rules.py`, runs `signoff run` on `signoff/aarom_core.toml` and then on `signoff/aarom.toml`, and prints `signoff/pending`. CI fails on SIGNOFF FAIL or ERROR, on a failed rule and on any pytest failure.
 
-The whole signoff run took 22 minutes on 8 cores here. Each run is one ngspice process on one thread, and signoff runs them side by side. Times are the wall time of each run in that whole run, with eight runs sharing the cores.
+Each run is one ngspice process on one thread, and signoff runs them side by side. The times below are the wall time of each run in the last clean-clone run of `.ci/run` on 8 cores, with eight runs sharing the cores, so their sum is close to the core-seconds spent. That run took 27 minutes in all.
 
-| bench | simulated | corners | runs | time a run |
-|---|---|---|---|---|
-| ripple | 164 reads, 1.65 us, steps of at most 0.2 ns | ss_cold, ff_hot | 2 | 630 to 645 s |
-| powerup | five cases, two with a 10 us ramp | ss_cold, ff_hot | 2 | 430 to 490 s |
-| readall | 64 reads, 0.65 us | all five | 5 | 210 to 280 s |
-| margin | 18 reads and a DC trip sweep | all five, 10 samples each | 50 | 50 to 160 s |
-| energy | 34 reads | tt | 1 | 133 s |
-| access | 13 reads | all five | 5 | 50 to 75 s |
-| runt | 10 reads | ss_cold, ff_hot | 2 | 40 to 60 s |
-| narrow | 10 reads | ss_cold, ff_hot | 2 | 35 to 50 s |
-| standby | 6 us, CLK held low | ff_hot | 1 | 50 s |
+| bench | simulated | corners | runs | time a run | core-seconds |
+|---|---|---|---|---|---|
+| margin | 18 reads and a DC trip sweep | all five, 10 samples each | 50 | 69 to 133 s | 4,440 |
+| readall | 64 reads, 0.65 us | all five | 5 | 220 to 277 s | 1,230 |
+| ripple | 164 reads, 1.65 us, steps of at most 0.2 ns | ss_cold, ff_hot | 2 | 766 s (ss_cold stopped at 325 s) | 1,090 |
+| powerup | five cases, two with a 10 us ramp | ss_cold, ff_hot | 2 | 401 to 491 s | 890 |
+| access | 13 reads | all five | 5 | 59 to 68 s | 310 |
+| access, circuit fault | 13 reads on the faulty copy | all five | 5 | about 60 s | about 300 |
+| energy | 34 reads | tt | 1 | 112 s | 110 |
+| runt | 10 reads | ss_cold, ff_hot | 2 | 39 to 44 s | 80 |
+| narrow | 10 reads | ss_cold, ff_hot | 2 | 36 to 40 s | 80 |
+| standby | 6 us, CLK held low | ff_hot | 1 | 49 s | 50 |
+| aarom_core: DRC, LVS, extraction, core row, layout fault | 2 reads on the core alone | all five | 5 | under 10 s | about 50 |
 
-A whole-macro read costs 3 to 4 s of one core at 100 MHz (a `readall` run at tt alone took about 180 s for 64 reads). The benches list the longest runs first, so that the two ripple runs start at once. Longer sweeps (more mismatch samples at the worst corner, the crossings of corners for each block's bench, the ripple delayed by half a period) are not in CI and are not run yet.
+That is about 8,600 core-seconds, against a budget of 12,000 (30 minutes on 8 cores, 100 minutes on 2). A whole-macro read costs 3 to 4 s of one core at 100 MHz. The benches list the longest runs first. Longer sweeps are make targets outside CI: `make crossings` (36 runs, about 37 core-minutes) and `make mismatch` (220 margin runs and two ripple runs, about 6 core-hours).
 
 ## Layout of the project
 
-`cells/` blocks, `rom/` the stored pattern and its programming script, `benches/` the decks and their stimulus (`benches/stimulus.py`), `benches/blocks/` the block benches, `model/` the read and margin measurements, `signoff/` the configuration, the locked limits and the pending list, `tests/` pytest with `tests/cases/` (inputs written here), `docs/notes/` one design failure a note, `docs/records/` recorded runs, `doc/design_review.rst` the review table.
+`cells/` blocks, `layout/` the core's drawing script, its plot and the rules script, `rom/` the stored pattern and its programming script, `benches/` the decks and their stimulus (`benches/stimulus.py`), `benches/blocks/` the block benches, `model/` the read and margin measurements, `signoff/` the configuration, the locked limits and the pending list, `tests/` pytest with `tests/cases/` (inputs written here) and `tests/faults/` (the planted faults), `docs/notes/` one design failure a note, `docs/records/` recorded runs, `doc/design_review.rst` the review table.
