@@ -35,7 +35,7 @@ The stored pattern has one hex digit a line, word 0 first, 64 lines. The default
 
 ## Results
 
-The core is drawn (`layout/core.py`, 334.0 um2 by signoff's `aarom_core.area_um2`, against 600 um2 in the plan) and every macro bench simulates its extraction; the other blocks are schematics with estimated wire loads. The core's extracted wires are plain capacitors and do not follow the capacitance corner. Figures come from the last clean-clone run of `.ci/run` (both configurations, SIGNOFF PASS for aarom_core and SIGNOFF FAIL for aarom, see below). Worst means the worst over the row's corners.
+The core is drawn (`layout/core.py`, 334.0 um2 by signoff's `aarom_core.area_um2`, against 600 um2 in the plan) and every macro bench simulates its extraction; the other blocks are schematics with estimated wire loads. The core's extracted wires are plain capacitors and do not follow the capacitance corner. Figures come from the last clean-clone run of `.ci/run` (both configurations: SIGNOFF PASS for aarom_core, SIGNOFF OPEN for aarom). Worst means the worst over the row's corners.
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ The core is drawn (`layout/core.py`, 334.0 um2 by signoff's `aarom_core.area_um2
 | narrow (project) | 10 reads | 10 | ss_cold and ff_hot | extracted array |
 | core_discharge (aarom_core, project) | at most 1.2 ns | 0.26 ns | ss_cold | extracted core, `signoff sim` run while drawing |
 
-The last run ended SIGNOFF FAIL: after the macro got its own supply decoupling (`cells/aarom_decap.spice`, the cure of the margin stalls, `docs/notes/benches-timestep.md`), the ripple and powerup runs at ss_cold stopped in ngspice. Both rows stand on `signoff/pending`. `layout/rules.py` on the drawn core: LU.b largest distance 8.07 um (at most 20), least space beside a wide Metal2 line 0.30 um (at least 0.24), no wide line on the other metals. `make crossings` passed all 36 runs (`docs/records/crossings.md`); `make mismatch` finished all 220 margin runs (`docs/records/mismatch.md`). The whole `.ci/run` took 27 minutes on 8 cores here, with 138 minutes of user CPU time.
+In the runs on the extracted core, the ripple and powerup runs at ss_cold stop in ngspice ('timestep too small'), so ripple_read and powerup, met in earlier runs on the schematic core, stand on `signoff/pending` with the two model rows. The margin stalls were cured by the macro's own supply decoupling (`cells/aarom_decap.spice`); the powerup stop also comes without it, and what was tried on both is in `docs/notes/benches-timestep.md`. `layout/rules.py` on the drawn core: LU.b largest distance 8.07 um (at most 20), least space beside a wide Metal2 line 0.30 um (at least 0.24), no wide line on the other metals. `make crossings` passed all 36 runs (`docs/records/crossings.md`); `make mismatch` finished all 220 margin runs (`docs/records/mismatch.md`). The last whole `.ci/run` took 29 minutes on 8 cores here, with 153 minutes of user CPU time.
 
 ## Commands
 
@@ -71,7 +71,7 @@ The project needs `signoff`, the sign-off command installed on these machines, w
 
 `.ci/run` installs the Python packages of `requirements.txt` and runs `make test`, which builds the array netlist, the core's GDS and the stimulus, runs pytest, measures the two layout rules with `layout/rules.py`, runs `signoff run` on `signoff/aarom_core.toml` and then on `signoff/aarom.toml`, and prints `signoff/pending`. CI fails on SIGNOFF FAIL or ERROR, on a failed rule and on any pytest failure.
 
-Each run is one ngspice process on one thread, and signoff runs them side by side. The times below are the wall time of each run in the last clean-clone run of `.ci/run` on 8 cores, with eight runs sharing the cores, so their sum is close to the core-seconds spent. That run took 27 minutes in all.
+Each run is one ngspice process on one thread, and signoff runs them side by side. The times below are the wall time of each run in the last clean-clone run of `.ci/run` on 8 cores, with eight runs sharing the cores, so their sum is close to the core-seconds spent. The first such run took 27 minutes in all, the last 29.
 
 | bench | simulated | corners | runs | time a run | core-seconds |
 |---|---|---|---|---|---|
