@@ -151,7 +151,7 @@ def main():
               "|---|---|---|---|---|---|---|---|"]
     for state, corner in ((0, args.zero), (1, args.one)):
         values, seconds, folder, samples = runs[corner]
-        stats, missing = summary(values[state], args.samples if corner in (args.zero, args.one) else samples)
+        stats, missing = summary(values[state], args.samples)
         for sample in missing:
             failures.append(f"margin_{state} {corner} sample {sample}: {stopped(folder, corner, sample)}")
         if stats is None:

@@ -5,7 +5,7 @@
 * charge of its own on the rails, vdd followed every gate that switched and the
 * transient stalled there (docs/notes/benches-timestep.md). thick oxide: 80 um2 of
 * lv gate leaked 0.33 uA at ff_hot, and the kit's mim, with its series resistor,
-* slowed every run by a fifth
+* slowed the stalled margin run by about a fifth
 xdc0 VSS VDD VSS VSS sg13_hv_nmos w=10u l=2u
 xdc1 VSS VDD VSS VSS sg13_hv_nmos w=10u l=2u
 xdc2 VSS VDD VSS VSS sg13_hv_nmos w=10u l=2u

@@ -100,7 +100,7 @@ def netlist(words, source):
         for row in range(ROWS):
             lines.append(f"xr{row}_{column} RBL VSS VSS VSS sg13_lv_nmos {CELL}")
 
-    lines.append(f"* replica row: {REPLICA_CELLS} cells discharge {REPLICA_COLUMNS} columns, so rdl trips after a 0.58x cell's data line")
+    lines.append(f"* replica row: {REPLICA_CELLS} cells discharge {REPLICA_COLUMNS} columns, so rdl trips after a 0.66x cell's data line on the drawn core")
     for column in range(REPLICA_COLUMNS):
         drain = "RBL" if column < REPLICA_CELLS else f"DRR_{column}"
         lines.append(f"xrr_{column} {drain} RWL VSS VSS sg13_lv_nmos {CELL}")

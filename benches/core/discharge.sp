@@ -48,16 +48,8 @@ xbsaeb SAEB HIGH VDD VSS sg13g2_buf_2
 xcore WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL PCB0 PCB1 PCB2 PCB3 PCBR
 + Y0 Y1 Y2 Y3 DL0 DL1 DL2 DL3 RDL VDD VSS aarom_core
 xsense DL0 DL1 DL2 DL3 PDB SAE SAEB Q0 Q1 Q2 Q3 VDD VSS aarom_sense
-* rdl carries a data line's load: a copy of the sense input
-xrdlload RDL PDB SAE SAEB RQ VDD VSS aarom_core_rdl_load
-
-.subckt aarom_core_rdl_load RDL PDB SAE SAEB RQ VDD VSS
-xpd RDL PDB VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-xsp SP RDL VDD VDD sg13_lv_pmos w=1.00u l=0.13u
-xsep RQ SAEB SP VDD sg13_lv_pmos w=1.00u l=0.13u
-xsen RQ SAE SM VSS sg13_lv_nmos w=0.40u l=0.13u
-xsn SM RDL VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-.ends
+* rdl carries a data line's load: a second sense row, its other inputs only precharged
+xrdlsense RDL RDL1 RDL2 RDL3 PDB SAE SAEB RQ0 RQ1 RQ2 RQ3 VDD VSS aarom_sense
 
 .option method=gear rshunt=1e12
 .save v(VDD_SOURCE) v(WL0) v(WL15) v(RWL) v(DL0) v(DL1) v(DL2) v(DL3) v(RDL) v(PCB0)

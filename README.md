@@ -52,7 +52,7 @@ The core is drawn (`layout/core.py`, 334.0 um2 by signoff's `aarom_core.area_um2
 | powerup (project) | 25 reads | ss_cold run stopped in ngspice | | extracted array, pending |
 | runt (project) | 8 reads | 8 | ss_cold and ff_hot | extracted array |
 | narrow (project) | 10 reads | 10 | ss_cold and ff_hot | extracted array |
-| core_discharge (aarom_core, project) | at most 1.2 ns | 0.26 ns | ss_cold | extracted core, `signoff sim` run while drawing |
+| core_discharge (aarom_core, project) | at most 1.2 ns | 0.26 ns | ss_cold | extracted core |
 
 In the runs on the extracted core, the ripple and powerup runs at ss_cold stop in ngspice ('timestep too small'), so ripple_read and powerup, met in earlier runs on the schematic core, stand on `signoff/pending` with the two model rows. The margin stalls were cured by the macro's own supply decoupling (`cells/aarom_decap.spice`); the powerup stop also comes without it, and what was tried on both is in `docs/notes/benches-timestep.md`. `layout/rules.py` on the drawn core: LU.b largest distance 8.07 um (at most 20), least space beside a wide Metal2 line 0.30 um (at least 0.24), no wide line on the other metals. `make crossings` passed all 36 runs (`docs/records/crossings.md`); `make mismatch` finished all 220 margin runs (`docs/records/mismatch.md`). The last whole `.ci/run` took 29 minutes on 8 cores here, with 153 minutes of user CPU time.
 
@@ -71,23 +71,23 @@ The project needs `signoff`, the sign-off command installed on these machines, w
 
 `.ci/run` installs the Python packages of `requirements.txt` and runs `make test`, which builds the array netlist, the core's GDS and the stimulus, runs pytest, measures the two layout rules with `layout/rules.py`, runs `signoff run` on `signoff/aarom_core.toml` and then on `signoff/aarom.toml`, and prints `signoff/pending`. CI fails on SIGNOFF FAIL or ERROR, on a failed rule and on any pytest failure.
 
-Each run is one ngspice process on one thread, and signoff runs them side by side. The times below are the wall time of each run in the last clean-clone run of `.ci/run` on 8 cores, with eight runs sharing the cores, so their sum is close to the core-seconds spent. The first such run took 27 minutes in all, the last 29.
+Each run is one ngspice process on one thread, and signoff runs them side by side. The times below are the wall time of each run in the last clean-clone run of `.ci/run` on 8 cores, with eight runs sharing the cores, so their sum is close to the core-seconds spent. That run took 29 minutes in all, with 153 minutes of user CPU time.
 
 | bench | simulated | corners | runs | time a run | core-seconds |
 |---|---|---|---|---|---|
-| margin | 18 reads and a DC trip sweep | all five, 10 samples each | 50 | 69 to 133 s | 4,440 |
-| readall | 64 reads, 0.65 us | all five | 5 | 220 to 277 s | 1,230 |
-| ripple | 164 reads, 1.65 us, steps of at most 0.2 ns | ss_cold, ff_hot | 2 | 766 s (ss_cold stopped at 325 s) | 1,090 |
-| powerup | five cases, two with a 10 us ramp | ss_cold, ff_hot | 2 | 401 to 491 s | 890 |
-| access | 13 reads | all five | 5 | 59 to 68 s | 310 |
-| access, circuit fault | 13 reads on the faulty copy | all five | 5 | about 60 s | about 300 |
-| energy | 34 reads | tt | 1 | 112 s | 110 |
-| runt | 10 reads | ss_cold, ff_hot | 2 | 39 to 44 s | 80 |
-| narrow | 10 reads | ss_cold, ff_hot | 2 | 36 to 40 s | 80 |
-| standby | 6 us, CLK held low | ff_hot | 1 | 49 s | 50 |
+| margin | 18 reads and a DC trip sweep | all five, 10 samples each | 50 | 66 to 130 s | 4,700 |
+| readall | 64 reads, 0.65 us | all five | 5 | 226 to 277 s | 1,220 |
+| ripple | 164 reads, 1.65 us, steps of at most 0.2 ns | ss_cold, ff_hot | 2 | 858 s (ss_cold stopped after 345 s) | 1,200 |
+| powerup | five cases, two with a 10 us ramp | ss_cold, ff_hot | 2 | 428 to 547 s (ss_cold stopped) | 980 |
+| access | 13 reads | all five | 5 | 55 to 61 s | 290 |
+| access, circuit fault | 13 reads on the faulty copy | all five | 5 | about 60 s (69 s for the five together) | about 300 |
+| energy | 34 reads | tt | 1 | 141 s | 140 |
+| runt | 10 reads | ss_cold, ff_hot | 2 | 50 to 56 s | 110 |
+| narrow | 10 reads | ss_cold, ff_hot | 2 | 42 to 47 s | 90 |
+| standby | 6 us, CLK held low | ff_hot | 1 | 61 s | 60 |
 | aarom_core: DRC, LVS, extraction, core row, layout fault | 2 reads on the core alone | all five | 5 | under 10 s | about 50 |
 
-That is about 8,600 core-seconds, against a budget of 12,000 (30 minutes on 8 cores, 100 minutes on 2). A whole-macro read costs 3 to 4 s of one core at 100 MHz. The benches list the longest runs first. Longer sweeps are make targets outside CI: `make crossings` (36 runs, about 37 core-minutes) and `make mismatch` (220 margin runs and two ripple runs, about 6 core-hours).
+That is about 9,100 core-seconds (the two stopped runs would add a few hundred more if they ran through), against a budget of 12,000 (30 minutes on 8 cores, 100 minutes on 2). A whole-macro read costs 3 to 4 s of one core at 100 MHz. The benches list the longest runs first. Longer sweeps are make targets outside CI: `make crossings` (36 runs, about 37 core-minutes) and `make mismatch` (220 margin runs and two ripple runs, about 6 core-hours).
 
 ## Layout of the project
 
