@@ -8,7 +8,7 @@ JOBS ?= 8
 MISMATCH_ZERO ?= fs_cold
 MISMATCH_ONE ?= sf_hot
 
-.PHONY: all build stimulus read test pytest signoff pending leakage extract rules crossings mismatch layout-plot clean
+.PHONY: all build stimulus read test pytest signoff pending leakage extract rules crossings mismatch phases layout-plot clean
 
 all: build
 
@@ -55,6 +55,10 @@ crossings: extract
 # 100 margin samples at each state's worst corner, and the review runs R4 and R5, recorded
 mismatch: extract
 	$(PYTHON) benches/mismatch.py --zero $(MISMATCH_ZERO) --one $(MISMATCH_ONE) --jobs $(JOBS) --record docs/records/mismatch.md
+
+# the ripple bench at four phases and the powerup bench at every corner, recorded
+phases: extract stimulus
+	$(PYTHON) benches/phases.py --core extracted --jobs $(JOBS) --record docs/records/phases.md
 
 layout-plot: build/gds/aarom_core.gds
 	$(PYTHON) layout/plot.py

@@ -23,6 +23,10 @@ srdl xdut.rdl 0 FORCE 0 forcing
 .model forcing sw vt={vdd/2} vh=0.05 ron=10 roff=1e12
 
 .include $ROOT/benches/options.inc
+* the step control held to trtol 1 (7 by default): in the 10 us ramp at ss_cold a 1 ns step
+* carried the row predecoders through their switching at 0.80 V, Newton failed there, and
+* ngspice restarts the kit's devices (OSDI) from the failed iterate, so no cut step recovered
+.option trtol=1
 .save v(CLK) v(Q0) v(Q1) v(Q2) v(Q3)
 
 * cases: 10 ns ramp, CLK high; 10 ns, CLK low; 10 us, CLK high; 10 us, CLK low; forced start

@@ -67,10 +67,13 @@ First review of the plan
      - Missed misreads
      - ``ripple`` adds alternating reads of the all-0 and all-1 words so that
        the ripple phase walks over the cycle (100 reads, see S2).
-     - ``ripple`` at ss_cold and ff_hot (row ripple_read). The rerun with the
-       ripple delayed by half a period (``make mismatch``) read 64 of 64 at
-       ff_hot; at ss_cold it stopped in ngspice, as the CI ripple run at
-       ss_cold did, so ripple_read stands on ``signoff/pending``.
+     - ``ripple`` at ss_cold and ff_hot (row ripple_read). ``make phases``
+       runs the same deck with the ripple delayed by 0, 1/4, 1/2 (the half
+       period of this case) and 3/4 of its period at ss_cold and ff_hot
+       (``docs/records/phases.md``). The half-period run of ``make
+       mismatch`` (``docs/records/mismatch.md``) predates the ripple deck's
+       step control and stopped in ngspice at ss_cold
+       (``docs/notes/benches-timestep.md``).
    * - R6
      - Off current at ff_hot is 10 to 15 times the room-temperature figure, and
        bench cells on the macro's supply would be counted.
@@ -188,16 +191,22 @@ Third review: the corners, the drawn core and the model
        macro now has its own decoupling (``cells/aarom_decap.spice``, eight
        thick-oxide gates, about 0.5 pF); no solver setting was changed.
        ``docs/notes/benches-timestep.md`` has the runs.
+       The ripple and powerup decks stopped after a Newton failure on a long
+       step, from which ngspice does not recover with the kit's OSDI devices;
+       those two decks hold the step control to trtol 1.
      - Every margin run of CI on the extracted core, and ``make mismatch``
-       (220 margin runs and two ripple runs), recorded in
-       ``docs/records/mismatch.md``; ``make crossings`` on the extracted core.
+       (220 margin runs), recorded in ``docs/records/mismatch.md``; ``make
+       crossings`` on the extracted core; ``make phases`` (the ripple deck at
+       four phases at ss_cold and ff_hot, the powerup deck at all five
+       corners), recorded in ``docs/records/phases.md``.
    * - T3
      - New items (the circuit fault, the core's checks, the extraction's
        capacitors, a slower solver) could push CI past 30 minutes on 8 cores.
      - CI over time
      - A budget of core-seconds per bench in the README, from measured runs;
-       the stall's cure is a circuit change that made the stalled run faster,
-       not a tighter solver setting.
+       the margin stall's cure is a circuit change that made the stalled run
+       faster; the step control of the ripple and powerup decks costs the
+       ripple deck about 1.5 times its run time and is kept to those decks.
      - The README's table of run times from the last whole run.
    * - T4
      - A model fault planted in the drawn core changes nothing once every

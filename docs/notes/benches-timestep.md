@@ -55,4 +55,28 @@ The two stalled decks of that run were rerun by hand with the same seed, the dec
 | ideal 0.5 pF capacitor | runs through (750 s) | runs through |
 | four 10 x 10 um kit mim capacitors | stops at 1091.0 ns, node vdd | runs through |
 
-The powerup stop does not come from the decoupling, since the deck without it stops at the same instant; it is new with the extracted core. Both ripple stops fall in the middle of a 1 ns ripple edge (786.3 to 787.3 ns and 1090.7 to 1091.7 ns), away from the sense step. The thick-oxide gates stay, because they are the decoupling that every margin run was proven on; the ripple and powerup stops are the next thing to find, at the ripple edge and at 0.74 of the 10 us ramp with CLK held high.
+The powerup stop does not come from the decoupling, since the deck without it stops at the same instant; it is new with the extracted core. Both ripple stops fall in the middle of a 1 ns ripple edge (786.3 to 787.3 ns and 1090.7 to 1091.7 ns). The thick-oxide gates stay, because they are the decoupling that every margin run was proven on.
+
+## The ripple and powerup stops: a step too long, and no way back
+
+Both stalled decks were rerun by hand with every node saved over the last 10 to 100 ns before the stop (ripple from 780 ns, powerup's 10 us ramp with CLK held high from 7.3 us).
+
+- Ripple at ss_cold: RWL had risen at 786.1 ns, inside the ripple's rising edge (VDD went from 0.98 to 1.08 V over the last 0.5 ns). The steps had grown to 109, 137 and 142 ps over the replica's discharge, so RDL fell from 0.95 to 0.68 and then to 0.17 V in two accepted steps, the four data lines from 0.73 to 0.05 V, and the detector's output had just begun to rise (0.04 to 0.61 V). The next step puts the detector, the SAE driver and the four sense inverters in transition at once, as in the margin stall, but on a VDD that is moving.
+- Powerup at ss_cold: the 10 us ramp is taken in steps of 1 ns (its maximum). At 7.37 us, with VDD at 0.796 V, the row predecoder outputs were switching (one went from 0.09 to 0.24 V in one step) while the address latch outputs still moved towards their levels. The node named, the bench's clock buffer's inner node, sits near 0 V, where the convergence test is tightest (1 uV).
+
+In both, one Newton solve failed on a long step; what needs explaining is why none of the 13 shorter retries, down to 1e-21 s, converged. ngspice's published source explains it (read, not traced in a debugger; the build here is ngspice 45): after a failed solve it cuts the step by 8 and starts the next solve from the failed solve's last iterate. Its built-in devices, the plain capacitor among them, take their first-iteration state from the last accepted point (its predictor mode), but the kit's MOSFETs are OSDI (PSP 103) devices, which ngspice evaluates at the previous iterate in every mode. So each retry starts where the failed one ended, and a shorter step does not bring it back. The hand runs agree: 40 Newton iterations a step instead of 10 stop at the same instant in both decks, and an ideal capacitor on VDD (a built-in device) let the ripple deck through.
+
+Run by hand on the stalled decks (rough times, other runs shared the machine):
+
+| change to the deck | ripple at ss_cold (to 800 ns) | powerup at ss_cold (10 us ramp, to 7.4 us) |
+|---|---|---|
+| none | stops at 786.8 ns (303 s) | stops at 7.369 us (127 s) |
+| 40 Newton iterations a step (itl4) | stops at the same instant (312 s) | stops at the same instant (126 s) |
+| trtol 1 (7 by default) | runs through (573 s) | runs through (127 s) |
+| steps of at most 50 ps | runs through (456 s) | not finished |
+| the trapezoidal rule | runs through (274 s) | runs through (122 s) |
+
+The mend keeps the Newton solve from failing in the first place: the two decks hold the step control to trtol 1, so the step shrinks ahead of a fast edge instead of being cut after a failure. It stays inside those two decks, since they are the ones whose steps are long while the circuit switches (the ripple's 0.2 ns maximum over a whole read sequence, the powerup ramp's 1 ns), and the margin runs are cured by the decoupling. The trapezoidal rule also ran through, but it was one of the five settings that cleared one run and let another stop (first table); trtol 1 is the one that acts on the step length where the circuit switches. It costs the ripple deck about 1.5 times its run time and the powerup deck nothing measurable, since the powerup's steps are held by its maximum step.
+
+The proof is `make phases` (`benches/phases.py`, recorded in `docs/records/phases.md`): the ripple bench at ss_cold and ff_hot with the ripple delayed by 0, 1/4, 1/2 and 3/4 of its period (0 is CI's deck, 1/2 is review case R5), and the powerup bench at all five corners, 13 runs of the committed decks on the extracted core, with CI's own runs beside them.
+
