@@ -7,8 +7,11 @@ JOBS ?= 8
 # the corners of the least margin_0 and margin_1 in the last whole run
 MISMATCH_ZERO ?= fs_cold
 MISMATCH_ONE ?= sf_hot
+# make read CONTENTS=path/to/words.hex [CORNER=ss_cold]: a user's own words
+CONTENTS ?=
+CORNER ?= tt
 
-.PHONY: all build stimulus read test pytest signoff pending leakage extract rules crossings mismatch phases layout-plot clean
+.PHONY: all build stimulus read test pytest signoff pending leakage extract rules crossings mismatch phases compare user-patterns agreement layout-plot clean
 
 all: build
 
@@ -23,10 +26,16 @@ build/gds/aarom_core.gds: layout/core.py rom/program.py rom/contents.hex
 stimulus: benches/stimulus.py rom/contents.hex
 	$(PYTHON) benches/stimulus.py
 
-# the main job: all 64 words at typical on the extracted core, each against its stored value
+# the main job: all 64 words at typical on the extracted core, each against its stored value;
+# with CONTENTS=path, a user's own words on a core drawn and extracted for them in build/user/NAME/
+ifeq ($(strip $(CONTENTS)),)
 read: build
 	signoff sim $(CONFIG) readall --corner tt
-	$(PYTHON) model/reads.py readall --dir $(SIM).readall/spec/readall/tt --vdd 1.2 --show
+	$(PYTHON) benches/reads.py readall --dir $(SIM).readall/spec/readall/tt --vdd 1.2 --show
+else
+read:
+	$(PYTHON) rom/read.py --contents $(CONTENTS) --corner $(CORNER)
+endif
 
 test: build pytest rules signoff pending
 
@@ -59,6 +68,19 @@ mismatch: extract
 # the ripple bench at four phases and the powerup bench at every corner, recorded
 phases: extract stimulus
 	$(PYTHON) benches/phases.py --core extracted --jobs $(JOBS) --record docs/records/phases.md
+
+# rom/read.py on the patterns of tests/cases/user/ and the sign-off pattern, recorded
+user-patterns:
+	$(PYTHON) rom/user_patterns.py record --jobs 2 --record docs/records/user-patterns.md
+
+# the same 64 words synthesized from the kit's standard cells, beside aarom on its energy and readall benches, recorded
+compare: extract stimulus
+	$(PYTHON) benches/compare/compare.py --record docs/records/compare.md
+
+# the model against the macro at tt, and the model without junction capacitance beside it, recorded
+agreement: extract stimulus
+	signoff sim $(CONFIG) agreement --corner tt
+	$(PYTHON) benches/model/agreement.py --compare-only $(SIM).agreement/spec/agreement/tt --vdd 1.2 --record docs/records/agreement.md
 
 layout-plot: build/gds/aarom_core.gds
 	$(PYTHON) layout/plot.py

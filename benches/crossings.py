@@ -89,11 +89,11 @@ BENCHES = [
 
 def judge_access(out, entry):
     result = subprocess.run(
-        [sys.executable, str(ROOT / "model/reads.py"), "access", "--dir", str(out), "--vdd", str(entry["vdd"])],
+        [sys.executable, str(ROOT / "benches/reads.py"), "access", "--dir", str(out), "--vdd", str(entry["vdd"])],
         capture_output=True, text=True, cwd=ROOT,
     )
     if result.returncode != 0:
-        raise ValueError(result.stderr.strip() or "model/reads.py failed")
+        raise ValueError(result.stderr.strip() or "benches/reads.py failed")
     access = figure(result.stdout, r"t_access_ns\s*=\s*(\S+)")
     return access <= 4.0, f"access {access:.2f} ns (at most 4.0)"
 

@@ -28,8 +28,8 @@ sys.path.insert(0, str(ROOT))
 
 from benches import stimulus  # noqa: E402
 from benches.blocks import run  # noqa: E402
-from model import margin, reads  # noqa: E402
-from model.waveform import WaveformError  # noqa: E402
+from benches import margin, reads  # noqa: E402
+from benches.waveform import WaveformError  # noqa: E402
 
 CONFIG = "signoff/aarom.toml"
 CHOSEN_ROWS = (0, 15)
@@ -114,7 +114,7 @@ def late_ripple(corner, out, core):
     seconds = time.monotonic() - start
     if not finished:
         return None, later, seconds, "ngspice stopped"
-    result = subprocess.run([sys.executable, "model/reads.py", "ripple", "--dir", str(folder), "--vdd", str(entry["vdd"])],
+    result = subprocess.run([sys.executable, "benches/reads.py", "ripple", "--dir", str(folder), "--vdd", str(entry["vdd"])],
                             cwd=ROOT, capture_output=True, text=True)
     match = re.search(r"words_ok = (\d+)", result.stdout)
     if result.returncode != 0 or not match:

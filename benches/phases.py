@@ -62,7 +62,7 @@ def one(bench, corner, quarter, out, core):
         stop = re.search(r"(?i)timestep too small.*", (folder / "run.log").read_text())
         return bench, corner, quarter, delay, None, seconds, stop.group(0) if stop else "ngspice stopped"
     name, _ = WANTED[bench]
-    result = subprocess.run([sys.executable, "model/reads.py", bench, "--dir", str(folder), "--vdd", str(entry["vdd"])],
+    result = subprocess.run([sys.executable, "benches/reads.py", bench, "--dir", str(folder), "--vdd", str(entry["vdd"])],
                             cwd=ROOT, capture_output=True, text=True)
     match = re.search(rf"{name} = (\d+)", result.stdout)
     if result.returncode != 0 or not match:
@@ -121,7 +121,7 @@ def main():
                 f"Written by `benches/phases.py --core {args.core}` on {datetime.date.today().isoformat()}. "
                 f"The decks are the committed `benches/ripple.sp` and `benches/powerup.sp`, prepared outside signoff "
                 f"(benches/blocks/run.py) on the {'extracted' if args.core == 'extracted' else 'schematic'} core, "
-                f"with the ripple's delay shifted; the figures are those of `model/reads.py`, as in CI.", ""]
+                f"with the ripple's delay shifted; the figures are those of `benches/reads.py`, as in CI.", ""]
         tail = ["", "## Failures", ""] + ([f"- {failure}" for failure in failures] or ["None: every run finished and met its limit."])
         pathlib.Path(args.record).write_text("\n".join(head + lines + tail) + "\n")
     for failure in failures:

@@ -2,7 +2,7 @@
 """Clock and address sequences of the benches, and the PWL sources that play them.
 
 `python3 benches/stimulus.py` writes build/stim/BENCH.inc for every bench. The
-decks include these files; model/reads.py and model/margin.py take the same
+decks include these files; benches/reads.py and benches/margin.py take the same
 sequences from here to know which word each read should return.
 """
 import pathlib

@@ -102,8 +102,8 @@ First review of the plan
        out one bitline contact (``tests/faults/missing_contact.patch``).
      - signoff's faults check: the column swap fails access_time (5 ns, a
        wrong word counts half a period; tried on a copy at tt first), and the
-       missing contact fails lvs of aarom_core. The model's fault comes with
-       the model.
+       missing contact fails lvs of aarom_core. The model's fault is not
+       planted yet (T4).
    * - R9
      - The CI budget of 30 minutes had no arithmetic behind it.
      - CI over time
@@ -140,7 +140,7 @@ Second review of the plan
        ripple bench judged Q only by the next clock edge. In the trough at
        ss_cold (0.88 V across the macro) the access time grows.
      - Late reads pass
-     - ``model/reads.py`` judges each ripple read as right only if Q holds
+     - ``benches/reads.py`` judges each ripple read as right only if Q holds
        the stored word from 4.0 ns after its CLK rise until the next rise.
      - ``ripple`` at ss_cold and ff_hot; ``tests/test_reads.py`` has a word
        that arrives 4.5 ns after its edge and must fail.
@@ -179,8 +179,14 @@ Third review: the corners, the drawn core and the model
      - Optimistic model
      - The agreement also compares earlier sense instants; sigmas come from
        the kit's mismatch coefficients and threshold-shift sensitivities.
-     - Open: waits for the read-path model (rows model_margin and
-       model_agreement on ``signoff/pending``).
+     - ``agreement`` at tt in CI (row model_agreement) and ``make
+       agreement`` (``docs/records/agreement.md``): the model without junction
+       or gate capacitance on its lines agreed within 2.2 mV at SAE for a
+       stored 0, as the full model did, and missed by 817 mV across the
+       swing. The full model missed too (204.5 mV), so model_agreement stands
+       on ``signoff/pending`` (``docs/notes/model-agreement.md``). Sigmas:
+       ``benches/model/params.py`` reads the kit's delvto coefficients and
+       shifts each device's gate.
    * - T2
      - A solver setting that cleared one stalled margin run let another stop
        in the next whole run, so a met row could turn into a failure.
@@ -214,7 +220,13 @@ Third review: the corners, the drawn core and the model
      - Fault that proves nothing
      - The model's fault goes on the replica path in a block that stays
        schematic (the control's detector).
-     - Open: waits for the model.
+     - Open. The control's detector NMOS at 0.15 um
+       (``tests/faults/replica_detector.patch``), planted by hand on a copy,
+       moved model_margin at ss_cold from 257.5 to 256.9 mV: the row stays
+       met, since a stored 0's data line is near 0 V at SAE even when SAE
+       comes earlier. SAE's NAND NMOS on WLEN in place of DET stopped the
+       model's block run instead of moving its figure. A slip that the row
+       catches is still to be chosen (``signoff/pending``).
    * - T5
      - The core's block bench would simulate the schematic core without its
        wire loads once the core is drawn, and crossings run before the

@@ -4,7 +4,7 @@ import sys
 import pytest
 
 from benches import stimulus
-from model import margin
+from benches import margin
 from tests import synthetic
 
 NS = 1e-9
@@ -49,7 +49,7 @@ def margin_file(path, zero=None, one=None, reads=None, trips=TRIPS):
 
 
 def run(path, *extra):
-    return subprocess.run([sys.executable, "model/margin.py", "--dir", str(path), "--vdd", str(VDD), *extra],
+    return subprocess.run([sys.executable, "benches/margin.py", "--dir", str(path), "--vdd", str(VDD), *extra],
                           capture_output=True, text=True)
 
 

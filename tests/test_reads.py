@@ -36,7 +36,7 @@ def reads_file(path, words, delay=None, wrong=None, runt=False, name="reads.txt"
 
 
 def run(path, bench, *extra):
-    return subprocess.run([sys.executable, "model/reads.py", bench, "--dir", str(path), "--vdd", str(VDD), *extra],
+    return subprocess.run([sys.executable, "benches/reads.py", bench, "--dir", str(path), "--vdd", str(VDD), *extra],
                           capture_output=True, text=True)
 
 

@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
 from benches import stimulus  # noqa: E402
-from model import margin, waveform  # noqa: E402
+from benches import margin, waveform  # noqa: E402
 
 
 def main(folder, out, title):

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Read margin of the macro from the margin bench's waveforms.
 
-usage: model/margin.py [--dir DIR] [--vdd V] [--show]
+usage: benches/margin.py [--dir DIR] [--vdd V] [--show]
 
 The margin deck wrote margin.txt, SAE and DL0..DL3 over the reads of
 benches/stimulus.py's margin sequence, and trip.txt, a DC sweep of the same
@@ -22,8 +22,8 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches import stimulus  # noqa: E402
-from model import waveform  # noqa: E402
-from model.waveform import WaveformError  # noqa: E402
+from benches import waveform  # noqa: E402
+from benches.waveform import WaveformError  # noqa: E402
 
 BITS = 4
 SAE = "v(xdut.sae)"

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Judges the words a bench read against rom/contents.hex.
 
-usage: model/reads.py BENCH [--dir DIR] [--vdd V] [--show]
+usage: benches/reads.py BENCH [--dir DIR] [--vdd V] [--show]
 
 BENCH is one of access, readall, ripple, runt, narrow, powerup. The bench's deck wrote
 reads.txt (powerup: powerup_1.txt ...) with CLK and Q0..Q3; the sequence of
@@ -23,8 +23,8 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from benches import stimulus  # noqa: E402
-from model import waveform  # noqa: E402
-from model.waveform import WaveformError  # noqa: E402
+from benches import waveform  # noqa: E402
+from benches.waveform import WaveformError  # noqa: E402
 
 ACCESS_LIMIT_NS = 4.0
 NANO = 1e-9

@@ -1,0 +1,745 @@
+#!/usr/bin/env python3
+"""Block runs for the read-path model at one corner: writes $SIGNOFF_DIR/params.json.
+
+usage: benches/model/params.py   (as a signoff command, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
+       SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP set; cells aarom_core,
+       aarom_ctrl and aarom_sense)
+
+Every table comes from a deck of benches/model/ run here at the corner, on copies of the device
+lines of $SIGNOFF_NETLIST (the extracted core, the control and sense schematics) or on the
+blocks themselves. SI units, voltages from VSS. Exits non-zero when a run fails or a figure is
+missing.
+"""
+import concurrent.futures
+import json
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from benches.model import netlist, waves  # noqa: E402
+from benches.model.netlist import NetlistError  # noqa: E402
+from benches.model.waves import WaveError  # noqa: E402
+from rom import program  # noqa: E402
+
+DECKS = pathlib.Path(__file__).resolve().parent
+RAIL_OFFSETS = [-0.2, -0.1, 0.0, 0.1, 0.2]
+V_STEP = 0.02
+V_ABOVE = 0.2
+DVT = [-0.15, -0.10, -0.05, 0.0, 0.05, 0.10, 0.15]
+TRIP_STEP = 1e-3
+F_CAP = 1e6
+F_COUPLING = 1e8
+# one read: idle precharge, a CLK rise, the SAE pulse over by t_stop at the slowest rail
+T_CLK = 3e-9
+T_STOP = 12e-9
+T_MAX = 20e-12
+JOBS = 2
+BITLINE = re.compile(r"bl(\d+)$", re.I)
+
+
+class ParamsError(Exception):
+    pass
+
+
+def grid(vdd):
+    """Data-line and bitline voltages, 0 to vdd + 0.2 in 20 mV steps."""
+    count = round((vdd + V_ABOVE) / V_STEP)
+    if abs(count * V_STEP - (vdd + V_ABOVE)) > 1e-9:
+        raise ParamsError(f"vdd + {V_ABOVE} = {vdd + V_ABOVE} V is not on the {V_STEP} V grid")
+    return [round(k * V_STEP, 10) for k in range(count + 1)]
+
+
+def rails(vdd):
+    return [round(vdd + offset, 10) for offset in RAIL_OFFSETS]
+
+
+class Design:
+    """The blocks as signoff supplies them, and the project's own sources they come from."""
+
+    def __init__(self, netlist_path, root=ROOT):
+        text = read(netlist_path)
+        self.netlist_path = pathlib.Path(netlist_path)
+        self.core = netlist.subckt(text, "aarom_core", netlist_path)
+        self.ctrl = netlist.subckt(text, "aarom_ctrl", netlist_path)
+        self.sense = netlist.subckt(text, "aarom_sense", netlist_path)
+        self.schematic = netlist.subckt(read(root / "cells/aarom_core.spice"), "aarom_core", "cells/aarom_core.spice")
+        self.top = netlist.subckt(read(root / "cells/aarom.spice"), "aarom", "cells/aarom.spice")
+        try:
+            self.words = program.read_contents(root / "rom/contents.hex")
+        except program.ContentsError as error:
+            raise ParamsError(str(error)) from None
+        if not self.core.capacitors:
+            raise ParamsError(f"{netlist_path}: aarom_core has no extracted capacitors; is it the extraction?")
+
+    def bitlines(self):
+        """BL0..BL15 as the extracted core names them, each with its bit and column."""
+        found = {}
+        for key, net in self.core.nets().items():
+            match = BITLINE.match(key)
+            if match:
+                found[int(match.group(1))] = net
+        if sorted(found) != list(range(program.BITLINES)):
+            raise ParamsError(f"extracted core has bitlines {sorted(found)}, 0..{program.BITLINES - 1} expected")
+        return {index: found[index] for index in sorted(found)}
+
+    def net(self, name):
+        nets = self.core.nets()
+        if name.lower() not in nets:
+            raise ParamsError(f"extracted core has no net {name}")
+        return nets[name.lower()]
+
+    def cell(self):
+        """A contacted data cell of the extraction, its sizes checked against the schematic."""
+        schematic = {d.size() for d in self.schematic.devices if re.match(r"xc\d+_\d+$", d.name, re.I)}
+        if len(schematic) != 1:
+            raise ParamsError(f"cells/aarom_core.spice: data cells of {len(schematic)} sizes, 1 expected")
+        (size,) = schematic
+        found = [d for d in self.core.devices if re.match(r"wl\d+$", d.gate, re.I)
+                 and any(BITLINE.match(e) for e in d.channel)]
+        if not found:
+            raise ParamsError("extracted core: no data cell on a bitline")
+        for device in found:
+            if not all(math.isclose(a, b, rel_tol=1e-6) for a, b in zip(device.size(), size)):
+                raise ParamsError(f"extracted cell {device.name} is {device.size()}, the schematic's {size}")
+        return found[0], size
+
+    def mux(self):
+        found = [d for d in self.core.devices if re.match(r"y\d+$", d.gate, re.I)]
+        if not found:
+            raise ParamsError("extracted core: no column mux device")
+        if len({d.size() for d in found}) != 1:
+            raise ParamsError("extracted core: column mux devices of more than one size")
+        return found[0]
+
+    def precharge(self):
+        found = [d for d in self.sense.devices if d.gate.lower() == "pdb" and d.touches("DL0")]
+        if len(found) != 1:
+            raise ParamsError(f"aarom_sense: {len(found)} precharge devices on DL0, 1 expected")
+        return found[0]
+
+    def sense_inverter(self):
+        """Bit 0's clocked inverter: its input devices, the enables beside them, the output."""
+        inputs = [d for d in self.sense.devices if d.gate.lower() == "dl0"]
+        kinds = sorted(d.model.lower() for d in inputs)
+        if kinds != ["sg13_lv_nmos", "sg13_lv_pmos"]:
+            raise ParamsError(f"aarom_sense: DL0 drives {kinds}, one NMOS and one PMOS expected")
+        inner = {e.lower() for d in inputs for e in d.channel} - {"vdd", "vss"}
+        enables = [d for d in self.sense.devices if d not in inputs and any(e.lower() in inner for e in d.channel)]
+        outputs = {e.lower() for d in enables for e in d.channel} - inner
+        if len(enables) != 2 or len(outputs) != 1:
+            raise ParamsError("aarom_sense: bit 0's inverter is not an input pair with two enables and one output")
+        return inputs, enables, outputs.pop()
+
+    def n_contacted(self, net):
+        return len([d for d in self.core.devices if d.touches(net) and re.match(r"wl\d+$", d.gate, re.I)])
+
+    def stored_zeros(self, index):
+        return sum(1 for row in range(program.ROWS) if program.stored(self.words, row, index) == 0)
+
+    def top_load(self, net):
+        """The top cell's estimated wire load on `net` (its cparasitic line)."""
+        found = [e for e in self.top.elements if e.model and e.model.lower() == "cparasitic"
+                 and e.nets[0].lower() == net.lower()]
+        if len(found) != 1:
+            raise ParamsError(f"cells/aarom.spice: {len(found)} cparasitic lines on {net}, 1 expected")
+        return found[0]
+
+
+def read(path):
+    try:
+        return pathlib.Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ParamsError(f"{path}: cannot read: {error}") from None
+
+
+def kit_models(header_text):
+    """The kit's model folder, from the header's cornerMOSlv.lib line."""
+    match = re.search(r"(?im)^\.lib\s+(\S+)/cornerMOSlv\.lib\s", header_text)
+    if not match:
+        raise ParamsError("header: no cornerMOSlv.lib line")
+    return pathlib.Path(match.group(1))
+
+
+def vt_coefficient(models, kind):
+    """The kit's threshold mismatch coefficient of sg13_lv_<kind>, in V m.
+
+    sg13g2_moslv_mod_mismatch.lib draws delvto = agauss(0, sg13g2_lv_<kind>_delvto_mm /
+    sqrt(m l w 1e12), 1): one sigma of Vt is the coefficient sg13g2_lv_<kind>_delvto_mm
+    (sg13g2_moslv_mismatch.lib, V um) over sqrt(W L) in um2."""
+    name = f"sg13g2_lv_{kind}_delvto_mm"
+    model = read(models / "sg13g2_moslv_mod_mismatch.lib")
+    if not re.search(rf"delvto='agauss\(0,\s*{name}/sqrt\(m\*l\*w\*1e12\),", model):
+        raise ParamsError(f"sg13g2_moslv_mod_mismatch.lib: delvto is not {name}/sqrt(m*l*w*1e12)")
+    match = re.search(rf"(?im)^\.param\s+{name}\s*=\s*(\S+)", read(models / "sg13g2_moslv_mismatch.lib"))
+    if not match:
+        raise ParamsError(f"sg13g2_moslv_mismatch.lib: no {name}")
+    return netlist.number(match.group(1)) * 1e-6
+
+
+def sigma_vt(coefficient, size):
+    w, l = size
+    return coefficient / math.sqrt(w * l)
+
+
+def positional(device, name, ports):
+    """A device line on the subcircuit ports of `ports`, one per device terminal in order."""
+    params = " ".join(f"{key}={value}" for key, value in device.params.items())
+    return f"{name} {' '.join(ports)} {device.model} {params}"
+
+
+def devices_inc(design, source):
+    """The copies that cell, mux, precharge and trip decks instantiate."""
+    cell, _ = design.cell()
+    mux = design.mux()
+    pre = design.precharge()
+    inputs, enables, out = design.sense_inverter()
+
+    def ends(device, inner):
+        return ["d" if BITLINE.match(device.nets[0]) or device.nets[0].lower() == inner else "s", "g",
+                "d" if BITLINE.match(device.nets[2]) or device.nets[2].lower() == inner else "s", "b"]
+
+    mapping = {"sae": "sae", "saeb": "saeb", "vdd": "vdd", "vss": "vss", out: "out"}
+    inner = {e.lower() for d in inputs for e in d.channel} - {"vdd", "vss"}
+    for net in inner:
+        mapping[net] = "n_" + net
+    lines = [f"* generated by benches/model/params.py from {source}: copies of device lines", ""]
+    lines += [f"* data cell {cell.name} of the extraction, drain on its bitline",
+              ".subckt cell d g s b", positional(cell, "x1", ends(cell, None)), ".ends", ""]
+    lines += [f"* column mux {mux.name} of the extraction, drain on its bitline",
+              ".subckt mux d g s b", positional(mux, "x1", ends(mux, None)), ".ends", ""]
+    lines += [f"* data-line precharge {pre.name} of aarom_sense",
+              ".subckt dlpre d g s b", positional(pre, "x1", ends(pre, "dl0")), ".ends", ""]
+    lines += ["* bit 0's clocked sense inverter of aarom_sense, the nmos input gate on gn, the pmos on gp",
+              ".subckt sinv gn gp out sae saeb vdd vss"]
+    for device in inputs + enables:
+        local = dict(mapping, dl0="gp" if device.model.lower() == "sg13_lv_pmos" else "gn")
+        lines.append(netlist.copy_line(device, f"x{device.name}", local))
+    lines += [".ends", ""]
+    return "\n".join(lines) + "\n"
+
+
+def roles(net, selected, sae=True):
+    """A net's bias in a read: 'vdd', 'vss' or 'follow' (a bitline or data line at the measured
+    voltage), or None for a net of the copy's own. `selected` is the column whose Y is high;
+    `sae` whether the sense inverter is enabled."""
+    key = net.lower()
+    if key in ("sae", "saeb"):
+        return "vdd" if (key == "sae") == sae else "vss"
+    if key in ("vdd", "pdb", "pcbr") or re.match(r"pcb\d+$", key):
+        return "vdd"
+    if key in ("vss", "0", "rwl") or re.match(r"wl\d+$", key):
+        return "vss"
+    match = re.match(r"y(\d+)$", key)
+    if match:
+        return "vdd" if selected is None or int(match.group(1)) == selected else "vss"
+    if BITLINE.match(key) or key in ("rbl", "rdl") or re.match(r"dl\d+$", key):
+        return "follow"
+    return None
+
+
+class Measured:
+    """One measured net: its copies from each block, its wire and top load."""
+
+    def __init__(self, name, tag, parts, wire, top=None, sae=True):
+        self.name, self.tag, self.parts, self.wire, self.top, self.sae = name, tag, parts, wire, top, sae
+
+
+def measured_nets(design, idle=False):
+    """Bitlines and RBL (their own column selected), data lines and RDL (column 0 selected);
+    with `idle`, the data lines again with the sense inverters off (SAE low)."""
+    nets = []
+    for index, net in design.bitlines().items():
+        column = index % program.COLUMNS
+        nets.append(Measured(f"BL{index}", f"bl{index}", [(design.core, net, column)], design.core.wire(net)))
+    rbl = design.net("RBL")
+    nets.append(Measured("RBL", "rbl", [(design.core, rbl, None)], design.core.wire(rbl)))
+    for bit in range(program.BITS):
+        dl = design.net(f"DL{bit}")
+        nets.append(Measured(f"DL{bit}", f"dl{bit}", [(design.core, dl, 0), (design.sense, f"DL{bit}", 0)],
+                             design.core.wire(dl), design.top_load(f"DL{bit}")))
+    rdl = design.net("RDL")
+    nets.append(Measured("RDL", "rdl", [(design.core, rdl, None), (design.ctrl, "RDL", None)],
+                         design.core.wire(rdl), design.top_load("RDL")))
+    if idle:
+        for bit in range(program.BITS):
+            dl = design.net(f"DL{bit}")
+            nets.append(Measured(f"DL{bit}", f"dl{bit}i", [(design.core, dl, 0), (design.sense, f"DL{bit}", 0)],
+                                 design.core.wire(dl), design.top_load(f"DL{bit}"), sae=False))
+    return nets
+
+
+def copy_lines(block, net, node, selected, nodes, tag, sae=True):
+    def bias(other):
+        role = roles(other, selected, sae)
+        return None if role is None else nodes[role]
+
+    return netlist.copies(block, net, node, bias, f"{tag}_{block.name.lower()}")
+
+
+def wire_lines(block, net, node, selected, nodes, tag):
+    """The extracted capacitors on `net`, each to its other net's bias (a floating or unknown
+    net to vss)."""
+    lines = []
+    for cap in block.capacitors:
+        ends = [e.lower() for e in cap.nets]
+        if ends.count(net.lower()) != 1:
+            continue
+        other = cap.nets[1] if ends[0] == net.lower() else cap.nets[0]
+        role = roles(other, selected)
+        lines.append(f"c{tag}_{cap.name} {node} {nodes[role] if role else '0'} {cap.value:.6g}")
+    return lines
+
+
+def top_line(element, node, tag, nodes):
+    role = roles(element.nets[1], None)
+    params = " ".join(f"{k}={v}" for k, v in element.params.items())
+    return f"x{tag}_top {node} {nodes[role] if role else '0'} cparasitic {params}"
+
+
+def caps_inc(design, source):
+    nodes = {"vdd": "rail", "vss": "0", "follow": "fol"}
+    lines = [f"* generated by benches/model/params.py from {source}: each measured net's devices,",
+             "* copied with their extracted parameters, and its capacitors", "",
+             "vrail rail 0 {vdd}", "vfollow fol 0 0", ""]
+    saves = []
+    for item in measured_nets(design, idle=True):
+        node = f"m_{item.tag}"
+        sensed = any(block is design.sense for block, _, _ in item.parts)
+        lines.append(f"* {item.name}" + (f", sense inverter {'on' if item.sae else 'off'}" if sensed else ""))
+        lines.append(f"vm_{item.tag} {node} fol dc 0 ac 1")
+        saves.append(f"i(vm_{item.tag})")
+        for block, net, selected in item.parts:
+            lines += copy_lines(block, net, node, selected, nodes, item.tag, item.sae)
+        lines += wire_lines(design.core, item.parts[0][1], node, item.parts[0][2], nodes, item.tag)
+        if item.top is not None:
+            lines.append(top_line(item.top, node, item.tag, nodes))
+            lines.append(f"vm_top_{item.tag} mt_{item.tag} fol dc 0 ac 1")
+            lines.append(top_line(item.top, f"mt_{item.tag}", f"t{item.tag}", nodes))
+            saves.append(f"i(vm_top_{item.tag})")
+        lines.append("")
+    lines.append(".save " + " ".join(saves))
+    return "\n".join(lines) + "\n"
+
+
+def coupling_inc(design, source):
+    nodes = {"vdd": "sup", "vss": "0", "follow": "fix"}
+    lines = [f"* generated by benches/model/params.py from {source}: each measured net's devices and",
+             "* capacitors, nets driven high on the supply, bitlines and data lines held at the rail", "",
+             "vsup sup 0 dc {vdd} ac 1", "vfix fix 0 {vdd}", ""]
+    saves = []
+    for item in measured_nets(design):
+        node = f"m_{item.tag}"
+        lines.append(f"* {item.name}")
+        lines.append(f"lfeed_{item.tag} {node} fix 1e3")
+        saves.append(f"v({node})")
+        for block, net, selected in item.parts:
+            lines += copy_lines(block, net, node, selected, nodes, item.tag)
+        lines += wire_lines(design.core, item.parts[0][1], node, item.parts[0][2], nodes, item.tag)
+        if item.top is not None:
+            lines.append(top_line(item.top, node, item.tag, nodes))
+        lines.append("")
+    lines.append(".save " + " ".join(saves))
+    return "\n".join(lines) + "\n"
+
+
+def loads_inc(design, deck_text, source):
+    """The top cell's wire loads on the nets of the sae deck."""
+    nets = set()
+    for line in netlist.logical_lines(deck_text):
+        if line[0] in "xX":
+            nets.update(n.lower() for n in netlist.Element(line).nets)
+    lines = [f"* generated by benches/model/params.py: the wire loads of {source} on this deck's nets"]
+    for element in design.top.elements:
+        if element.model and element.model.lower() == "cparasitic" and element.nets[0].lower() in nets:
+            lines.append(element.line)
+    return "\n".join(lines) + "\n"
+
+
+def header(signoff_header, extra):
+    return ("* generated by benches/model/params.py: the corner's header and this run's parameters\n"
+            f".include {signoff_header}\n.options num_threads=1\n" + "".join(f"{line}\n" for line in extra))
+
+
+def include(path):
+    return f"* generated by benches/model/params.py\n.include {path}\n"
+
+
+def spiceinit(models):
+    kit = models.parents[2]
+    text = read(kit / "libs.tech/ngspice/.spiceinit")
+    lines = [line.strip() for line in text.splitlines() if line.strip().lower().startswith("osdi")]
+    if not lines:
+        raise ParamsError("the kit's .spiceinit loads no osdi models")
+    lines = [line.replace("$PDK_ROOT/$PDK", str(kit)) for line in lines]
+    return "* generated by benches/model/params.py from the kit's .spiceinit\nset num_threads=1\n" + "\n".join(lines) + "\n"
+
+
+FAILED = re.compile(r"(?im)^\s*error|simulation interrupted|no simulations run|timestep too small|aborted")
+
+
+def simulate(folder, deck, files):
+    """Run one deck in a fresh folder of its own; returns its wall time."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    for name, text in files.items():
+        (folder / name).write_text(text)
+    (folder / "run.sp").write_text(read(DECKS / deck))
+    start = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    seconds = time.monotonic() - start
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or FAILED.search(log):
+        raise ParamsError(f"{deck} failed in {folder}, see run.log")
+    return seconds
+
+
+def on_grid(values, expected, what, tolerance=1e-6):
+    if len(values) != len(expected) or any(abs(a - b) > tolerance for a, b in zip(values, expected)):
+        raise ParamsError(f"{what}: swept points do not match the grid ({len(values)} against {len(expected)})")
+
+
+def constant(values, expected, what, tolerance=1e-6):
+    if any(abs(v - expected) > tolerance for v in values):
+        raise ParamsError(f"{what}: held at {values[0]:.6g} V, {expected:.6g} V expected")
+
+
+def sig(value):
+    if not math.isfinite(value):
+        raise ParamsError("a figure is not finite")
+    return float(f"{value:.6g}")
+
+
+def cell_tables(folder, rail_list, v):
+    current = [[None] * len(rail_list) for _ in DVT]
+    off = []
+    for k, rail in enumerate(rail_list):
+        data = waves.table(folder / f"cell_{k}.txt")
+        on_grid(data["v(d)"], v, f"cell rail {k}")
+        constant(data["v(g)"], rail, f"cell gate, rail {k}")
+        for n in range(len(DVT)):
+            current[n][k] = [sig(x) for x in data[f"i(va{n})"]]
+        off.append([sig(x) for x in data["i(vaoff)"]])
+    return current, off
+
+
+def mux_tables(folder, gates, v):
+    result = []
+    for k, gate in enumerate(gates):
+        data = waves.table(folder / f"mux_{k}.txt")
+        constant(data["v(g)"], gate, f"mux gate {k}")
+        if len(data["v(b)"]) != len(v) ** 2:
+            raise ParamsError(f"mux gate {k}: {len(data['v(b)'])} points, {len(v) ** 2} expected")
+        table = [[None] * len(v) for _ in v]
+        for vb, vd, i in zip(data["v(b)"], data["v(dl)"], data["i(va)"]):
+            row, column = round(vb / V_STEP), round(vd / V_STEP)
+            if abs(row * V_STEP - vb) > 1e-6 or abs(column * V_STEP - vd) > 1e-6:
+                raise ParamsError(f"mux gate {k}: point ({vb}, {vd}) off the grid")
+            table[row][column] = sig(i)
+        if any(x is None for line in table for x in line):
+            raise ParamsError(f"mux gate {k}: the table has holes")
+        result.append(table)
+    return result
+
+
+def precharge_tables(folder, rail_list, v):
+    result = []
+    for k, rail in enumerate(rail_list):
+        data = waves.table(folder / f"precharge_{k}.txt")
+        on_grid(data["v(dl)"], v, f"precharge rail {k}")
+        constant(data["v(r)"], rail, f"precharge rail {k}")
+        result.append([sig(x) for x in data["i(va)"]])
+    return result
+
+
+def trip_tables(folder, rail_list):
+    vn = [[None] * len(rail_list) for _ in DVT]
+    vp = [[None] * len(rail_list) for _ in DVT]
+    for k, rail in enumerate(rail_list):
+        data = waves.table(folder / f"trip_{k}.txt")
+        constant(data["v(r)"], rail, f"trip rail {k}")
+        sweep = data["v(in)"]
+        if abs(sweep[0]) > 1e-9 or abs(sweep[-1] - rail) > 1e-6:
+            raise ParamsError(f"trip rail {k}: the sweep does not run from 0 to the rail")
+        for n in range(len(DVT)):
+            vn[n][k] = sig(waves.trip_point(sweep, data[f"v(on{n})"]))
+            vp[n][k] = sig(waves.trip_point(sweep, data[f"v(op{n})"]))
+    zero = DVT.index(0.0)
+    if any(abs(a - b) > 1e-4 for a, b in zip(vn[zero], vp[zero])):
+        raise ParamsError("trip: the two unshifted copies disagree")
+    return vn[zero], vn, vp
+
+
+def caps_tables(folder, items, v):
+    blocks = waves.tables(folder / "caps.txt")
+    if len(blocks) != len(v):
+        raise ParamsError(f"caps: {len(blocks)} ac runs, {len(v)} expected")
+    result = {item.tag: [] for item in items}
+    tops = {}
+    for names, rows in blocks:
+        data = waves.complex_columns(folder / "caps.txt", names, rows)
+        frequency = rows[0][0]
+        for item in items:
+            value = -data[f"vm_{item.tag}#branch"][0][1] / (2 * math.pi * frequency)
+            if not value > 0:
+                raise ParamsError(f"caps: {item.name} has no positive capacitance")
+            result[item.tag].append(sig(value))
+            if item.top is not None:
+                tops[item.tag] = -data[f"vm_top_{item.tag}#branch"][0][1] / (2 * math.pi * frequency)
+    return result, tops
+
+
+def coupling_table(folder, items):
+    (names, rows), = waves.tables(folder / "coupling.txt")
+    data = waves.complex_columns(folder / "coupling.txt", names, rows)
+    result = {}
+    for item in items:
+        real, imag = data[f"m_{item.tag}"][0]
+        if not 0 <= real <= 1 or abs(imag) > 0.01:
+            raise ParamsError(f"coupling: {item.name} moves {real:.4g} {imag:+.4g}j of the supply")
+        result[item.name] = sig(real)
+    return result
+
+
+def sae_tables(folders, rail_list):
+    result = {"t_rwl": [], "t_sae": [], "t_pdb": [], "width": [], "kick": [], "kick_lines": [], "release_lines": []}
+    for folder, rail in zip(folders, rail_list):
+        data = waves.table(folder / "sae.txt")
+        wave = {name[2:-1]: data[name] for name in data if name.startswith("v(")}
+        timing = waves.sense_timing(data["scale"], wave, rail)
+        for key in ("t_rwl", "t_sae", "t_pdb", "width"):
+            result[key].append(sig(timing[key]))
+        kicks = [sig(timing["kicks"][f"dl{bit}"]) for bit in range(program.BITS)]
+        result["kick"].append(max(kicks, key=abs))
+        result["kick_lines"].append(kicks)
+        result["release_lines"].append([sig(timing["releases"][f"dl{bit}"]) for bit in range(program.BITS)])
+    return result
+
+
+def measure(out_dir):
+    """Run every block deck at the corner of the environment, in out_dir; the model's input."""
+    env = {}
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        if not os.environ.get(key):
+            raise ParamsError(f"{key} is not set")
+        env[key] = os.environ[key]
+    try:
+        vdd = float(env["SIGNOFF_VDD"])
+        temp = float(env["SIGNOFF_TEMP"])
+    except ValueError as error:
+        raise ParamsError(f"SIGNOFF_VDD or SIGNOFF_TEMP: {error}") from None
+    out = pathlib.Path(out_dir).resolve()
+    signoff_header = pathlib.Path(env["SIGNOFF_HEADER"]).resolve()
+    netlist_path = pathlib.Path(env["SIGNOFF_NETLIST"]).resolve()
+    models = kit_models(read(signoff_header))
+    stdcells = models.parents[2] / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not stdcells.is_file():
+        raise ParamsError(f"{stdcells}: no such file")
+
+    design = Design(netlist_path)
+    v = grid(vdd)
+    rail_list = rails(vdd)
+    gates = [0.0] + rail_list
+    items = measured_nets(design)
+    caps_items = measured_nets(design, idle=True)
+    init = spiceinit(models)
+    source = netlist_path.name
+    common = [f".param {name}={value}" for name, value in
+              [("v_step", V_STEP), ("v_max", v[-1]), ("v_count", len(v)), ("rail_first", rail_list[0]),
+               ("rail_step", rail_list[1] - rail_list[0]), ("rail_count", len(rail_list)),
+               ("trip_step", TRIP_STEP), ("f_cap", F_CAP), ("f_coupling", F_COUPLING)]]
+    common += [f".param dvt{n}={value}" for n, value in enumerate(DVT)]
+    common += [f".csparam {name}={{{name}}}" for name in
+               ("v_step", "v_max", "v_count", "rail_first", "rail_step", "rail_count", "trip_step", "f_cap", "f_coupling")]
+    files = {".spiceinit": init, "header.spice": header(signoff_header, common),
+             "devices.inc": devices_inc(design, source)}
+    jobs = {}
+    for k, rail in enumerate(rail_list):
+        extra = [f".param rail={rail} t_clk={T_CLK} t_stop={T_STOP} t_max={T_MAX}"]
+        jobs[f"sae_{k}"] = ("sae.sp", {".spiceinit": init, "header.spice": header(signoff_header, extra),
+                                       "cells.spice": include(netlist_path),
+                                       "stdcells.spice": include(stdcells),
+                                       "loads.inc": loads_inc(design, read(DECKS / "sae.sp"), "cells/aarom.spice")})
+    jobs["caps"] = ("caps.sp", dict(files, **{"caps.inc": caps_inc(design, source)}))
+    jobs["coupling"] = ("coupling.sp", dict(files, **{"coupling.inc": coupling_inc(design, source)}))
+    for name in ("mux", "cell", "trip", "precharge"):
+        jobs[name] = (f"{name}.sp", files)
+
+    seconds = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = {name: pool.submit(simulate, out / name, deck, deck_files) for name, (deck, deck_files) in jobs.items()}
+        errors = []
+        for name, future in futures.items():
+            try:
+                seconds[name] = future.result()
+            except ParamsError as error:
+                errors.append(str(error))
+        if errors:
+            raise ParamsError("; ".join(errors))
+
+    cell, cell_size = design.cell()
+    mux = design.mux()
+    pre = design.precharge()
+    inputs, _, _ = design.sense_inverter()
+    n_input = next(d for d in inputs if d.model.lower() == "sg13_lv_nmos")
+    p_input = next(d for d in inputs if d.model.lower() == "sg13_lv_pmos")
+    nmos_mm, pmos_mm = vt_coefficient(models, "nmos"), vt_coefficient(models, "pmos")
+
+    current, off = cell_tables(out / "cell", rail_list, v)
+    trip_v, trip_n, trip_p = trip_tables(out / "trip", rail_list)
+    caps, tops = caps_tables(out / "caps", caps_items, v)
+    coupling = coupling_table(out / "coupling", items)
+
+    bitline = []
+    for index, net in design.bitlines().items():
+        contacted = design.n_contacted(net)
+        if contacted != design.stored_zeros(index):
+            raise ParamsError(f"BL{index}: {contacted} contacted cells extracted, rom/contents.hex stores "
+                              f"{design.stored_zeros(index)} zeros")
+        bit, column = divmod(index, program.COLUMNS)
+        bitline.append({"name": f"BL{index}", "bit": bit, "column": column, "n_contacted": contacted,
+                        "c_wire": sig(design.core.wire(net)), "c": caps[f"bl{index}"]})
+    rbl, rdl = design.net("RBL"), design.net("RDL")
+    on_rbl = [d for d in design.core.devices if d.touches(rbl)]
+    replica = {
+        "n_cells": len([d for d in on_rbl if d.gate.lower() == "rwl"]),
+        "n_load": len([d for d in on_rbl if d.gate.lower() == "vss" and d.model.lower() == "sg13_lv_nmos"]),
+        "n_mux": len([d for d in on_rbl if d.touches(rdl)]),
+        "c_wire_rbl": sig(design.core.wire(rbl)),
+        "c_rbl": caps["rbl"], "c_rdl": caps["rdl"],
+        "about": "c_rbl as bitline.c (replica cells' gates at 0, PCBR at the rail, the replica mux on), "
+                 "c_rdl as dataline.c (RDL precharge off, the detector, the replica mux, wire and top load)",
+    }
+    dataline = {}
+    for item in items:
+        if item.top is not None:
+            dataline[item.name] = {"c_wire": sig(item.wire), "c_top": sig(tops[item.tag]), "c": caps[item.tag]}
+            if item.name != "RDL":
+                dataline[item.name]["c_idle"] = caps[item.tag + "i"]
+    # the stored 1 that the model reads: the bitline of most contacted cells that still holds a 1
+    holding = [line for line in bitline if line["n_contacted"] < program.ROWS]
+    if not holding:
+        raise ParamsError("no bitline stores a 1")
+    most = max(line["n_contacted"] for line in holding)
+    lone = [line["name"] for line in holding if line["n_contacted"] == most]
+    data_lines = [f"DL{bit}" for bit in range(program.BITS)]
+
+    result = {
+        "corner": env["SIGNOFF_CORNER"],
+        "vdd": vdd,
+        "temp": temp,
+        "rails": rail_list,
+        "v": v,
+        "dvt": DVT,
+        "dvt_sign": "threshold shift",
+        "about": "SI units (V, A, F, s), voltages from VSS. Lists follow rails, v, dvt and mux.gate in order. "
+                 "dvt raises the threshold's magnitude by dvt (a weaker device): an NMOS gate source of -dvt, "
+                 "a PMOS gate source of +dvt.",
+        "cell": {"w": cell_size[0], "l": cell_size[1], "device": cell.line,
+                 "sigma_vt": sig(sigma_vt(nmos_mm, cell_size)),
+                 "i": current, "i_off": off,
+                 "about": "drain current of a copy of the extracted cell line (its AD, PD), source and bulk at 0, "
+                          "gate at the rail (i) or at 0 (i_off), drain at v; i[dvt][rail][v], i_off[rail][v]"},
+        "mux": {"w": mux.size()[0], "l": mux.size()[1], "device": mux.line, "gate": gates,
+                "i": mux_tables(out / "mux", gates, v), "sign": "bitline to data line",
+                "about": "copy of the extracted mux line, bulk at 0; i[gate][vb][vd], positive from the "
+                          "bitline into the data line"},
+        "precharge": {"w": pre.size()[0], "l": pre.size()[1], "device": pre.line,
+                      "i_off": precharge_tables(out / "precharge", rail_list, v),
+                      "sign": "positive into the data line",
+                      "about": "data-line precharge of aarom_sense, gate, source and bulk at the rail, "
+                               "drain at v; i_off[rail][v]"},
+        "bitline": bitline,
+        "dataline": dataline,
+        "coupling": {"dl": sig(sum(coupling[k] for k in data_lines) / len(data_lines)),
+                     "bl": sig(sum(coupling[k] for k in lone) / len(lone)),
+                     "nets": coupling,
+                     "about": f"fraction of a floating net's capacitance to VDD, by ac at {F_COUPLING:.0e} Hz from "
+                              "the supply, the net fed its dc from the rail through 1 kH; VDD, PCB, PCBR, PDB, SAE and "
+                              "the selected Y move with the supply, VSS, WL, RWL, SAEB and the other Ys stay, other "
+                              "bitlines and data lines stay at the rail. dl: the mean of DL0 to DL3; bl: the mean of "
+                              f"the lone-1 bitlines ({', '.join(lone)}); nets: each net's own"},
+        "trip": {"v": trip_v, "vn": trip_n, "vp": trip_p,
+                 "sigma_n": sig(sigma_vt(nmos_mm, n_input.size())),
+                 "sigma_p": sig(sigma_vt(pmos_mm, p_input.size())),
+                 "about": "input where the output equals the input, on a copy of bit 0's clocked inverter "
+                          "(SAE at the rail, SAEB at 0); vn[dvt][rail] with the NMOS input shifted, "
+                          "vp[dvt][rail] with the PMOS input shifted"},
+        "sae": dict(sae_tables([out / f"sae_{k}" for k in range(len(rail_list))], rail_list),
+                    about="one read of the extracted core, control and sense row with a kit buffer on CLK, Y0 high, "
+                          "no data wordline, static rail: t_rwl CLK to RWL, t_sae RWL to SAE, t_pdb CLK to PDB, "
+                          "all rising at half the rail; width SAE at half the rail; kick the change of the data "
+                          "line that moves most, from SAE's rise through a tenth of the rail to its fall through "
+                          "half the rail, kick_lines[rail][bit] each line's; release_lines[rail][bit] each line's "
+                          "change from the CLK rise to SAE's start (the precharge's release and the replica data "
+                          "line's fall beside it)"),
+        "replica": replica,
+        "includes": {
+            "bitline.c": "ac at 1 MHz on copies of the extracted device lines on the net: contacted cells with "
+                         "gates at 0, the bitline precharge off (gate at the rail), the mux with its Y at the rail "
+                         "and its data line at the same voltage, and every extracted capacitor on the net to a "
+                         "held node; bitline is a list, one entry a data bitline",
+            "dataline.c": "ac at 1 MHz on copies: the extracted mux devices (Y0 at the rail, Y1 to Y3 at 0, "
+                          "bitlines at the same voltage), every extracted capacitor on the net, the data-line "
+                          "precharge off and bit k's clocked inverter with SAE high from aarom_sense (for RDL, "
+                          "the RDL precharge and the detector from aarom_ctrl, the replica mux from the core), "
+                          "and the top cell's cparasitic wire load (c_top, as simulated at the corner)",
+            "c_wire": "the sum of the extracted capacitors with a terminal on the net, coupling capacitors included",
+        },
+        "seconds": {name: round(value, 2) for name, value in seconds.items()},
+    }
+    check(result)
+    return result
+
+
+def check(value, where="params"):
+    """Every figure present and finite."""
+    if value is None:
+        raise ParamsError(f"{where} is missing")
+    if isinstance(value, float) and not math.isfinite(value):
+        raise ParamsError(f"{where} is not finite")
+    if isinstance(value, dict):
+        for key, item in value.items():
+            check(item, f"{where}.{key}")
+    if isinstance(value, list):
+        if not value:
+            raise ParamsError(f"{where} is empty")
+        for index, item in enumerate(value):
+            check(item, f"{where}[{index}]")
+
+
+def main():
+    start = time.monotonic()
+    try:
+        if not os.environ.get("SIGNOFF_DIR"):
+            raise ParamsError("SIGNOFF_DIR is not set")
+        out = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        result = measure(out / "params")
+        (out / "params.json").write_text(json.dumps(result, indent=1) + "\n")
+    except (ParamsError, NetlistError, WaveError) as error:
+        print(f"params.py: {error}", file=sys.stderr)
+        return 1
+    cpu = os.times()
+    mid = result["v"].index(round(round(result["vdd"] / 2 / V_STEP) * V_STEP, 10))
+    nominal = result["rails"].index(result["vdd"])
+    zero = DVT.index(0.0)
+    print(f"cell_i_half_ua = {result['cell']['i'][zero][nominal][mid] * 1e6:.3f}")
+    print(f"trip_mv = {result['trip']['v'][nominal] * 1e3:.1f}")
+    print(f"t_sae_ps = {result['sae']['t_sae'][nominal] * 1e12:.1f}")
+    print(f"c_dl0_half_ff = {result['dataline']['DL0']['c'][mid] * 1e15:.3f}")
+    print(f"params_cpu_s = {cpu.children_user + cpu.children_system:.1f}")
+    print(f"params_wall_s = {time.monotonic() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+.subckt core BL0 VSS
+Cw0 BL0 VSS 1f

@@ -1,0 +1,145 @@
+import json
+
+import numpy as np
+import pytest
+
+from model import readpath
+from model.readpath import ModelError, Params, Ripple
+
+I0 = 20e-6          # constant cell current
+C_BL = 10e-15
+C_DL = 5e-15
+G_MUX = 1e-3        # an on mux as a plain conductance
+TRIP = 0.5
+VDD = 1.2
+
+
+def simple(**change):
+    """Parameters with answers known by hand: a constant-current cell, a conductance for a mux,
+    constant capacitances, a trip point that moves linearly with each threshold shift."""
+    rails = [VDD - 0.2, VDD - 0.1, VDD, VDD + 0.1, VDD + 0.2]
+    v = [round(0.02 * k, 2) for k in range(71)]
+    dvt = [-0.15, -0.10, -0.05, 0.0, 0.05, 0.10, 0.15]
+    cell = [[[I0 * min(1.0, x / 0.1) for x in v] for _ in rails] for _ in dvt]
+    mux = [[[0.0 if gate == 0 else G_MUX * (vb - vd) for vd in v] for vb in v] for gate in [0.0] + rails]
+    data = {
+        "corner": "test", "vdd": VDD, "temp": 27, "rails": rails, "v": v, "dvt": dvt,
+        "cell": {"i": cell, "i_off": [[0.0] * len(v) for _ in rails], "sigma_vt": 0.02},
+        "mux": {"i": mux, "sign": "bitline to data line"},
+        "precharge": {"i_off": [[0.0] * len(v) for _ in rails]},
+        "bitline": [{"name": "BL0", "bit": 0, "column": 0, "n_contacted": 16, "c": [C_BL] * len(v)},
+                    {"name": "BL1", "bit": 0, "column": 1, "n_contacted": 15, "c": [C_BL] * len(v)}],
+        "dataline": {f"DL{b}": {"c": [C_DL] * len(v)} for b in range(4)},
+        "coupling": {"bl": 0.0, "dl": 0.0},
+        "trip": {"v": [TRIP] * 5,
+                 "vn": [[TRIP + 0.4 * d] * 5 for d in dvt],
+                 "vp": [[TRIP - 0.6 * d] * 5 for d in dvt],
+                 "sigma_n": 0.02, "sigma_p": 0.01},
+        "sae": {"t_rwl": [0.3e-9] * 5, "t_sae": [0.7e-9] * 5, "t_pdb": [0.1e-9] * 5,
+                "width": [0.5e-9] * 5, "kick": [0.0] * 5},
+        "replica": {"n_cells": 2, "n_mux": 6, "c_rbl": [60e-15] * len(v), "c_rdl": [5e-15] * len(v)},
+    }
+    data.update(change)
+    return data
+
+
+STILL = Ripple(0.0, 1e8, np.array([0.0]))
+
+
+@pytest.fixture(scope="module")
+def params():
+    return Params(simple())
+
+
+def test_a_constant_current_discharges_both_capacitances_at_i_over_c(params):
+    after = 0.2e-9
+    result = readpath.read(params, "BL0", 0, STILL, sense_times=[after])
+    expected = VDD - I0 * after / (C_BL + C_DL)          # 0.933 V
+    assert TRIP - result["at"][0][0] == pytest.approx(expected, abs=0.01)
+
+
+def test_a_stored_one_with_no_leakage_stays_at_the_rail(params):
+    result = readpath.read(params, "BL1", 1, STILL)
+    assert result["margin"][0] == pytest.approx(VDD - TRIP, abs=1e-3)
+
+
+def test_sae_at_the_static_rail_is_the_block_run_figure(params):
+    result = readpath.read(params, "BL0", 0, STILL)
+    assert result["t_sae"][0] == pytest.approx(0.3e-9 + 0.7e-9, abs=3e-12)
+
+
+def test_trip_point_against_a_hand_computed_one(params):
+    assert params.trip_point(VDD, 1.0, 0.0) == pytest.approx(TRIP + 0.4 * 0.02)
+    assert params.trip_point(VDD, 0.0, 1.0) == pytest.approx(TRIP - 0.6 * 0.01)
+    assert params.trip_point(VDD, -2.0, 3.0) == pytest.approx(TRIP - 0.4 * 0.04 - 0.6 * 0.03)
+
+
+def test_a_weak_cell_and_a_low_trip_point_lower_margin_zero_at_four_and_a_half_sigma(params):
+    unit = readpath.direction(params, "BL0", 0)
+    # the cell's current is flat in the table, so only the trip point moves the margin:
+    # down with the NMOS's threshold lowered and with the PMOS's raised
+    assert unit[0] == pytest.approx(0.0, abs=1e-6)
+    assert unit[1] < 0 and unit[2] > 0
+    shifted = readpath.margin_4p5sigma(params, 0, STILL, unit, "BL0")[0]
+    base = readpath.read(params, "BL0", 0, STILL)["margin"][0]
+    drop = 4.5 * np.hypot(0.4 * 0.02, 0.6 * 0.01)
+    assert base - shifted == pytest.approx(drop, abs=2e-3)
+
+
+def test_ripple_square_with_its_edges():
+    ripple = Ripple(0.1, 10e6, np.array([0.0]))
+    period = 100e-9
+    assert ripple.r(0.25 * period)[0] == pytest.approx(0.1)
+    assert ripple.r(0.75 * period)[0] == pytest.approx(-0.1)
+    assert ripple.r(0.5e-9)[0] == pytest.approx(0.0)
+    assert ripple.slope(0.5e-9)[0] == pytest.approx(0.2 / 1e-9)
+    assert ripple.slope(0.5 * period + 0.5e-9)[0] == pytest.approx(-0.2 / 1e-9)
+
+
+def test_ripple_becomes_a_triangle_at_the_top_of_the_band():
+    ripple = Ripple(0.1, 1e9, np.array([0.0]))
+    assert ripple.r(0.5e-9)[0] == pytest.approx(0.1)
+    assert ripple.r(0.25e-9)[0] == pytest.approx(0.0)
+
+
+def test_the_worst_is_found_in_either_order():
+    value, where = readpath.worst(np.array([[3.0, 1.0], [2.0, 5.0]]))
+    assert value == 1.0 and where == (0, 1)
+    value, where = readpath.worst(np.array([[5.0, 2.0], [1.0, 3.0]]))
+    assert value == 1.0 and where == (1, 0)
+
+
+def test_no_margin_or_a_margin_that_is_not_a_number_fails():
+    with pytest.raises(ModelError):
+        readpath.worst(np.array([]))
+    with pytest.raises(ModelError):
+        readpath.worst(np.array([1.0, float("nan")]))
+
+
+def test_missing_parameters_fail():
+    data = simple()
+    del data["trip"]["vn"]
+    with pytest.raises(ModelError):
+        Params(data)
+
+
+def test_a_table_of_the_wrong_shape_or_with_nan_fails():
+    data = simple()
+    data["trip"]["v"] = [TRIP] * 4
+    with pytest.raises(ModelError):
+        Params(data)
+    data = simple()
+    data["sae"]["t_sae"][2] = float("nan")
+    with pytest.raises(ModelError):
+        Params(data)
+
+
+def test_a_garbled_or_missing_file_fails(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text("{ not json")
+    with pytest.raises(ModelError):
+        Params.load(path)
+    with pytest.raises(ModelError):
+        Params.load(tmp_path / "none.json")
+    path.write_text(json.dumps(simple()))
+    assert Params.load(path).corner == "test"
