@@ -2,7 +2,7 @@
 
 aarom is a 64-word by 4-bit mask-programmed NOR ROM macro on IHP SG13G2. It holds the packet-sequencer microcode of a 2.4 GHz transceiver beside the digital core, so it must read every word within 4.0 ns of the clock edge while the core bounces its supply by 100 mV on each rail, at 1.08 to 1.32 V and -40 to 85 C, and draw little. Each read precharges only the four bitlines of the selected column (selected-bitline precharge), and a replica bitline times the sense enable.
 
-The macro is hand-written SPICE on the kit's `sg13_lv` devices, one leaf block a file in `cells/`. The array netlist is generated from the stored pattern `rom/contents.hex` by `rom/program.py`. Everything here is simulated on the schematic with estimated wire loads; the core is not drawn yet.
+The macro is hand-written SPICE on the kit's `sg13_lv` devices, one leaf block a file in `cells/`. The array netlist is generated from the stored pattern `rom/contents.hex` by `rom/program.py`. The core (array, precharge, mux and replica) is drawn by `layout/core.py` and every macro bench simulates its extraction; the other blocks are schematics with estimated wire loads. `model/readpath.py` is a model of the read path whose parameters come from block runs at each corner.
 
 ## Block diagram
 
@@ -45,16 +45,23 @@ The core is drawn (`layout/core.py`, 334.0 um2 by signoff's `aarom_core.area_um2
 | read_all | 64 words | 64 at every corner | all five | extracted array |
 | margin_0 | at least 250 mV | 510.9 mV, all 50 samples finished | fs_cold | extracted array |
 | margin_1 | at least 250 mV | 314.2 mV, all 50 samples finished | sf_hot | extracted array |
-| ripple_read | 64 words | ss_cold run stopped in ngspice; 64 at ff_hot | | extracted array, pending |
+| ripple_read | 64 words | 64 at ss_cold and ff_hot | | extracted array |
 | energy | at most 1.2 pJ | 0.76 pJ | tt | extracted array |
 | standby | at most 1.0 uA | 0.50 uA | ff_hot | extracted array |
-| model_margin, model_agreement | | not measured | | the model is not built yet |
-| powerup (project) | 25 reads | ss_cold run stopped in ngspice | | extracted array, pending |
+| model_margin | at least 60 mV at 4.5 sigma, 10 MHz to 1 GHz | 177.3 mV (tt 296.8, ss_cold 257.5, ff_hot 318.0, fs_cold 285.0) | sf_hot | model on block runs at the corner |
+| model_agreement | at most 30 mV at tt | 204.5 mV, missed (pending) | tt | model against the extracted array |
+| powerup (project) | 25 reads | 25 | ss_cold and ff_hot | extracted array |
 | runt (project) | 8 reads | 8 | ss_cold and ff_hot | extracted array |
 | narrow (project) | 10 reads | 10 | ss_cold and ff_hot | extracted array |
 | core_discharge (aarom_core, project) | at most 1.2 ns | 0.26 ns | ss_cold | extracted core |
 
-In the runs on the extracted core, the ripple and powerup runs at ss_cold stop in ngspice ('timestep too small'), so ripple_read and powerup, met in earlier runs on the schematic core, stand on `signoff/pending` with the two model rows. The margin stalls were cured by the macro's own supply decoupling (`cells/aarom_decap.spice`); the powerup stop also comes without it, and what was tried on both is in `docs/notes/benches-timestep.md`. `layout/rules.py` on the drawn core: LU.b largest distance 8.07 um (at most 20), least space beside a wide Metal2 line 0.30 um (at least 0.24), no wide line on the other metals. `make crossings` passed all 36 runs (`docs/records/crossings.md`); `make mismatch` finished all 220 margin runs (`docs/records/mismatch.md`). The last whole `.ci/run` took 29 minutes on 8 cores here, with 153 minutes of user CPU time.
+The ripple and powerup decks hold ngspice's step control to trtol 1: at ss_cold they had stopped ('timestep too small') after a Newton failure on a long step, from which ngspice does not recover with the kit's OSDI devices (`docs/notes/benches-timestep.md`); `make phases` ran the ripple at four phases at ss_cold and ff_hot and the powerup at all five corners, 13 of 13 right (`docs/records/phases.md`). The margin stalls were cured by the macro's own supply decoupling (`cells/aarom_decap.spice`). `layout/rules.py` on the drawn core: LU.b largest distance 8.07 um (at most 20), least space beside a wide Metal2 line 0.30 um (at least 0.24), no wide line on the other metals. `make crossings` passed all 36 runs (`docs/records/crossings.md`); `make mismatch` finished all 220 margin runs (`docs/records/mismatch.md`; its ripple run at ss_cold predates the step control).
+
+The model's figure model_margin is met at every corner, but the model does not yet agree with the macro: at tt a stored 1 reads up to 133.5 mV higher in the model than in the macro, and a stored 0's data line falls on another course across its swing (`docs/notes/model-agreement.md`, `docs/records/agreement.md`), so model_agreement stands on `signoff/pending` and the model's margins are not yet a bound on the macro's. The model's planned fault (the detector NMOS at minimum width) moved model_margin by less than 1 mV and is not planted; that too is on `signoff/pending`. The control is transistors and the specification asks for no logic, so there is no logic fault.
+
+`make compare` ran the same 64 words synthesized from the kit's standard cells (Yosys on the typical Liberty; six address flip-flops and the decode) on the same energy and readall benches at tt (`docs/records/compare.md`): with this stored pattern, which is the array's worst case but is easy for logic, the table read all 64 words with 0.259 pJ a read against aarom's 0.759 pJ, 0.86 against 0.97 mA peak supply current and 415.5 um2 of unplaced cells against aarom's 334.0 um2 drawn core (its other blocks are not drawn; a device-area estimate is in the record). For 64 random words the table took 0.668 pJ a read, 1.91 mA peak and 1014 um2. On these runs aarom is not the lower-energy choice at this size.
+
+A user's own words: `make read CONTENTS=path/to/words.hex` (`rom/read.py`) builds the array netlist and the drawn core from that file in `build/user/NAME/`, extracts it with `signoff extract`, reads every word at typical (`CORNER=ss_cold` for another corner) with a progress line every 5 s, and prints each word against the file and `words_ok`; a malformed file stops it with the line named. `make user-patterns` ran it on all-0, all-1, a fixed-seed random and the inverted sign-off pattern (`docs/records/user-patterns.md`): every word right, and no read slower than the access bench's figure for the sign-off pattern by more than 9.8 ps at tt and 8.9 ps at ss_cold. By construction the sign-off pattern holds the heaviest bitline (an all-0 column) and the weakest 1 (a lone 1 under fifteen 0s) that any pattern can; it does not bound a user's sense margin under mismatch, which was run only on the sign-off pattern, and the access bench never counts a read of word 63, which was the slowest read of the sign-off pattern in those runs.
 
 ## Commands
 
@@ -62,8 +69,9 @@ In the runs on the extracted core, the ripple and powerup runs at ss_cold stop i
 |---|---|
 | `make read` | the main job: simulates the macro reading all 64 words at typical and prints each word against its stored value |
 | `make test` | the tests: pytest, `layout/rules.py` on the drawn core, `signoff run` on `signoff/aarom_core.toml` and `signoff/aarom.toml`, then prints `signoff/pending` |
+| `make read CONTENTS=path/to/words.hex` | a user's own words, read back at typical on a core drawn and extracted for them |
 
-`make crossings` runs each block's shortest bench and the access bench at the crossings on the extracted core (`docs/records/crossings.md`), `make mismatch` runs 100 margin samples at each state's worst corner and the review runs R4 and R5 (`docs/records/mismatch.md`), `make rules` measures LU.b and the wide-metal spacing on the drawn core, and `make leakage` writes the off current of each array device type at ff_hot to `docs/records/leakage.md`. Each block has its own bench in `benches/blocks/`, run at one corner with `python3 benches/blocks/run.py benches/blocks/DECK.sp CORNER`.
+`make phases` runs the ripple bench at four phases and the powerup bench at every corner (`docs/records/phases.md`), `make agreement` records the model against the macro at tt (`docs/records/agreement.md`), `make compare` the standard-cell table beside aarom (`docs/records/compare.md`), `make crossings` runs each block's shortest bench and the access bench at the crossings on the extracted core (`docs/records/crossings.md`), `make mismatch` runs 100 margin samples at each state's worst corner and the review runs R4 and R5 (`docs/records/mismatch.md`), `make rules` measures LU.b and the wide-metal spacing on the drawn core, and `make leakage` writes the off current of each array device type at ff_hot to `docs/records/leakage.md`. `DATASHEET.md` is a first cut of the reference manual; its plots are made by `docs/plots/plot_read.py` and `docs/plots/plot_model.py` from CI's run folders, with matplotlib, which CI does not install. Each block has its own bench in `benches/blocks/`, run at one corner with `python3 benches/blocks/run.py benches/blocks/DECK.sp CORNER`.
 
 The project needs `signoff`, the sign-off command installed on these machines, with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Only its last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything failing is on `signoff/pending`, which lists every row not yet met and every part not yet built. The configuration is of kind `models`, so signoff does not check that each corner is present, that the blocks are transistors, or that a post script's figure comes from a simulation. The decks instantiate `aarom` from `cells/aarom.spice`, whose blocks are all transistor netlists, and every figure is printed from that deck's own run.
 
@@ -71,24 +79,26 @@ The project needs `signoff`, the sign-off command installed on these machines, w
 
 `.ci/run` installs the Python packages of `requirements.txt` and runs `make test`, which builds the array netlist, the core's GDS and the stimulus, runs pytest, measures the two layout rules with `layout/rules.py`, runs `signoff run` on `signoff/aarom_core.toml` and then on `signoff/aarom.toml`, and prints `signoff/pending`. CI fails on SIGNOFF FAIL or ERROR, on a failed rule and on any pytest failure.
 
-Each run is one ngspice process on one thread, and signoff runs them side by side. The times below are the wall time of each run in the last clean-clone run of `.ci/run` on 8 cores, with eight runs sharing the cores, so their sum is close to the core-seconds spent. That run took 29 minutes in all, with 153 minutes of user CPU time.
+Each run is one ngspice process on one thread, and signoff runs them side by side. The times below are the wall time of each run in the last clean-clone run of `.ci/run` on 8 cores (commit of the model and agreement benches), taken from its run folders, with eight runs sharing the cores, so their sum is close to the core-seconds spent. That run took 34 minutes in all, with 167 minutes of user CPU time (about 10,000 core-seconds); other work shared the machine for part of it.
 
 | bench | simulated | corners | runs | time a run | core-seconds |
 |---|---|---|---|---|---|
-| margin | 18 reads and a DC trip sweep | all five, 10 samples each | 50 | 66 to 130 s | 4,700 |
-| readall | 64 reads, 0.65 us | all five | 5 | 226 to 277 s | 1,220 |
-| ripple | 164 reads, 1.65 us, steps of at most 0.2 ns | ss_cold, ff_hot | 2 | 858 s (ss_cold stopped after 345 s) | 1,200 |
-| powerup | five cases, two with a 10 us ramp | ss_cold, ff_hot | 2 | 428 to 547 s (ss_cold stopped) | 980 |
-| access | 13 reads | all five | 5 | 55 to 61 s | 290 |
-| access, circuit fault | 13 reads on the faulty copy | all five | 5 | about 60 s (69 s for the five together) | about 300 |
-| energy | 34 reads | tt | 1 | 141 s | 140 |
-| runt | 10 reads | ss_cold, ff_hot | 2 | 50 to 56 s | 110 |
-| narrow | 10 reads | ss_cold, ff_hot | 2 | 42 to 47 s | 90 |
-| standby | 6 us, CLK held low | ff_hot | 1 | 61 s | 60 |
-| aarom_core: DRC, LVS, extraction, core row, layout fault | 2 reads on the core alone | all five | 5 | under 10 s | about 50 |
+| margin | 18 reads and a DC trip sweep | all five, 10 samples each | 50 | 65 to 123 s | 4,160 |
+| ripple | 164 reads, 1.65 us, steps of at most 0.2 ns, trtol 1 | ss_cold, ff_hot | 2 | 1,064 to 1,247 s | 2,310 |
+| readall | 64 reads, 0.65 us | all five | 5 | 200 to 244 s | 1,110 |
+| powerup | five cases, two with a 10 us ramp, trtol 1 | ss_cold, ff_hot | 2 | 529 to 562 s | 1,090 |
+| access | 13 reads | all five | 5 | 50 to 57 s | 260 |
+| access, circuit fault | 13 reads on the faulty copy | all five | 5 | about 55 s (60 s for the five together) | about 280 |
+| model | block runs (DC, AC, five SAE transients) and the ripple sweep | all five | 5 | 45 to 79 s | 290 |
+| agreement | the margin sequence on the macro and the model's block runs | tt | 1 | 114 s | 110 |
+| energy | 34 reads | tt | 1 | 135 s | 140 |
+| runt | 10 reads | ss_cold, ff_hot | 2 | 43 to 48 s | 90 |
+| narrow | 10 reads | ss_cold, ff_hot | 2 | 33 to 45 s | 80 |
+| standby | 6 us, CLK held low | ff_hot | 1 | 57 s | 60 |
+| aarom_core: DRC, LVS, extraction, core row, layout fault | 2 reads on the core alone | all five | 5 | under 15 s | about 50 |
 
-That is about 9,100 core-seconds (the two stopped runs would add a few hundred more if they ran through), against a budget of 12,000 (30 minutes on 8 cores, 100 minutes on 2). A whole-macro read costs 3 to 4 s of one core at 100 MHz. The benches list the longest runs first. Longer sweeps are make targets outside CI: `make crossings` (36 runs, about 37 core-minutes) and `make mismatch` (220 margin runs and two ripple runs, about 6 core-hours).
+That is about 10,000 core-seconds, against a budget of 12,000 (30 minutes on 8 cores, 100 minutes on 2). The ripple deck's step control (trtol 1) cost about 1,100 core-seconds of it. A whole-macro read costs 3 to 4 s of one core at 100 MHz. Longer sweeps are make targets outside CI: `make crossings` (36 runs, about 37 core-minutes), `make mismatch` (220 margin runs and two ripple runs, about 6 core-hours), `make phases` (13 runs, about 3.5 core-hours), `make compare` (about 17 minutes on 2 cores), `make user-patterns` and `make agreement`.
 
 ## Layout of the project
 
-`cells/` blocks, `layout/` the core's drawing script, its plot and the rules script, `rom/` the stored pattern and its programming script, `benches/` the decks and their stimulus (`benches/stimulus.py`), `benches/blocks/` the block benches, `model/` the read and margin measurements, `signoff/` the configuration, the locked limits and the pending list, `tests/` pytest with `tests/cases/` (inputs written here) and `tests/faults/` (the planted faults), `docs/notes/` one design failure a note, `docs/records/` recorded runs, `doc/design_review.rst` the review table.
+`cells/` blocks, `layout/` the core's drawing script, its plot and the rules script, `rom/` the stored pattern, its programming script and the user read (`rom/read.py`), `benches/` the decks, their stimulus (`benches/stimulus.py`) and the waveform checks they run (`benches/reads.py`, `benches/margin.py`), `benches/blocks/` the block benches, `benches/model/` the model's block runs (`params.py`) and its two command benches (`run.py` for model_margin, `agreement.py` for model_agreement), `benches/compare/` the standard-cell comparison, `model/` the read-path model alone, `signoff/` the configuration, the locked limits and the pending list, `tests/` pytest with `tests/cases/` (inputs written here) and `tests/faults/` (the planted faults), `docs/notes/` one design failure a note, `docs/records/` recorded runs, `doc/design_review.rst` the review table.

@@ -23,3 +23,9 @@ The same macro run compared with the model whose bitlines and data lines are the
 ## Next
 
 Measure in the block runs what the macro shows: the selected bitline's level at the end of the precharge phase after the column sat discharged (a block run of the core with the column decoder's precharge timing, and the bitlines labelled in the core's top cell so they can be probed), and the data wordline's edge from the row decoder; then compare again. model_agreement stays on `signoff/pending` with its figure until then.
+
+## Seen in the block runs, not yet acted on
+
+- The data lines float about 40 mV above the rail at tt (34 mV at ss_cold) once PDB rises: the precharge PMOS's gate kicks them. The model takes each line's step at the release from the SAE block run (`sae.release_lines`).
+- DL3 has an extracted coupling capacitor of 0.134 fF to RDL in the drawn core, which pulls it down about 34 mV as the replica's data line falls before SAE; DL0 to DL2 rise about 40 mV over the same interval, DL3 about 6 mV. It costs bit 3's stored 1 margin; the wiring is in `layout/core.py`.
+- With SAE high, a data line's capacitance about doubles near the trip point (about 14 fF against 6.3 fF), from the sense inverter's gain on its input devices' gate-drain capacitance; before SAE the inverter is off, and the model uses the idle figure there (`dataline.c_idle`).
