@@ -184,7 +184,10 @@ Third review: the corners, the drawn core and the model
        or gate capacitance on its lines agreed within 2.2 mV at SAE for a
        stored 0, as the full model did, and missed by 817 mV across the
        swing. The full model missed too (204.5 mV), so model_agreement stands
-       on ``signoff/pending`` (``docs/notes/model-agreement.md``). Sigmas:
+       on ``signoff/pending`` (``docs/notes/model-agreement.md``). The
+       comparison found the bitline-to-bitline coupling that a falling
+       neighbour puts on a stored 1 (2.48 fF of about 12 fF), now in the
+       model and open in the array. Sigmas:
        ``benches/model/params.py`` reads the kit's delvto coefficients and
        shifts each device's gate.
    * - T2
@@ -222,7 +225,7 @@ Third review: the corners, the drawn core and the model
        schematic (the control's detector).
      - Open. The control's detector NMOS at 0.15 um
        (``tests/faults/replica_detector.patch``), planted by hand on a copy,
-       moved model_margin at ss_cold from 257.5 to 256.9 mV: the row stays
+       moved model_margin at ss_cold from 257.5 to 256.9 mV (before the model took in bitline coupling): the row stays
        met, since a stored 0's data line is near 0 V at SAE even when SAE
        comes earlier. SAE's NAND NMOS on WLEN in place of DET stopped the
        model's block run instead of moving its figure. A slip that the row

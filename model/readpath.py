@@ -42,6 +42,7 @@ STEP = 2e-12        # integration step: the fastest node's time constant is tens
 EDGE = 1e-9         # the ripple's square-wave edges
 AMPLITUDE = 0.1     # ripple peak on each rail
 SIGMAS = 4.5
+COUPLED = 0.1e-15   # bitline-to-bitline capacitance below which a neighbour is left out
 
 
 class ModelError(Exception):
@@ -118,10 +119,13 @@ class Params:
             self.bitlines[line["name"]] = {
                 "bit": int(line["bit"]), "column": int(line["column"]),
                 "n_contacted": int(line["n_contacted"]),
+                "c_bitlines": {name: float(c) for name, c in line.get("c_bitlines", {}).items()},
                 "c": Grid([self.v], line["c"], f"bitline {line['name']} c")}
         self.datalines = {name: Grid([self.v], _get(data, f"dataline.{name}.c"), f"dataline {name} c")
                           for name in _get(data, "dataline")}
         # before SAE the sense inverter is off, and its input carries less capacitance
+        self.dataline_coupling = {name: {bl: float(c) for bl, c in entry.get("c_bitlines", {}).items()}
+                                  for name, entry in _get(data, "dataline").items()}
         self.datalines_idle = {name: Grid([self.v], entry.get("c_idle", entry["c"]), f"dataline {name} c_idle")
                                for name, entry in _get(data, "dataline").items()}
         nets = _get(data, "coupling").get("nets", {})
@@ -208,10 +212,12 @@ def rail_at(params, ripple, t, offset=0.0):
 
 
 def _pair(params, ripple, t_hold, t_wl, t_end, cells, x_cell, n_off, n_mux, c_bl, c_dl, a_bl, a_dl,
-          unselected, kick_at=None, watch=None, offset=0.0, c_dl_sensing=None, kick=None, release=None):
+          unselected, kick_at=None, watch=None, offset=0.0, c_dl_sensing=None, kick=None, release=None,
+          aggressor=None, aggressor_dl=None):
     """Integrate one bitline and its data line (Heun's rule), both at the rail until t_hold (the
     precharge's end), to t_end, for a batch of phases. Returns the times and the data line; with
-    watch = trip function, also the first time the data line falls through it."""
+    watch = trip function, also the first time the data line falls through it, and the bitline.
+    aggressor(t) is the current that falling neighbour bitlines couple into the bitline."""
     t0 = float(np.min(t_hold)) - STEP
     n = int(math.ceil((t_end - t0) / STEP))
     times = t0 + STEP * np.arange(n + 1)
@@ -219,6 +225,8 @@ def _pair(params, ripple, t_hold, t_wl, t_end, cells, x_cell, n_off, n_mux, c_bl
     dl = bl.copy()
     out = np.empty((n + 1, len(bl)))
     out[0] = dl
+    out_bl = np.empty((n + 1, len(bl)))
+    out_bl[0] = bl
     crossed = np.full(len(bl), np.nan)
     kicked = np.zeros(len(bl), dtype=bool)
     released = np.zeros(len(bl), dtype=bool)
@@ -234,9 +242,13 @@ def _pair(params, ripple, t_hold, t_wl, t_end, cells, x_cell, n_off, n_mux, c_bl
         i_cell = np.where(on, i_cell, cells * i_off)
         i_mux = n_mux * params.mux(rail, bl, dl)
         i_bl = -i_cell - n_off * i_off - i_mux
+        if aggressor is not None:
+            i_bl = i_bl + aggressor(t)
         i_dl = i_mux + params.pre_off(rail, dl)
         if unselected:
             i_dl = i_dl + unselected * params.mux(0.0, 0.0, dl)
+        if aggressor_dl is not None:
+            i_dl = i_dl + aggressor_dl(t)
         # precharge holds both nodes at the rail until it ends
         c = c_dl(dl)
         if c_dl_sensing is not None and kick_at is not None:
@@ -262,12 +274,13 @@ def _pair(params, ripple, t_hold, t_wl, t_end, cells, x_cell, n_off, n_mux, c_bl
                 dl = np.where(due, dl + kick(rail_at(params, ripple, times[k + 1], offset)), dl)
                 kicked |= due
         out[k + 1] = dl
+        out_bl[k + 1] = bl
         if watch is not None:
             below = np.isnan(crossed) & (dl < watch(rail_at(params, ripple, times[k + 1], offset)))
             crossed = np.where(below, times[k + 1], crossed)
             if not np.any(np.isnan(crossed)):
-                return times[:k + 2], out[:k + 2], crossed
-    return times, out, crossed
+                return times[:k + 2], out[:k + 2], crossed, out_bl[:k + 2]
+    return times, out, crossed, out_bl
 
 
 def replica_crossing(params, ripple, phases, offset=0.0):
@@ -275,7 +288,7 @@ def replica_crossing(params, ripple, phases, offset=0.0):
     ripple = Ripple(ripple.amplitude, 1.0 / ripple.period, phases)
     t_pdb = params.t_pdb(rail_at(params, ripple, 0.0, offset))
     t_wl = params.t_rwl(rail_at(params, ripple, 0.0, offset))
-    times, _, crossed = _pair(params, ripple, t_pdb, t_wl, float(np.max(t_pdb)) + 20 * NANO,
+    times, _, crossed, _ = _pair(params, ripple, t_pdb, t_wl, float(np.max(t_pdb)) + 20 * NANO,
                               params.replica_cells, 0.0, 0, params.replica_mux,
                               params.c_rbl, params.c_rdl, params.coupling.get("RBL", params.a_bl),
                               params.coupling.get("RDL", params.a_dl), 0,
@@ -285,7 +298,37 @@ def replica_crossing(params, ripple, phases, offset=0.0):
     return crossed
 
 
-def read(params, bitline, state, ripple, x=(0.0, 0.0, 0.0), sense_times=None, crossing=None):
+def neighbour_swing(params, bitline, ripple, t_end, crossing):
+    """A stored 0's bitline falling from the rail, for a batch of phases: (times, voltage)."""
+    line = params.bitlines[bitline]
+    rail0 = rail_at(params, ripple, 0.0)
+    t_sae = crossing + params.t_logic(rail_at(params, ripple, crossing))
+    name = f"DL{line['bit']}"
+    # the neighbour is not selected: no mux to its data line, its cell on the same wordline
+    times, _, _, bl = _pair(params, ripple, params.t_pdb(rail0), params.t_rwl(rail0), t_end,
+                            1, 0.0, line["n_contacted"] - 1, 0, line["c"], params.datalines_idle[name],
+                            params.coupling.get(bitline, params.a_bl), 0.0, 0)
+    return times, bl
+
+
+def worst_neighbours(params, bitline):
+    """The bitlines of the other column that couples most to this bitline and its data line."""
+    line = params.bitlines[bitline]
+    near = dict(line.get("c_bitlines", {}))
+    for name, c in params.dataline_coupling.get(f"DL{line['bit']}", {}).items():
+        near[name] = near.get(name, 0.0) + c
+    by_column = {}
+    for name, c in near.items():
+        other = params.bitlines[name]
+        if name != bitline and other["column"] != line["column"] and other["n_contacted"] > 0 and c > COUPLED:
+            by_column.setdefault(other["column"], []).append((name, c))
+    if not by_column:
+        return []
+    column = max(by_column, key=lambda k: (sum(c for _, c in by_column[k]), -k))
+    return [name for name, _ in by_column[column]]
+
+
+def read(params, bitline, state, ripple, x=(0.0, 0.0, 0.0), sense_times=None, crossing=None, aggressors=None):
     """One read of a bitline at CLK's rise (t = 0) for a batch of ripple phases.
 
     x = (cell, sense NMOS, sense PMOS) threshold shifts in sigma, each a number or one per
@@ -307,18 +350,43 @@ def read(params, bitline, state, ripple, x=(0.0, 0.0, 0.0), sense_times=None, cr
         t_end = max(t_end, float(np.max(t_wl)) + max(sense_times))
     stored_zero = state == 0
     n_off = line["n_contacted"] - (1 if stored_zero else 0)
+    # a stored 1's bitline and data line float: each coupled bitline that falls in the same read
+    # pulls them down. Only the bitlines of the column read before can start at the rail (the
+    # precharge selects one column), so by default those of the column that couples most fall,
+    # each holding a 0 in the row read now (the worst case)
+    if aggressors is None:
+        aggressors = [] if stored_zero else worst_neighbours(params, bitline)
+    coupled = coupled_dl = None
+    if aggressors:
+        current, current_dl, start = 0.0, 0.0, None
+        to_dl = params.dataline_coupling.get(f"DL{line['bit']}", {})
+        for name in aggressors:
+            at, av = neighbour_swing(params, name, ripple, t_end + 4 * STEP, crossing)
+            slope = np.gradient(av, at, axis=0)
+            current = current + line["c_bitlines"].get(name, 0.0) * slope
+            current_dl = current_dl + to_dl.get(name, 0.0) * slope
+            start = at[0]
+
+        def coupled(t):
+            # the neighbours run on the same time grid as this bitline
+            k = min(max(int(round((t - start) / STEP)), 0), len(current) - 1)
+            return current[k]
+
+        def coupled_dl(t):
+            k = min(max(int(round((t - start) / STEP)), 0), len(current_dl) - 1)
+            return current_dl[k]
     name = f"DL{line['bit']}"
-    times, dl, _ = _pair(params, ripple, t_pdb, t_wl, t_end + 2 * STEP,
+    times, dl, _, bl = _pair(params, ripple, t_pdb, t_wl, t_end + 2 * STEP,
                          1 if stored_zero else 0, x[0], n_off, 1, line["c"], params.datalines_idle[name],
                          params.coupling.get(bitline, params.a_bl), params.coupling.get(name, params.a_dl), 3,
                          kick_at=t_sae, c_dl_sensing=dataline, kick=params.kick_bit[line["bit"]],
-                         release=params.release_bit[line["bit"]])
+                         release=params.release_bit[line["bit"]], aggressor=coupled, aggressor_dl=coupled_dl)
     rails = rail_at(params, ripple, times[:, None])
     trip = params.trip_point(rails, x[1], x[2])
     gap = trip - dl if stored_zero else dl - trip
     window = (times[:, None] >= t_sae) & (times[:, None] <= t_sae + width)
     margin = np.where(window, gap, np.inf).min(axis=0)
-    result = {"margin": margin, "t_sae": t_sae, "t_wl": t_wl, "times": times, "dl": dl, "trip": trip}
+    result = {"margin": margin, "t_sae": t_sae, "t_wl": t_wl, "times": times, "dl": dl, "bl": bl, "trip": trip}
     if sense_times is not None:
         result["at"] = np.array([[np.interp(t_wl[j] + s, times, gap[:, j]) for j in range(len(phases))]
                                  for s in sense_times])

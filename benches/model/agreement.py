@@ -131,7 +131,11 @@ def compare(folder, data, contents, vdd):
     for (bit, state), figure in sorted(macro.items()):
         bitline = f"BL{bit * COLUMNS + (0 if state == 0 else 1)}"
         instants = figure.get("instants", [])
-        model = readpath.read(params, bitline, state, still, sense_times=instants or None)
+        # the margin sequence reads the lone 1 right after sixteen reads of column 0: of the
+        # bitlines beside it and under its data line, column 0's of every bit were precharged,
+        # and they fall with the row read
+        aggressors = None if state == 0 else [f"BL{b * COLUMNS}" for b in range(BITS)]
+        model = readpath.read(params, bitline, state, still, sense_times=instants or None, aggressors=aggressors)
         rows.append((bit, state, "SAE", figure["sae"], float(model["margin"][0])))
         for k, s in enumerate(instants):
             rows.append((bit, state, f"RWL + {s * 1e12:.0f} ps", figure["at"][k], float(model["at"][k][0])))

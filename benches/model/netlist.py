@@ -95,6 +95,12 @@ class Subckt:
     def has_net(self, net):
         return net.lower() in self.nets()
 
+    def coupling(self, net, other):
+        """Sum of the capacitors between `net` and `other`, in farads (0 when there is none)."""
+        a, b = net.lower(), other.lower()
+        return sum(cap.value for cap in self.capacitors
+                   if sorted(n.lower() for n in cap.nets) == sorted((a, b)))
+
     def wire(self, net):
         """Sum of the capacitors with a terminal on `net` (to any other net), in farads."""
         if not self.has_net(net):

@@ -600,14 +600,19 @@ def measure(out_dir):
     coupling = coupling_table(out / "coupling", items)
 
     bitline = []
-    for index, net in design.bitlines().items():
+    nets = design.bitlines()
+    for index, net in nets.items():
         contacted = design.n_contacted(net)
         if contacted != design.stored_zeros(index):
             raise ParamsError(f"BL{index}: {contacted} contacted cells extracted, rom/contents.hex stores "
                               f"{design.stored_zeros(index)} zeros")
         bit, column = divmod(index, program.COLUMNS)
         bitline.append({"name": f"BL{index}", "bit": bit, "column": column, "n_contacted": contacted,
-                        "c_wire": sig(design.core.wire(net)), "c": caps[f"bl{index}"]})
+                        "c_wire": sig(design.core.wire(net)), "c": caps[f"bl{index}"],
+                        # extracted capacitance to each other bitline: a neighbour that falls pulls this one down
+                        "c_bitlines": {f"BL{other}": sig(design.core.coupling(net, other_net))
+                                       for other, other_net in nets.items()
+                                       if other != index and design.core.coupling(net, other_net) > 0}})
     rbl, rdl = design.net("RBL"), design.net("RDL")
     on_rbl = [d for d in design.core.devices if d.touches(rbl)]
     replica = {
@@ -625,6 +630,11 @@ def measure(out_dir):
             dataline[item.name] = {"c_wire": sig(item.wire), "c_top": sig(tops[item.tag]), "c": caps[item.tag]}
             if item.name != "RDL":
                 dataline[item.name]["c_idle"] = caps[item.tag + "i"]
+                # extracted capacitance to each bitline it crosses: falling bitlines pull it down
+                line_net = design.net(item.name)
+                dataline[item.name]["c_bitlines"] = {
+                    f"BL{index}": sig(design.core.coupling(line_net, net)) for index, net in nets.items()
+                    if design.core.coupling(line_net, net) > 0}
     # the stored 1 that the model reads: the bitline of most contacted cells that still holds a 1
     holding = [line for line in bitline if line["n_contacted"] < program.ROWS]
     if not holding:

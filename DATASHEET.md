@@ -74,7 +74,7 @@ Not plotted yet: access time over the crossings (the runs are in `docs/records/c
 
 ## The model
 
-`model/readpath.py` takes its parameters from block runs at each corner (`benches/model/params.py`): the cell's and mux's currents with threshold shifts, the off currents, each bitline's and data line's capacitance with the drains' junctions and the extracted wires, the sense inverter's trip point with its input devices shifted, and SAE's timing from a run of the core and control together. Its sigmas are the kit's Vt mismatch coefficients over each device's area. At tt it agrees with the macro within 2.2 mV on a stored 0 at SAE, but reads a stored 1 up to 133.5 mV high and follows a stored 0's data line on another course across its swing: the largest error is 204.5 mV against the 30 mV of model_agreement (`docs/records/agreement.md`, `docs/notes/model-agreement.md`).
+`model/readpath.py` takes its parameters from block runs at each corner (`benches/model/params.py`): the cell's and mux's currents with threshold shifts, the off currents, each bitline's and data line's capacitance with the drains' junctions and the extracted wires, the sense inverter's trip point with its input devices shifted, and SAE's timing from a run of the core and control together. Its sigmas are the kit's Vt mismatch coefficients over each device's area. It takes in the coupling of a stored 1's bitline and data line to the bitlines of the column read before, which fall beside them. At tt it agrees with the macro within a few mV on a stored 0 at SAE, but reads a stored 1 up to 56.2 mV high and follows a stored 0's data line on another course across its swing: the largest error is 204.5 mV against the 30 mV of model_agreement (`docs/records/agreement.md`, `docs/notes/model-agreement.md`).
 
 ## Against a standard-cell table
 

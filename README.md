@@ -57,7 +57,7 @@ The core is drawn (`layout/core.py`, 334.0 um2 by signoff's `aarom_core.area_um2
 
 The ripple and powerup decks hold ngspice's step control to trtol 1: at ss_cold they had stopped ('timestep too small') after a Newton failure on a long step, from which ngspice does not recover with the kit's OSDI devices (`docs/notes/benches-timestep.md`); `make phases` ran the ripple at four phases at ss_cold and ff_hot and the powerup at all five corners, 13 of 13 right (`docs/records/phases.md`). The margin stalls were cured by the macro's own supply decoupling (`cells/aarom_decap.spice`). `layout/rules.py` on the drawn core: LU.b largest distance 8.07 um (at most 20), least space beside a wide Metal2 line 0.30 um (at least 0.24), no wide line on the other metals. `make crossings` passed all 36 runs (`docs/records/crossings.md`); `make mismatch` finished all 220 margin runs (`docs/records/mismatch.md`; its ripple run at ss_cold predates the step control).
 
-The model's figure model_margin is met at every corner, but the model does not yet agree with the macro: at tt a stored 1 reads up to 133.5 mV higher in the model than in the macro, and a stored 0's data line falls on another course across its swing (`docs/notes/model-agreement.md`, `docs/records/agreement.md`), so model_agreement stands on `signoff/pending` and the model's margins are not yet a bound on the macro's. The model's planned fault (the detector NMOS at minimum width) moved model_margin by less than 1 mV and is not planted; that too is on `signoff/pending`. The control is transistors and the specification asks for no logic, so there is no logic fault.
+The model's figure model_margin is met at every corner, but the model does not yet agree with the macro: at tt a stored 1 reads up to 56.2 mV higher in the model than in the macro at SAE, and a stored 0's data line falls on another course across its swing (`docs/notes/model-agreement.md`, `docs/records/agreement.md`), so model_agreement stands on `signoff/pending` and the model's margins are not yet a bound on the macro's. The comparison found a weakness of the drawn array: a stored 1 read in the cycle after a neighbouring column loses about 110 mV of data line at tt, because the neighbour's bitline, precharged for the read before, falls beside it (2.48 fF of bitline-to-bitline coupling against about 12 fF); the model takes it in, the array does not yet shield against it. The model's planned fault (the detector NMOS at minimum width) moved model_margin by less than 1 mV and is not planted; that too is on `signoff/pending`. The control is transistors and the specification asks for no logic, so there is no logic fault.
 
 `make compare` ran the same 64 words synthesized from the kit's standard cells (Yosys on the typical Liberty; six address flip-flops and the decode) on the same energy and readall benches at tt (`docs/records/compare.md`): with this stored pattern, which is the array's worst case but is easy for logic, the table read all 64 words with 0.259 pJ a read against aarom's 0.759 pJ, 0.86 against 0.97 mA peak supply current and 415.5 um2 of unplaced cells against aarom's 334.0 um2 drawn core (its other blocks are not drawn; a device-area estimate is in the record). For 64 random words the table took 0.668 pJ a read, 1.91 mA peak and 1014 um2. On these runs aarom is not the lower-energy choice at this size.
 
