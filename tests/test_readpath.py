@@ -143,3 +143,28 @@ def test_a_garbled_or_missing_file_fails(tmp_path):
         Params.load(tmp_path / "none.json")
     path.write_text(json.dumps(simple()))
     assert Params.load(path).corner == "test"
+
+
+def coupled(neighbours):
+    """BL1 (column 1) beside bitlines of columns 0 and 2, with the given capacitances."""
+    data = simple()
+    data["bitline"] = [{"name": f"BL{k}", "bit": 0, "column": k, "n_contacted": 8, "c": [C_BL] * 71} for k in range(3)]
+    data["bitline"][1]["c_bitlines"] = neighbours
+    data["dataline"]["DL0"]["c_bitlines"] = {}
+    return Params(data)
+
+
+def test_the_column_that_couples_most_is_picked_in_either_order():
+    assert readpath.worst_neighbours(coupled({"BL0": 2.5e-15, "BL2": 2.0e-15}), "BL1") == ["BL0"]
+    assert readpath.worst_neighbours(coupled({"BL0": 2.0e-15, "BL2": 2.5e-15}), "BL1") == ["BL2"]
+    assert readpath.worst_neighbours(coupled({"BL0": 1e-18}), "BL1") == []
+
+
+def test_a_falling_neighbour_pulls_a_stored_one_down_by_the_capacitive_divider():
+    params = coupled({"BL0": 5e-15})
+    alone = readpath.read(params, "BL1", 1, STILL, aggressors=[])
+    pulled = readpath.read(params, "BL1", 1, STILL, aggressors=["BL0"])
+    # the mux here is a plain conductance, so bitline and data line fall together by
+    # c / (C_BL + C_DL) of the neighbour's 1.2 V swing: 5 fF of 15 fF, 0.4 V
+    drop = alone["dl"][-1][0] - pulled["dl"][-1][0]
+    assert drop == pytest.approx(5e-15 / (C_BL + C_DL) * VDD, rel=0.05)

@@ -50,7 +50,7 @@ Every row of the specification, its worst figure over its corners and where it c
 | ripple_read | 64 words under 100 mV, 23 MHz antiphase ripple | 64 | ss_cold and ff_hot | extracted array | CI `ripple`; four phases in `make phases` |
 | energy | at most 1.2 pJ a read at tt | 0.759 pJ | tt | extracted array | CI `energy` |
 | standby | at most 1 uA, CLK low, ff_hot | 0.496 uA | ff_hot | extracted array | CI `standby` |
-| model_margin | at least 60 mV at 4.5 sigma, 10 MHz to 1 GHz | 177.3 mV | sf_hot | model | CI `model` |
+| model_margin | at least 60 mV at 4.5 sigma, 10 MHz to 1 GHz | 106.5 mV | sf_hot | model | CI `model` |
 | model_agreement | at most 30 mV at tt | 204.5 mV, missed | tt | model against extracted array | CI `agreement` |
 | powerup, runt, narrow (project rows) | every read right after start-up, a runt, short CLK high | all right | ss_cold and ff_hot | extracted array | CI |
 

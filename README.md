@@ -48,7 +48,7 @@ The core is drawn (`layout/core.py`, 334.0 um2 by signoff's `aarom_core.area_um2
 | ripple_read | 64 words | 64 at ss_cold and ff_hot | | extracted array |
 | energy | at most 1.2 pJ | 0.76 pJ | tt | extracted array |
 | standby | at most 1.0 uA | 0.50 uA | ff_hot | extracted array |
-| model_margin | at least 60 mV at 4.5 sigma, 10 MHz to 1 GHz | 177.3 mV (tt 296.8, ss_cold 257.5, ff_hot 318.0, fs_cold 285.0) | sf_hot | model on block runs at the corner |
+| model_margin | at least 60 mV at 4.5 sigma, 10 MHz to 1 GHz | 106.5 mV (tt 222.6, ss_cold 200.0, ff_hot 182.2, fs_cold 210.5) | sf_hot | model on block runs at the corner |
 | model_agreement | at most 30 mV at tt | 204.5 mV, missed (pending) | tt | model against the extracted array |
 | powerup (project) | 25 reads | 25 | ss_cold and ff_hot | extracted array |
 | runt (project) | 8 reads | 8 | ss_cold and ff_hot | extracted array |
@@ -79,25 +79,25 @@ The project needs `signoff`, the sign-off command installed on these machines, w
 
 `.ci/run` installs the Python packages of `requirements.txt` and runs `make test`, which builds the array netlist, the core's GDS and the stimulus, runs pytest, measures the two layout rules with `layout/rules.py`, runs `signoff run` on `signoff/aarom_core.toml` and then on `signoff/aarom.toml`, and prints `signoff/pending`. CI fails on SIGNOFF FAIL or ERROR, on a failed rule and on any pytest failure.
 
-Each run is one ngspice process on one thread, and signoff runs them side by side. The times below are the wall time of each run in the last clean-clone run of `.ci/run` on 8 cores (commit of the model and agreement benches), taken from its run folders, with eight runs sharing the cores, so their sum is close to the core-seconds spent. That run took 34 minutes in all, with 167 minutes of user CPU time (about 10,000 core-seconds); other work shared the machine for part of it.
+Each run is one ngspice process on one thread, and signoff runs them side by side. The times below are the wall time of each run in the last clean-clone run of `.ci/run` on 8 cores (the commit that put the bitline coupling into the model), taken from its run folders, with eight runs sharing the cores, so their sum is close to the core-seconds spent. That run took 37 minutes in all, with 186 minutes of user CPU time (about 11,200 core-seconds); the ripple run at ff_hot, the longest, ran last, alone for its last minutes.
 
 | bench | simulated | corners | runs | time a run | core-seconds |
 |---|---|---|---|---|---|
-| margin | 18 reads and a DC trip sweep | all five, 10 samples each | 50 | 65 to 123 s | 4,160 |
-| ripple | 164 reads, 1.65 us, steps of at most 0.2 ns, trtol 1 | ss_cold, ff_hot | 2 | 1,064 to 1,247 s | 2,310 |
-| readall | 64 reads, 0.65 us | all five | 5 | 200 to 244 s | 1,110 |
-| powerup | five cases, two with a 10 us ramp, trtol 1 | ss_cold, ff_hot | 2 | 529 to 562 s | 1,090 |
-| access | 13 reads | all five | 5 | 50 to 57 s | 260 |
-| access, circuit fault | 13 reads on the faulty copy | all five | 5 | about 55 s (60 s for the five together) | about 280 |
-| model | block runs (DC, AC, five SAE transients) and the ripple sweep | all five | 5 | 45 to 79 s | 290 |
-| agreement | the margin sequence on the macro and the model's block runs | tt | 1 | 114 s | 110 |
-| energy | 34 reads | tt | 1 | 135 s | 140 |
-| runt | 10 reads | ss_cold, ff_hot | 2 | 43 to 48 s | 90 |
-| narrow | 10 reads | ss_cold, ff_hot | 2 | 33 to 45 s | 80 |
-| standby | 6 us, CLK held low | ff_hot | 1 | 57 s | 60 |
+| margin | 18 reads and a DC trip sweep | all five, 10 samples each | 50 | 71 to 138 s | 4,840 |
+| ripple | 164 reads, 1.65 us, steps of at most 0.2 ns, trtol 1 | ss_cold, ff_hot | 2 | 1,219 to 1,359 s | 2,580 |
+| powerup | five cases, two with a 10 us ramp, trtol 1 | ss_cold, ff_hot | 2 | 586 to 615 s | 1,200 |
+| readall | 64 reads, 0.65 us | all five | 5 | 196 to 249 s | 1,140 |
+| model | block runs (DC, AC, five SAE transients) and the ripple sweep | all five | 5 | 55 to 103 s | 370 |
+| access | 13 reads | all five | 5 | 47 to 53 s | 250 |
+| access, circuit fault | 13 reads on the faulty copy | all five | 5 | about 60 s (72 s for the five together) | about 300 |
+| energy | 34 reads | tt | 1 | 158 s | 160 |
+| agreement | the margin sequence on the macro and the model's block runs | tt | 1 | 108 s | 110 |
+| runt | 10 reads | ss_cold, ff_hot | 2 | 36 to 39 s | 80 |
+| narrow | 10 reads | ss_cold, ff_hot | 2 | 36 to 40 s | 80 |
+| standby | 6 us, CLK held low | ff_hot | 1 | 73 s | 70 |
 | aarom_core: DRC, LVS, extraction, core row, layout fault | 2 reads on the core alone | all five | 5 | under 15 s | about 50 |
 
-That is about 10,000 core-seconds, against a budget of 12,000 (30 minutes on 8 cores, 100 minutes on 2). The ripple deck's step control (trtol 1) cost about 1,100 core-seconds of it. A whole-macro read costs 3 to 4 s of one core at 100 MHz. Longer sweeps are make targets outside CI: `make crossings` (36 runs, about 37 core-minutes), `make mismatch` (220 margin runs and two ripple runs, about 6 core-hours), `make phases` (13 runs, about 3.5 core-hours), `make compare` (about 17 minutes on 2 cores), `make user-patterns` and `make agreement`.
+That is about 11,200 core-seconds, against a budget of 12,000 (30 minutes on 8 cores, 100 minutes on 2): near its end, and the whole run took 37 minutes here. The ripple deck's step control (trtol 1) cost about 1,300 core-seconds of it, and the two ripple runs, at over 20 minutes each, set the run's length on many cores. A whole-macro read costs 3 to 4 s of one core at 100 MHz. Longer sweeps are make targets outside CI: `make crossings` (36 runs, about 37 core-minutes), `make mismatch` (220 margin runs and two ripple runs, about 6 core-hours), `make phases` (13 runs, about 3.5 core-hours), `make compare` (about 17 minutes on 2 cores), `make user-patterns` and `make agreement`.
 
 ## Layout of the project
 
