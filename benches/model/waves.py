@@ -1,6 +1,11 @@
 """Tables written by ngspice's wrdata, and the crossings the block runs are measured by."""
 import math
 import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+
+from benches import waveform  # noqa: E402
 
 
 class WaveError(Exception):
@@ -92,16 +97,10 @@ def complex_columns(path, names, rows):
 
 
 def crossings(time, wave, level, rising):
-    """Times at which wave crosses level in the given direction, linearly interpolated."""
+    """Times at which wave crosses level in the given direction (the benches' own measure)."""
     if len(time) != len(wave) or len(time) < 2:
         raise WaveError("a wave needs as many points as its scale, and two at least")
-    found = []
-    for k in range(1, len(time)):
-        before, after = wave[k - 1] - level, wave[k] - level
-        if rising and before < 0 <= after or not rising and before > 0 >= after:
-            share = before / (before - after)
-            found.append(time[k - 1] + share * (time[k] - time[k - 1]))
-    return found
+    return waveform.crossings(time, wave, level, rising)
 
 
 def first_crossing(time, wave, level, rising, after, what):
@@ -114,15 +113,10 @@ def first_crossing(time, wave, level, rising, after, what):
 
 
 def value_at(time, wave, at):
-    if not time[0] <= at <= time[-1]:
-        raise WaveError(f"time {at:.4g} s lies outside the record")
-    for k in range(1, len(time)):
-        if time[k] >= at:
-            if time[k] == time[k - 1]:
-                return wave[k]
-            share = (at - time[k - 1]) / (time[k] - time[k - 1])
-            return wave[k - 1] + share * (wave[k] - wave[k - 1])
-    return wave[-1]
+    try:
+        return waveform.value_at(time, wave, at)
+    except waveform.WaveformError as error:
+        raise WaveError(str(error)) from None
 
 
 def trip_point(sweep, output):
