@@ -11,7 +11,7 @@ MISMATCH_ONE ?= sf_hot
 CONTENTS ?=
 CORNER ?= tt
 
-.PHONY: all build stimulus read test pytest signoff pending leakage extract rules crossings mismatch phases compare user-patterns agreement layout-plot clean
+.PHONY: all build stimulus read test pytest signoff pending leakage extract rules crossings mismatch phases compare user-patterns agreement timing corners plots layout-plot clean
 
 all: build
 
@@ -81,6 +81,19 @@ compare: extract stimulus
 agreement: extract stimulus
 	signoff sim $(CONFIG) agreement --corner tt
 	$(PYTHON) benches/model/agreement.py --compare-only $(SIM).agreement/spec/agreement/tt --vdd 1.2 --record docs/records/agreement.md
+
+# the datasheet's timing figures at tt, ss_cold and ff_hot, recorded
+timing: extract stimulus
+	$(PYTHON) benches/timing/timing.py --jobs 3 --record docs/records/timing.md
+
+# energy, standby and access time at every corner, recorded
+corners: extract stimulus
+	$(PYTHON) benches/corners.py --jobs 4 --record docs/records/energy.md
+
+# the datasheet's plots from the recorded runs and make mismatch's run folders (needs matplotlib)
+plots:
+	$(PYTHON) docs/plots/plot_datasheet.py
+	$(PYTHON) docs/plots/plot_model.py build/signoff/aarom/spec docs/plots/model_ripple.png
 
 layout-plot: build/gds/aarom_core.gds
 	$(PYTHON) layout/plot.py

@@ -3,3 +3,8 @@
 * readall run at ss_cold gives the same Q crossing times, and they add about 1 nA
 * to the supply current
 .option method=gear rshunt=1e12
+* the step control held to trtol 1 (7 by default) in every deck: with the bitline holds drawn,
+* readall stopped at ss_cold and sf_hot, energy at ss_cold and two timing runs, each as a
+* Newton solve failed on a long step over the replica's discharge and the sense firing, from
+* which ngspice does not recover with the kit's OSDI devices (docs/notes/benches-timestep.md)
+.option trtol=1

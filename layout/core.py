@@ -33,6 +33,7 @@ PSD_TO_NACTIV = 180        # pSD.d, pSD.c
 WELL_OVER_PMOS = 310       # NW.c
 WELL_TO_TIE = 240          # NW.e, NW.f
 VIA = 190                  # V1.a
+METAL2_SPACE = 210         # M2.b
 VIA_END = VIA // 2 + 50    # V1.c1, Mn.c1: a metal line ends 50 past its via
 
 # devices
@@ -56,8 +57,9 @@ PORT_PAD = 300, 310                                      # metal1 on a gate cont
 ROW = 280                                                # metal1 vss row over the sources
 WIRE2 = 240                                              # metal2 bitlines, stubs and bars
 STRAP = 480
+Y_STRAP_PITCH = WIRE2 + METAL2_SPACE                     # 450: metal2 straps joining each y's mux and hold gates
 
-X0 = 800                                                 # centre of bitline 0
+X0 = 800 + (COLUMNS - 1) * Y_STRAP_PITCH                 # centre of bitline 0, y straps left of the gate contacts
 PAD_X = X0 - 530                                         # left gate contacts: wordlines, y and pcb
 LEFT_ROW_END = X0 - CUT // 2 - 50                        # vss rows start just past bitline 0's source cut
 
@@ -118,10 +120,11 @@ def draw(words):
     vdd_x = vss_x + STRAP + 300
     right = vdd_x + 800
 
-    # along, from the bottom: substrate tie, mux levels, array, replica row, substrate tie, precharge levels in the nwell
+    # along, from the bottom: substrate tie, mux levels, bitline holds, array, replica row, substrate tie, precharge levels in the nwell
     bottom_tie = 80 + TIE // 2
     mux_top = [bottom_tie + TIE // 2 + PSD_OVER_TIE + PSD_TO_NACTIV + STRIP + LEVEL * (3 - level) for level in range(4)]
-    array = mux_top[0] + ACTIV_SPACE
+    holds = [mux_top[0] + ACTIV_SPACE + PAIR_PITCH * pair for pair in range(COLUMNS // 2)]
+    array = holds[-1] + PAIR_PITCH
     pairs = [array + PAIR_PITCH * pair for pair in range(ROWS // 2)]
     replica_row = array + PAIR_PITCH * (ROWS // 2)
     top_tie = replica_row + STRIP + PSD_TO_NACTIV + PSD_OVER_TIE + TIE // 2
@@ -148,6 +151,29 @@ def draw(words):
             d.gate_contact(PAD_X, gate + L // 2)
             d.label(f"WL{row}", m1_port, PAD_X, gate + L // 2, PORT_PAD)
             # replica load cells, gates on vss
+            d.box(GATPOLY, replica_x[0] - CELL_W // 2 - ENDCAP, gate, right_pad, gate + L)
+            d.gate_contact(right_pad, gate + L // 2)
+        d.box(METAL1, right_pad - 100, base + DRAIN + L // 2 - PORT_PAD[1] // 2, vss_x + STRAP,
+              base + DRAIN + L + SOURCE + L // 2 + PORT_PAD[1] // 2)
+
+    # bitline holds: two row pairs like the array's, row r on y(3 - r) as the mux levels run; a drain on the bitline
+    # where the bitline's column is not the row's y, the replica's gates on vss
+    hold_gate = {}
+    for pair, base in enumerate(holds):
+        rows = (2 * pair, 2 * pair + 1)
+        source_y = base + DRAIN + L + SOURCE // 2
+        for index, x in enumerate(every_x):
+            d.box(ACTIV, x - CELL_W // 2, base, x + CELL_W // 2, base + PAIR)
+            d.cut(x, source_y)
+            for row, y in zip(rows, (base + END, base + PAIR - END)):
+                if index % COLUMNS != 3 - row:
+                    d.drain(x, y)
+        d.box(METAL1, LEFT_ROW_END, source_y - ROW // 2, vss_x + STRAP, source_y + ROW // 2)
+        d.via(vss_x + STRAP // 2, source_y)
+        for row, gate in zip(rows, (base + DRAIN, base + DRAIN + L + SOURCE)):
+            d.box(GATPOLY, PAD_X, gate, data_x[-1] + CELL_W // 2 + ENDCAP, gate + L)
+            d.gate_contact(PAD_X, gate + L // 2)
+            hold_gate[3 - row] = gate + L // 2
             d.box(GATPOLY, replica_x[0] - CELL_W // 2 - ENDCAP, gate, right_pad, gate + L)
             d.gate_contact(right_pad, gate + L // 2)
         d.box(METAL1, right_pad - 100, base + DRAIN + L // 2 - PORT_PAD[1] // 2, vss_x + STRAP,
@@ -218,11 +244,22 @@ def draw(words):
         d.drain(x, base - STRIP + END)
         d.box(METAL2, x - WIRE2 // 2, base - STRIP + END + VIA_END, x + WIRE2 // 2, bars)
         bitline_bottom[index] = base - END - VIA_END
+    mux_gate = {}
     for level, base in enumerate(mux_top):
         gate = base - DRAIN - L
         d.box(GATPOLY, PAD_X, gate, data_x[-1] + PERIPHERY_W // 2 + ENDCAP, gate + L)
         d.gate_contact(PAD_X, gate + L // 2)
         d.label(f"Y{3 - level}", m1_port, PAD_X, gate + L // 2, PORT_PAD)
+        mux_gate[3 - level] = gate + L // 2
+
+    # y straps: each hold row's gate joined to its mux level's on metal2, nested left of the gate contacts, y3's over them
+    for column in range(COLUMNS):
+        x = PAD_X - Y_STRAP_PITCH * (COLUMNS - 1 - column)
+        low, high = mux_gate[column], hold_gate[column]
+        for y in (low, high):
+            d.box(METAL1, x - VIA_END, y - PAD[1] // 2, PAD_X, y + PAD[1] // 2)
+            d.via(x, y)
+        d.box(METAL2, x - WIRE2 // 2, low - VIA_END, x + WIRE2 // 2, high + VIA_END)
 
     # replica mux gates on vdd, through the vdd strap
     gate = mux_top[0] - DRAIN - L

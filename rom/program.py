@@ -82,6 +82,13 @@ def netlist(words, source):
             drain = f"BL{bitline}" if stored(words, row, bitline) == 0 else f"D{row}_{bitline}"
             lines.append(f"xc{row}_{bitline} {drain} WL{row} VSS VSS sg13_lv_nmos {CELL}")
 
+    lines.append("* bitline holds, cell size, gates on the other columns' y: an unselected bitline sits at vss and shields its selected neighbour")
+    lines.append("* the hold on a bitline's own y is drawn bare, its drain a net of its own")
+    for hold in range(COLUMNS):
+        for bitline in range(BITLINES):
+            drain = f"BL{bitline}" if bitline % COLUMNS != hold else f"DH{hold}_{bitline}"
+            lines.append(f"xh{hold}_{bitline} {drain} Y{hold} VSS VSS sg13_lv_nmos {CELL}")
+
     lines.append("* replica row across the data columns, uncontacted")
     for bitline in range(BITLINES):
         lines.append(f"xcr_{bitline} DR_{bitline} RWL VSS VSS sg13_lv_nmos {CELL}")
@@ -104,6 +111,12 @@ def netlist(words, source):
     for column in range(REPLICA_COLUMNS):
         drain = "RBL" if column < REPLICA_CELLS else f"DRR_{column}"
         lines.append(f"xrr_{column} {drain} RWL VSS VSS sg13_lv_nmos {CELL}")
+
+    lines.append("* replica holds off, three drains a column as on a data bitline")
+    for hold in range(COLUMNS):
+        for column in range(REPLICA_COLUMNS):
+            drain = "RBL" if (BITLINES + column) % COLUMNS != hold else f"DHR{hold}_{column}"
+            lines.append(f"xhr{hold}_{column} {drain} VSS VSS VSS sg13_lv_nmos {CELL}")
 
     lines.append("* replica precharge and mux")
     for column in range(REPLICA_COLUMNS):

@@ -34,8 +34,8 @@ def ramps(points, time):
 
 def read_waves(sae=None):
     """One read: CLK 50 % at 1.05 ns, PDB at 1.20, RWL at 1.30, SAE 10 % at 1.61 and 50 % at
-    1.65 ns, SAE falling through 50 % at 2.20 ns; DL0 released from 1.16 to 1.20 V and kicked to
-    1.15 V, DL1 still."""
+    1.65 ns, SAE falling through 50 % at 2.20 ns; DL0 released from 1.16 to 1.20 V before RWL
+    rises and kicked to 1.15 V, DL1 still."""
     time = [k * 0.005 * NS for k in range(801)]
     ns = lambda *pairs: [(t * NS, v) for t, v in pairs]  # noqa: E731
     sae = sae or ns((1.60, 0), (1.70, RAIL), (2.00, RAIL), (2.40, 0))
@@ -44,7 +44,7 @@ def read_waves(sae=None):
         "pdb": ramps(ns((1.10, 0), (1.30, RAIL)), time),
         "rwl": ramps(ns((1.20, 0), (1.40, RAIL), (2.50, RAIL), (2.60, 0)), time),
         "sae": ramps(sae, time),
-        "dl0": ramps(ns((1.05, 1.16), (1.61, 1.20), (2.20, 1.15)), time),
+        "dl0": ramps(ns((1.05, 1.16), (1.25, 1.20), (1.61, 1.20), (2.20, 1.15)), time),
         "dl1": ramps(ns((0, 1.20)), time),
     }
 

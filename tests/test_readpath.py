@@ -168,3 +168,108 @@ def test_a_falling_neighbour_pulls_a_stored_one_down_by_the_capacitive_divider()
     # c / (C_BL + C_DL) of the neighbour's 1.2 V swing: 5 fF of 15 fF, 0.4 V
     drop = alone["dl"][-1][0] - pulled["dl"][-1][0]
     assert drop == pytest.approx(5e-15 / (C_BL + C_DL) * VDD, rel=0.05)
+
+
+def test_floating_neighbours_lighten_a_bitline_by_c_squared_over_their_own_capacitance():
+    params = coupled({"BL0": 5e-15, "BL2": 2e-15})
+    c_bl, _ = readpath.followers(params, "BL1")
+    # both neighbours float: 10 fF less 25/10 and 4/10 fF
+    assert float(c_bl(0.6)) == pytest.approx(C_BL - 2.5e-15 - 0.4e-15, rel=1e-6)
+    # an aggressor is driven, so only the other one follows
+    c_bl, _ = readpath.followers(params, "BL1", ["BL0"])
+    assert float(c_bl(0.6)) == pytest.approx(C_BL - 0.4e-15, rel=1e-6)
+    c_bl, _ = readpath.followers(params, "BL1", ["BL2"])
+    assert float(c_bl(0.6)) == pytest.approx(C_BL - 2.5e-15, rel=1e-6)
+
+
+def test_an_unselected_neighbour_rises_above_the_rail_as_the_read_bitline_precharges_from_0_v():
+    params = coupled({"BL0": 5e-15})
+    params.bitlines["BL0"]["c_bitlines"] = {"BL1": 5e-15}
+    # floating at the rail, it takes 5 fF of its 10 fF from the 1.2 V rise beside it
+    assert float(readpath.precharged_above(params, "BL0", "BL1", VDD)) == pytest.approx(VDD * 1.5, rel=1e-6)
+    assert float(readpath.precharged_above(params, "BL0", "BL1", VDD, victim_before=VDD)) == pytest.approx(VDD)
+
+
+def test_a_lifted_neighbour_beside_a_follower_pulls_a_stored_one_down_further():
+    params = coupled({"BL0": 5e-15, "BL2": 5e-15})
+    params.bitlines["BL0"]["c_bitlines"] = {"BL1": 5e-15}
+    alone = readpath.read(params, "BL1", 1, STILL, aggressors=[])
+    pulled = readpath.read(params, "BL1", 1, STILL, aggressors=["BL0"])
+    # BL0 falls from 1.8 V; BL1 with BL2 following weighs 10 - 2.5 fF, and its data line 5 fF
+    drop = alone["dl"][-1][0] - pulled["dl"][-1][0]
+    assert drop == pytest.approx(5e-15 / (C_BL - 2.5e-15 + C_DL) * 1.5 * VDD, rel=0.05)
+
+
+def gated(shape):
+    """The simple parameters with a cell whose current follows its gate, and a wordline edge."""
+    data = simple()
+    v = data["v"]
+    data["cell"] = {"gate": v, "i": [[[I0 * min(1.0, g / VDD) * min(1.0, x / 0.1) for x in v] for g in v]
+                                     for _ in data["dvt"]],
+                    "i_off": [0.0] * len(v), "sigma_vt": 0.02}
+    times = [k * 10e-12 for k in range(-10, 41)]
+    # the replica's wordline ramps in every case, so SAE comes as before
+    data["sae"].update(shape_t=times, wl_shape=[[shape(t) for t in times]] * 5,
+                       rwl_shape=[[min(max(t / 100e-12, 0.0), 1.0) for t in times]] * 5)
+    return Params(data)
+
+
+def test_the_cell_follows_its_wordline_edge():
+    # a wordline that ramps from 0 to the rail over 100 ps from RWL's rise delivers half a
+    # ramp's charge less than a step: the line lags by 50 ps of full current
+    ramp = gated(lambda t: min(max(t / 100e-12, 0.0), 1.0))
+    after = 0.3e-9
+    result = readpath.read(ramp, "BL0", 0, STILL, sense_times=[after])
+    expected = VDD - I0 * (after - 50e-12) / (C_BL + C_DL)
+    assert TRIP - result["at"][0][0] == pytest.approx(expected, abs=0.005)
+    # a wordline that never rises leaves the line at the rail
+    low = gated(lambda t: 0.0)
+    result = readpath.read(low, "BL0", 0, STILL, sense_times=[after])
+    assert TRIP - result["at"][0][0] == pytest.approx(VDD, abs=1e-3)
+
+
+def test_a_falling_bitline_pulls_its_own_data_line_through_their_coupling():
+    params = Params(simple())
+    still = Ripple(0.0, 1e8, np.array([0.0]))
+    c = lambda v: np.full(np.shape(v), C_BL)
+    d = lambda v: np.full(np.shape(v), C_DL)
+    args = (params, still, 0.1e-9, 0.3e-9, 0.5e-9, 1, 0.0, 0, 0, c, d, 0.0, 0.0, 0)
+    _, dl, _, bl = readpath._pair(*args, c_own=1e-15)
+    _, dl_alone, _, _ = readpath._pair(*args)
+    # no mux: the data line moves by c_own / C_DL of the bitline's fall, and not without it
+    fall = VDD - bl[-1][0]
+    assert fall > 0.2
+    assert VDD - dl[-1][0] == pytest.approx(fall * 1e-15 / C_DL, rel=0.02)
+    assert dl_alone[-1][0] == pytest.approx(VDD, abs=1e-6)
+
+
+def test_a_neighbour_held_at_vss_neither_falls_nor_follows():
+    params = coupled({"BL0": 5e-15, "BL2": 5e-15})
+    params.bitlines["BL0"]["c_bitlines"] = {"BL1": 5e-15}
+    for name in ("BL0", "BL2"):
+        params.bitlines[name]["held_by"] = [1]
+    c_bl, _ = readpath.followers(params, "BL1")
+    assert float(c_bl(0.6)) == pytest.approx(C_BL, rel=1e-6)
+    assert readpath.worst_neighbours(params, "BL1") == []
+    alone = readpath.read(params, "BL1", 1, STILL, aggressors=[])
+    asked = readpath.read(params, "BL1", 1, STILL, aggressors=["BL0"])
+    assert asked["dl"][-1][0] == pytest.approx(alone["dl"][-1][0], abs=1e-6)
+    # held only while column 2 is read, BL0 falls again beside BL1
+    params.bitlines["BL0"]["held_by"] = [2]
+    pulled = readpath.read(params, "BL1", 1, STILL, aggressors=["BL0"])
+    assert alone["dl"][-1][0] - pulled["dl"][-1][0] > 0.3
+
+
+def test_the_mux_follows_the_selected_y_as_it_sags():
+    ramp = lambda t: min(max(t / 100e-12, 0.0), 1.0)
+    params = gated(ramp)
+    times = [k * 10e-12 for k in range(-10, 41)]
+    after = 0.3e-9
+    # a Y that falls to VSS at RWL's rise shuts the mux: the data line keeps the rail
+    params.y_sag = readpath.Grid([params.rails, times], [[-2.0 if t >= 0 else 0.0 for t in times]] * 5, "y")
+    shut = readpath.read(params, "BL0", 0, STILL, sense_times=[after])
+    assert TRIP - shut["at"][0][0] == pytest.approx(VDD, abs=2e-3)
+    # no sag: the line falls as with Y at the rail
+    params.y_sag = readpath.Grid([params.rails, times], [[0.0] * len(times)] * 5, "y")
+    level = readpath.read(params, "BL0", 0, STILL, sense_times=[after])
+    assert TRIP - level["at"][0][0] == pytest.approx(VDD - I0 * (after - 50e-12) / (C_BL + C_DL), abs=0.005)

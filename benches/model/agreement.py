@@ -36,10 +36,12 @@ from benches.model import params as block_runs  # noqa: E402
 from benches import margin as macro_margin  # noqa: E402
 from model import readpath  # noqa: E402
 from benches import waveform  # noqa: E402
+from rom import program  # noqa: E402
 
 BITS = 4
 COLUMNS = 4
 LEVELS = (0.9, 0.7, 0.5, 0.3)
+GRID = 5e-12
 RWL = "v(xdut.rwl)"
 
 
@@ -60,7 +62,7 @@ def macro_deck(folder):
         raise readpath.ModelError(f"{run.STDCELL}: no such file")
     # the bench's own driving and capturing cells are the kit's standard cells
     deck = (f"{lines[0]} (agreement)\n.include {header}\n.include {run.STDCELL}\n.include {netlist}\n"
-            f".options num_threads=1\n{body}\n")
+            f".options num_threads=1\n{timepoints(compared_reads(stimulus.margin_sequence(), stimulus.load_contents()))}{body}\n")
     (folder / "macro.sp").write_text(deck)
     (folder / ".spiceinit").write_text((run.KIT / "libs.tech/ngspice/.spiceinit").read_text())
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(run.KIT.parent), ROOT=str(ROOT))
@@ -68,6 +70,36 @@ def macro_deck(folder):
     (folder / "macro.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"(?i)timestep too small|^\s*error", result.stdout + result.stderr, re.M):
         raise readpath.ModelError(f"the macro's margin run failed: see {folder / 'macro.log'}")
+
+
+def compared_reads(words, contents):
+    """The reads compared across the swing: each bit's middle stored 0 (as macro_figures picks
+    it) and every stored 1."""
+    chosen = set()
+    for bit in range(BITS):
+        states = [program.stored(contents, word // COLUMNS, bit * COLUMNS + word % COLUMNS) for word in words]
+        zeros = [k for k, s in enumerate(states) if s == 0]
+        if zeros:
+            chosen.add(zeros[len(zeros) // 2])
+        chosen.update(k for k, s in enumerate(states) if s == 1)
+    return sorted(chosen)
+
+
+def timepoints(reads, start=0.25e-9, stop=1.0e-9, step=GRID):
+    """A source on a node of its own whose corners put a timepoint every `step` over the sense
+    of each read in `reads` (indices), from `start` to `stop` after its CLK edge: the comparison
+    across a data line's fall needs the fall resolved. The margin bench's own step control takes steps of 30 to 45 ps
+    over a fall; so resolved, the macro's data line crosses half the rail up to 10 ps earlier
+    (docs/notes/model-agreement.md)."""
+    corners = []
+    for read in reads:
+        edge = (stimulus.START_NS + read * stimulus.PERIOD_NS) * 1e-9
+        count = int(round((stop - start) / step))
+        corners += [(edge + start + k * step, 1e-3 * (k % 2)) for k in range(count + 1)]
+    pairs = [f"{t * 1e12:.1f}p {v:g}" for t, v in corners]
+    body = "\n".join("+ " + " ".join(pairs[k:k + 12]) for k in range(0, len(pairs), 12))
+    return ("* timepoints over each read's sense, on a node of its own\n"
+            f"vgrid grid 0 pwl(0 0\n{body})\nrgrid grid 0 1meg\n")
 
 
 def macro_figures(folder, vdd, contents):
@@ -95,6 +127,7 @@ def macro_figures(folder, vdd, contents):
         # the stored 0 read in the middle of the sequence sets the instants
         zero_reads = [read for value, read, address, b, s in values if b == bit and s == 0]
         middle = zero_reads[len(zero_reads) // 2]
+        figures[(bit, 0)]["swing_read"] = middle
         start, (rise, _) = rises[middle], windows[middle]
         instants = []
         for level in LEVELS:
@@ -108,6 +141,23 @@ def macro_figures(folder, vdd, contents):
             figures[(bit, 1)]["instants"] = instants
             figures[(bit, 1)]["at"] = [waveform.value_at(time, line, rises[one] + s) - trips[bit] for s in instants]
     return figures
+
+
+def aggressors(words, contents, k, bit):
+    """The bitlines that fall beside bit's bitline in read k of the sequence, from the stored words:
+    the same column's bitlines of the other bits that hold a 0 in the row read, and, when the
+    column changed, the previous column's bitlines that hold a 0 there. The latter were left at
+    the rail: as the address latches open, the old column stays selected until the column
+    decoder follows, and its bitlines precharge again (docs/notes/model-agreement.md)."""
+    row, column = divmod(words[k], COLUMNS)
+    found = [b * COLUMNS + column for b in range(BITS)
+             if b != bit and program.stored(contents, row, b * COLUMNS + column) == 0]
+    if k > 0:
+        before = words[k - 1] % COLUMNS
+        if before != column:
+            found += [b * COLUMNS + before for b in range(BITS)
+                      if program.stored(contents, row, b * COLUMNS + before) == 0]
+    return [f"BL{index}" for index in found]
 
 
 def without_junctions(data):
@@ -128,14 +178,14 @@ def compare(folder, data, contents, vdd):
     macro = macro_figures(folder, vdd, contents)
     still = readpath.Ripple(0.0, 1e8, [0.0])
     rows = []
+    words = stimulus.margin_sequence()
     for (bit, state), figure in sorted(macro.items()):
-        bitline = f"BL{bit * COLUMNS + (0 if state == 0 else 1)}"
+        # the model reads the bitline of the read compared, beside the bitlines that fall with it
+        k = figure.get("swing_read", figure["read"])
+        bitline = f"BL{bit * COLUMNS + words[k] % COLUMNS}"
         instants = figure.get("instants", [])
-        # the margin sequence reads the lone 1 right after sixteen reads of column 0: of the
-        # bitlines beside it and under its data line, column 0's of every bit were precharged,
-        # and they fall with the row read
-        aggressors = None if state == 0 else [f"BL{b * COLUMNS}" for b in range(BITS)]
-        model = readpath.read(params, bitline, state, still, sense_times=instants or None, aggressors=aggressors)
+        model = readpath.read(params, bitline, state, still, sense_times=instants or None,
+                              aggressors=aggressors(words, contents, k, bit))
         rows.append((bit, state, "SAE", figure["sae"], float(model["margin"][0])))
         for k, s in enumerate(instants):
             rows.append((bit, state, f"RWL + {s * 1e12:.0f} ps", figure["at"][k], float(model["at"][k][0])))

@@ -1,8 +1,8 @@
-aarom data cell: drain current at each rail and threshold shift, and its off current
+aarom data cell: drain current at each gate voltage and threshold shift, and its off current
 .include header.spice
 .include devices.inc
 
-* drain on the grid; gate at the rail; source and bulk at vss
+* drain on the grid; gate on the same grid, as the wordline rises; source and bulk at vss
 vd d 0 0
 vg g 0 {vdd}
 
@@ -39,9 +39,9 @@ xcoff doff 0 0 0 cell
 set wr_singlescale
 set wr_vecnames
 let k = 0
-while k < rail_count
-  let rail = rail_first + k*rail_step
-  alter vg dc = $&rail
+while k < v_count
+  let gate = k*v_step
+  alter vg dc = $&gate
   dc vd 0 $&v_max $&v_step
   wrdata cell_{$&k}.txt v(g) v(d) i(va0) i(va1) i(va2) i(va3) i(va4) i(va5) i(va6) i(vaoff)
   let k = k + 1

@@ -41,6 +41,8 @@ F_COUPLING = 1e8
 T_CLK = 3e-9
 T_STOP = 12e-9
 T_MAX = 20e-12
+# the wordlines' edges are kept from 150 ps before RWL's rise to 450 ps after it, in 5 ps steps
+SHAPE_T = [round(k * 5e-12, 15) for k in range(-30, 91)]
 JOBS = 2
 BITLINE = re.compile(r"bl(\d+)$", re.I)
 
@@ -70,6 +72,8 @@ class Design:
         self.core = netlist.subckt(text, "aarom_core", netlist_path)
         self.ctrl = netlist.subckt(text, "aarom_ctrl", netlist_path)
         self.sense = netlist.subckt(text, "aarom_sense", netlist_path)
+        self.rowdec = netlist.subckt(text, "aarom_rowdec", netlist_path)
+        self.coldec = netlist.subckt(text, "aarom_coldec", netlist_path)
         self.schematic = netlist.subckt(read(root / "cells/aarom_core.spice"), "aarom_core", "cells/aarom_core.spice")
         self.top = netlist.subckt(read(root / "cells/aarom.spice"), "aarom", "cells/aarom.spice")
         try:
@@ -112,7 +116,8 @@ class Design:
         return found[0], size
 
     def mux(self):
-        found = [d for d in self.core.devices if re.match(r"y\d+$", d.gate, re.I)]
+        found = [d for d in self.core.devices if re.match(r"y\d+$", d.gate, re.I)
+                 and any(re.match(r"dl\d+$", e, re.I) for e in d.channel)]
         if not found:
             raise ParamsError("extracted core: no column mux device")
         if len({d.size() for d in found}) != 1:
@@ -138,8 +143,24 @@ class Design:
             raise ParamsError("aarom_sense: bit 0's inverter is not an input pair with two enables and one output")
         return inputs, enables, outputs.pop()
 
+    def holds(self, net):
+        """The columns whose Y holds this bitline at VSS (devices from the bitline to VSS, gate on
+        a Y), each checked to be the cell's size: the model takes their off current from the cell's."""
+        _, size = self.cell()
+        found = []
+        for d in self.core.devices:
+            match = re.match(r"y(\d+)$", d.gate, re.I)
+            if match and d.touches(net) and any(e.lower() == "vss" for e in d.channel):
+                if not all(math.isclose(a, b, rel_tol=1e-6) for a, b in zip(d.size(), size)):
+                    raise ParamsError(f"extracted hold {d.name} is {d.size()}, the cell's {size}")
+                found.append(int(match.group(1)))
+        return sorted(found)
+
     def n_contacted(self, net):
         return len([d for d in self.core.devices if d.touches(net) and re.match(r"wl\d+$", d.gate, re.I)])
+
+    def stored_zeros_row(self, index, row):
+        return program.stored(self.words, row, index) == 0
 
     def stored_zeros(self, index):
         return sum(1 for row in range(program.ROWS) if program.stored(self.words, row, index) == 0)
@@ -276,15 +297,17 @@ def measured_nets(design, idle=False):
     return nets
 
 
-def copy_lines(block, net, node, selected, nodes, tag, sae=True):
+def copy_lines(block, net, node, selected, nodes, tag, sae=True, override=None):
     def bias(other):
+        if override and override(other):
+            return override(other)
         role = roles(other, selected, sae)
         return None if role is None else nodes[role]
 
     return netlist.copies(block, net, node, bias, f"{tag}_{block.name.lower()}")
 
 
-def wire_lines(block, net, node, selected, nodes, tag):
+def wire_lines(block, net, node, selected, nodes, tag, override=None):
     """The extracted capacitors on `net`, each to its other net's bias (a floating or unknown
     net to vss)."""
     lines = []
@@ -293,6 +316,9 @@ def wire_lines(block, net, node, selected, nodes, tag):
         if ends.count(net.lower()) != 1:
             continue
         other = cap.nets[1] if ends[0] == net.lower() else cap.nets[0]
+        if override and override(other):
+            lines.append(f"c{tag}_{cap.name} {node} {override(other)} {cap.value:.6g}")
+            continue
         role = roles(other, selected)
         lines.append(f"c{tag}_{cap.name} {node} {nodes[role] if role else '0'} {cap.value:.6g}")
     return lines
@@ -346,21 +372,90 @@ def coupling_inc(design, source):
         if item.top is not None:
             lines.append(top_line(item.top, node, item.tag, nodes))
         lines.append("")
+    # each bitline again, with only its precharge gate, or only one wordline of a contacted cell,
+    # moving: the steps that the precharge's end and the wordline's rise put on a floating bitline
+    lines += ["* the share of each bitline to its precharge gate and to a contacted cell's wordline",
+              "vstill still 0 {vdd}", "vedgep edgep 0 dc {vdd} ac 1", "vedgew edgew 0 dc 0 ac 1", ""]
+    still = {"vdd": "still", "vss": "0", "follow": "fix"}
+    for item in measured_nets(design):
+        if not BITLINE.match(item.tag):
+            continue
+        index = int(BITLINE.match(item.tag).group(1))
+        rows = [row for row in range(program.ROWS) if design.stored_zeros_row(index, row)]
+        for kind, moving in (("p", f"pcb{index % program.COLUMNS}"), ("w", f"wl{rows[0]}" if rows else None)):
+            if moving is None:
+                continue
+            node = f"m_{item.tag}{kind}"
+            # the precharge gate at the rail (off), the wordline at 0 (its cell off, before it rises)
+            edge = (lambda other, moving=moving, kind=kind: f"edge{kind}" if other.lower() == moving else None)
+            lines.append(f"* {item.name}, {moving.upper()} moving")
+            lines.append(f"lfeed_{item.tag}{kind} {node} fix 1e3")
+            saves.append(f"v({node})")
+            for block, net, selected in item.parts:
+                lines += copy_lines(block, net, node, selected, still, item.tag + kind, override=edge)
+            lines += wire_lines(design.core, item.parts[0][1], node, item.parts[0][2], still, item.tag + kind,
+                                override=edge)
+            lines.append("")
     lines.append(".save " + " ".join(saves))
     return "\n".join(lines) + "\n"
 
 
-def loads_inc(design, deck_text, source):
-    """The top cell's wire loads on the nets of the sae deck."""
+def loads_inc(design, deck_text, source, renamed=None):
+    """The top cell's wire loads on the nets of the sae deck; renamed maps a top-cell net to the deck's."""
+    renamed = {key.lower(): value for key, value in (renamed or {}).items()}
     nets = set()
     for line in netlist.logical_lines(deck_text):
         if line[0] in "xX":
             nets.update(n.lower() for n in netlist.Element(line).nets)
     lines = [f"* generated by benches/model/params.py: the wire loads of {source} on this deck's nets"]
     for element in design.top.elements:
-        if element.model and element.model.lower() == "cparasitic" and element.nets[0].lower() in nets:
-            lines.append(element.line)
+        if element.model and element.model.lower() == "cparasitic":
+            net = element.nets[0].lower()
+            if net in renamed:
+                lines.append(f"{element.line.split()[0]} {renamed[net]} " + " ".join(element.line.split()[2:]))
+            elif net in nets:
+                lines.append(element.line)
     return "\n".join(lines) + "\n"
+
+
+def chosen_word(words, ones=True):
+    """The word with the most stored 1s (or 0s), the lowest address among equals. Read in the sae
+    run, the most 1s keep the data lines high, as a stored 1's are, while the wordline rises as a
+    read's does; read in the y run, the most 0s pull the most bitlines and data lines down under
+    their mux gates, and so pull the selected Y down the most."""
+    count = [bin(word).count("1") if ones else program.BITS - bin(word).count("1") for word in words]
+    address = count.index(max(count))
+    return address, words[address]
+
+
+def select_inc(design, address):
+    """The row decoder with the address latches' outputs tied for the chosen word's row, the
+    column decoder's precharge gates and Ys for its column, and the core; the chosen wordline is WLS."""
+    row, column = divmod(address, program.COLUMNS)
+    tied = {}
+    for k in range(6):
+        high = (address >> k) & 1
+        tied[f"at{k}"] = "VDD" if high else "VSS"
+        tied[f"ab{k}"] = "VSS" if high else "VDD"
+    decoder = design.rowdec.ports
+    wordlines = [f"WL{r}" if r != row else "WLS" for r in range(program.ROWS)]
+    nets = []
+    for port in decoder:
+        key = port.lower()
+        if key in tied:
+            nets.append(tied[key])
+        elif key == f"wl{row}":
+            nets.append("WLS")
+        else:
+            nets.append(port)
+    lines = [f"* generated by benches/model/params.py: word {address} (row {row}, column {column}), "
+             "the word with the most stored 1s",
+             "xrowdec " + " ".join(nets) + " aarom_rowdec"]
+    lines.append("xcoldec " + " ".join(tied.get(port.lower(), port) for port in design.coldec.ports)
+                 + " aarom_coldec")
+    lines.append("xcore " + " ".join(wordlines) + " RWL PCB0 PCB1 PCB2 PCB3 PCBR Y0 Y1 Y2 Y3"
+                 + " DL0 DL1 DL2 DL3 RDL VDD VSS aarom_core")
+    return "\n".join(lines) + "\n", row
 
 
 def header(signoff_header, extra):
@@ -419,16 +514,17 @@ def sig(value):
     return float(f"{value:.6g}")
 
 
-def cell_tables(folder, rail_list, v):
-    current = [[None] * len(rail_list) for _ in DVT]
-    off = []
-    for k, rail in enumerate(rail_list):
+def cell_tables(folder, v):
+    """i[dvt][gate][v] with the gate on the same grid as the drain, and i_off[v] (gate at 0)."""
+    current = [[None] * len(v) for _ in DVT]
+    off = None
+    for k, gate in enumerate(v):
         data = waves.table(folder / f"cell_{k}.txt")
-        on_grid(data["v(d)"], v, f"cell rail {k}")
-        constant(data["v(g)"], rail, f"cell gate, rail {k}")
+        on_grid(data["v(d)"], v, f"cell gate {k}")
+        constant(data["v(g)"], gate, f"cell gate {k}")
         for n in range(len(DVT)):
             current[n][k] = [sig(x) for x in data[f"i(va{n})"]]
-        off.append([sig(x) for x in data["i(vaoff)"]])
+        off = [sig(x) for x in data["i(vaoff)"]]
     return current, off
 
 
@@ -507,10 +603,25 @@ def coupling_table(folder, items):
         if not 0 <= real <= 1 or abs(imag) > 0.01:
             raise ParamsError(f"coupling: {item.name} moves {real:.4g} {imag:+.4g}j of the supply")
         result[item.name] = sig(real)
+    # the shares of each bitline to its precharge gate (pcb) and to a contacted cell's wordline (wl)
+    for item in items:
+        for kind, key in (("p", "pcb"), ("w", "wl")):
+            column = f"m_{item.tag}{kind}"
+            if column not in data:
+                continue
+            real, imag = data[column][0]
+            if not 0 <= real <= 1 or abs(imag) > 0.01:
+                raise ParamsError(f"coupling: {item.name} moves {real:.4g} {imag:+.4g}j of {key.upper()}")
+            result.setdefault(key, {})[item.name] = sig(real)
     return result
 
 
-def sae_tables(folders, rail_list):
+def sae_tables(folders, rail_list, word=(1 << program.BITS) - 1):
+    """Timing, kicks and wordline edges of the sae runs. A data line whose bit of the word read
+    is 0 falls in the run, so its kick and release are taken as the mean of the lines held high."""
+    high = [bit for bit in range(program.BITS) if (word >> bit) & 1]
+    if not high:
+        raise ParamsError("the sae run's word stores no 1: no data line stays high to measure")
     result = {"t_rwl": [], "t_sae": [], "t_pdb": [], "width": [], "kick": [], "kick_lines": [], "release_lines": []}
     for folder, rail in zip(folders, rail_list):
         data = waves.table(folder / "sae.txt")
@@ -518,11 +629,34 @@ def sae_tables(folders, rail_list):
         timing = waves.sense_timing(data["scale"], wave, rail)
         for key in ("t_rwl", "t_sae", "t_pdb", "width"):
             result[key].append(sig(timing[key]))
-        kicks = [sig(timing["kicks"][f"dl{bit}"]) for bit in range(program.BITS)]
+        kicks = [timing["kicks"][f"dl{bit}"] for bit in range(program.BITS)]
+        releases = [timing["releases"][f"dl{bit}"] for bit in range(program.BITS)]
+        for lines in (kicks, releases):
+            mean = sum(lines[bit] for bit in high) / len(high)
+            lines[:] = [sig(lines[bit] if bit in high else mean) for bit in range(program.BITS)]
         result["kick"].append(max(kicks, key=abs))
         result["kick_lines"].append(kicks)
-        result["release_lines"].append([sig(timing["releases"][f"dl{bit}"]) for bit in range(program.BITS)])
+        result["release_lines"].append(releases)
+        # the wordlines' edges, as a fraction of the rail, against time from RWL's rise
+        rise = timing["t_rwl"] + timing["clk"]
+        for net, key in (("wls", "wl_shape"), ("rwl", "rwl_shape")):
+            result.setdefault(key, []).append([sig(waves.value_at(data["scale"], wave[net], rise + s) / rail)
+                                               for s in SHAPE_T])
+    result["shape_t"] = [sig(s) for s in SHAPE_T]
     return result
+
+
+def y_tables(folders, rail_list, column):
+    """The selected Y's departure from the rail against time from RWL's rise, in the read of the
+    word of most 0s: the falling bitlines and data lines pull it down through the mux gates."""
+    sag = []
+    for folder, rail in zip(folders, rail_list):
+        data = waves.table(folder / "sae.txt")
+        wave = {name[2:-1]: data[name] for name in data if name.startswith("v(")}
+        timing = waves.sense_timing(data["scale"], wave, rail)
+        rise = timing["t_rwl"] + timing["clk"]
+        sag.append([sig(waves.value_at(data["scale"], wave[f"y{column}"], rise + s) - rail) for s in SHAPE_T])
+    return sag
 
 
 def measure(out_dir):
@@ -563,12 +697,24 @@ def measure(out_dir):
     files = {".spiceinit": init, "header.spice": header(signoff_header, common),
              "devices.inc": devices_inc(design, source)}
     jobs = {}
+    address, word = chosen_word(design.words)
+    select, row = select_inc(design, address)
+    zeros_address, zeros_word = chosen_word(design.words, ones=False)
+    zeros_select, zeros_row = select_inc(design, zeros_address)
     for k, rail in enumerate(rail_list):
         extra = [f".param rail={rail} t_clk={T_CLK} t_stop={T_STOP} t_max={T_MAX}"]
         jobs[f"sae_{k}"] = ("sae.sp", {".spiceinit": init, "header.spice": header(signoff_header, extra),
                                        "cells.spice": include(netlist_path),
                                        "stdcells.spice": include(stdcells),
-                                       "loads.inc": loads_inc(design, read(DECKS / "sae.sp"), "cells/aarom.spice")})
+                                       "select.inc": select,
+                                       "loads.inc": loads_inc(design, read(DECKS / "sae.sp") + select,
+                                                              "cells/aarom.spice", {f"WL{row}": "WLS"})})
+        jobs[f"y_{k}"] = ("sae.sp", {".spiceinit": init, "header.spice": header(signoff_header, extra),
+                                     "cells.spice": include(netlist_path),
+                                     "stdcells.spice": include(stdcells),
+                                     "select.inc": zeros_select,
+                                     "loads.inc": loads_inc(design, read(DECKS / "sae.sp") + zeros_select,
+                                                            "cells/aarom.spice", {f"WL{zeros_row}": "WLS"})})
     jobs["caps"] = ("caps.sp", dict(files, **{"caps.inc": caps_inc(design, source)}))
     jobs["coupling"] = ("coupling.sp", dict(files, **{"coupling.inc": coupling_inc(design, source)}))
     for name in ("mux", "cell", "trip", "precharge"):
@@ -594,10 +740,11 @@ def measure(out_dir):
     p_input = next(d for d in inputs if d.model.lower() == "sg13_lv_pmos")
     nmos_mm, pmos_mm = vt_coefficient(models, "nmos"), vt_coefficient(models, "pmos")
 
-    current, off = cell_tables(out / "cell", rail_list, v)
+    current, off = cell_tables(out / "cell", v)
     trip_v, trip_n, trip_p = trip_tables(out / "trip", rail_list)
     caps, tops = caps_tables(out / "caps", caps_items, v)
     coupling = coupling_table(out / "coupling", items)
+    shares = {"pcb": coupling.pop("pcb", {}), "wl": coupling.pop("wl", {})}
 
     bitline = []
     nets = design.bitlines()
@@ -608,6 +755,8 @@ def measure(out_dir):
                               f"{design.stored_zeros(index)} zeros")
         bit, column = divmod(index, program.COLUMNS)
         bitline.append({"name": f"BL{index}", "bit": bit, "column": column, "n_contacted": contacted,
+                        # the columns whose selection holds this bitline at VSS
+                        "held_by": design.holds(net),
                         "c_wire": sig(design.core.wire(net)), "c": caps[f"bl{index}"],
                         # extracted capacitance to each other bitline: a neighbour that falls pulls this one down
                         "c_bitlines": {f"BL{other}": sig(design.core.coupling(net, other_net))
@@ -635,6 +784,8 @@ def measure(out_dir):
                 dataline[item.name]["c_bitlines"] = {
                     f"BL{index}": sig(design.core.coupling(line_net, net)) for index, net in nets.items()
                     if design.core.coupling(line_net, net) > 0}
+                # and to the replica data line, which falls before SAE
+                dataline[item.name]["c_rdl"] = sig(design.core.coupling(line_net, rdl))
     # the stored 1 that the model reads: the bitline of most contacted cells that still holds a 1
     holding = [line for line in bitline if line["n_contacted"] < program.ROWS]
     if not holding:
@@ -656,9 +807,9 @@ def measure(out_dir):
                  "a PMOS gate source of +dvt.",
         "cell": {"w": cell_size[0], "l": cell_size[1], "device": cell.line,
                  "sigma_vt": sig(sigma_vt(nmos_mm, cell_size)),
-                 "i": current, "i_off": off,
+                 "gate": v, "i": current, "i_off": off,
                  "about": "drain current of a copy of the extracted cell line (its AD, PD), source and bulk at 0, "
-                          "gate at the rail (i) or at 0 (i_off), drain at v; i[dvt][rail][v], i_off[rail][v]"},
+                          "gate at each of gate (i) or at 0 (i_off), drain at v; i[dvt][gate][v], i_off[v]"},
         "mux": {"w": mux.size()[0], "l": mux.size()[1], "device": mux.line, "gate": gates,
                 "i": mux_tables(out / "mux", gates, v), "sign": "bitline to data line",
                 "about": "copy of the extracted mux line, bulk at 0; i[gate][vb][vd], positive from the "
@@ -673,6 +824,7 @@ def measure(out_dir):
         "coupling": {"dl": sig(sum(coupling[k] for k in data_lines) / len(data_lines)),
                      "bl": sig(sum(coupling[k] for k in lone) / len(lone)),
                      "nets": coupling,
+                     "pcb": shares["pcb"], "wl": shares["wl"],
                      "about": f"fraction of a floating net's capacitance to VDD, by ac at {F_COUPLING:.0e} Hz from "
                               "the supply, the net fed its dc from the rail through 1 kH; VDD, PCB, PCBR, PDB, SAE and "
                               "the selected Y move with the supply, VSS, WL, RWL, SAEB and the other Ys stay, other "
@@ -684,14 +836,21 @@ def measure(out_dir):
                  "about": "input where the output equals the input, on a copy of bit 0's clocked inverter "
                           "(SAE at the rail, SAEB at 0); vn[dvt][rail] with the NMOS input shifted, "
                           "vp[dvt][rail] with the PMOS input shifted"},
-        "sae": dict(sae_tables([out / f"sae_{k}" for k in range(len(rail_list))], rail_list),
-                    about="one read of the extracted core, control and sense row with a kit buffer on CLK, Y0 high, "
-                          "no data wordline, static rail: t_rwl CLK to RWL, t_sae RWL to SAE, t_pdb CLK to PDB, "
+        "sae": dict(sae_tables([out / f"sae_{k}" for k in range(len(rail_list))], rail_list, word),
+                    word=address, row=row,
+                    y_word=zeros_address,
+                    y_sag=y_tables([out / f"y_{k}" for k in range(len(rail_list))], rail_list,
+                                   zeros_address % program.COLUMNS),
+                    about="one read of the extracted core, control, row decoder and sense row with a kit buffer on "
+                          "CLK, of the word with the most stored 1s (word, row), its column's Y high, at a static "
+                          "rail: t_rwl CLK to RWL, t_sae RWL to SAE, t_pdb CLK to PDB, "
                           "all rising at half the rail; width SAE at half the rail; kick the change of the data "
                           "line that moves most, from SAE's rise through a tenth of the rail to its fall through "
                           "half the rail, kick_lines[rail][bit] each line's; release_lines[rail][bit] each line's "
-                          "change from the CLK rise to SAE's start (the precharge's release and the replica data "
-                          "line's fall beside it)"),
+                          "change from the CLK rise to RWL's rise (the precharge's release); the sense latches start "
+                          "from a 0, so each output flips at SAE; wl_shape[rail][k] and rwl_shape[rail][k] the chosen data wordline and RWL "
+                          "as a fraction of the rail at shape_t[k] from RWL's rise; y_sag[rail][k] the selected Y less the rail "
+                          "at shape_t[k], in a read of the word with the most stored 0s (y_word), from the same deck"),
         "replica": replica,
         "includes": {
             "bitline.c": "ac at 1 MHz on copies of the extracted device lines on the net: contacted cells with "
@@ -721,7 +880,8 @@ def check(value, where="params"):
         for key, item in value.items():
             check(item, f"{where}.{key}")
     if isinstance(value, list):
-        if not value:
+        # a bitline that no column holds has an empty list of holds
+        if not value and not where.endswith(".held_by"):
             raise ParamsError(f"{where} is empty")
         for index, item in enumerate(value):
             check(item, f"{where}[{index}]")

@@ -1,4 +1,4 @@
-aarom sense enable: control, extracted core and sense row, one read with no data wordline
+aarom sense enable and wordline: control, row decoder, extracted core and sense row, one read of a stored word
 .include header.spice
 .include cells.spice
 .include stdcells.spice
@@ -12,28 +12,24 @@ vss VSS 0 0
 vck CKIN 0 pwl(0 0 {t_clk} 0 {t_clk + 80e-12} {rail})
 xck CLK CKIN VDD VSS sg13g2_buf_2
 
-* column 0 selected, its bitline precharge as the column decoder makes it
-xpcb0 PCB0 PCH VDD VDD VSS sg13g2_nand2_1
-xpcb1 PCB1 PCH VSS VDD VSS sg13g2_nand2_1
-xpcb2 PCB2 PCH VSS VDD VSS sg13g2_nand2_1
-xpcb3 PCB3 PCH VSS VDD VSS sg13g2_nand2_1
-
 xctrl CLK RDL LAT PCH PDB PCBR WLEN RWL SAE SAEB VDD VSS aarom_ctrl
-* no data wordline; y0 high, y1 to y3 low
-xcore VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS RWL PCB0 PCB1 PCB2 PCB3 PCBR
-+ VDD VSS VSS VSS DL0 DL1 DL2 DL3 RDL VDD VSS aarom_core
+* the row and column decoders on the chosen word's address (its wordline is WLS), and the core
+.include select.inc
 xsense DL0 DL1 DL2 DL3 PDB SAE SAEB Q0 Q1 Q2 Q3 VDD VSS aarom_sense
 
 * start from the idle state in which every read ends; 1 tohm shunts for the floating drains
+* the sense latches hold a 0 from the read before, so each output flips at SAE: the larger kick
 .ic v(wlen)=0 v(sae)=0
+.ic v(xsense.sn0)={rail} v(xsense.sn1)={rail} v(xsense.sn2)={rail} v(xsense.sn3)={rail}
+.ic v(xsense.fb0)=0 v(xsense.fb1)=0 v(xsense.fb2)=0 v(xsense.fb3)=0
 .option method=gear rshunt=1e12
-.save v(CLK) v(RWL) v(SAE) v(PDB) v(DL0) v(DL1) v(DL2) v(DL3) v(RDL)
+.save v(CLK) v(RWL) v(WLS) v(SAE) v(PDB) v(DL0) v(DL1) v(DL2) v(DL3) v(RDL) v(Y0) v(Y1) v(Y2) v(Y3)
 .tran 10p {t_stop} 0 {t_max}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata sae.txt v(CLK) v(RWL) v(SAE) v(PDB) v(DL0) v(DL1) v(DL2) v(DL3) v(RDL)
+wrdata sae.txt v(CLK) v(RWL) v(WLS) v(SAE) v(PDB) v(DL0) v(DL1) v(DL2) v(DL3) v(RDL) v(Y0) v(Y1) v(Y2) v(Y3)
 .endc
 .end

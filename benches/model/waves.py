@@ -132,7 +132,8 @@ def sense_timing(time, wave, rail):
     """Timing of one read from the port nets: CLK rise to RWL rise, RWL rise to SAE rise,
     CLK rise to PDB rise (all at half the rail), the SAE pulse width at half the rail, and each
     data line's change from SAE's start (10 % of the rail) to the pulse's end (SAE falling
-    through half the rail), and from the CLK rise to SAE's start (the precharge's release)."""
+    through half the rail), and from the CLK rise to RWL's rise (the precharge's release, before
+    the replica's data line falls beside any of them)."""
     half, start = rail / 2, rail / 10
     clk = first_crossing(time, wave["clk"], half, True, time[0], "CLK")
     for net in ("rwl", "sae", "pdb"):
@@ -148,8 +149,9 @@ def sense_timing(time, wave, rail):
     kicks, releases = {}, {}
     for net in sorted(n for n in wave if n.startswith("dl")):
         kicks[net] = value_at(time, wave[net], sae_end) - value_at(time, wave[net], sae_start)
-        releases[net] = value_at(time, wave[net], sae_start) - value_at(time, wave[net], clk)
+        releases[net] = value_at(time, wave[net], rwl) - value_at(time, wave[net], clk)
     return {
+        "clk": clk,
         "t_rwl": rwl - clk,
         "t_sae": sae - rwl,
         "t_pdb": pdb - clk,

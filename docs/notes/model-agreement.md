@@ -1,37 +1,28 @@
-# The read-path model misses its agreement with the macro
+# The read-path model against the macro: three attempts
 
-The model (`model/readpath.py` on the block runs of `benches/model/params.py`) was compared with the macro on the extracted core by `benches/model/agreement.py` at tt (`signoff sim signoff/aarom.toml agreement --corner tt`, recorded in `docs/records/agreement.md` by `make agreement`). The row model_agreement asks for 30 mV at most; the run gave 204.5 mV.
+The row model_agreement asks the model (`model/readpath.py` on the block runs of `benches/model/params.py`) to agree with the macro on the extracted core within 30 mV at tt. `benches/model/agreement.py` compares both states' margins at SAE and, where a stored 0's data line crosses 0.9, 0.7, 0.5 and 0.3 of the rail, across its swing (`signoff sim signoff/aarom.toml agreement --corner tt`, recorded in `docs/records/agreement.md` by `make agreement`). At those instants the line falls at about 9 V/ns, so 30 mV is about 3 ps of timing.
 
-| comparison | largest error |
-|---|---|
-| stored 0 at SAE, bits 0 to 3 | +0.9 to +2.2 mV |
-| stored 1 at SAE | +79.6 to +133.5 mV (model high); +39.6 to +56.2 mV with the bitline coupling |
-| stored 0 across the data line's swing (0.9 to 0.3 of the rail) | -89 to +205 mV |
-| stored 1 at the same instants | +12 to +120 mV (model high) |
+| attempt | what changed | largest error | run |
+|---|---|---|---|
+| 1 | the model as first built: the cell on as a step at RWL's rise, then the bitline coupling of the column read before | 204.5 mV (swing), 56.2 mV (SAE) | CI run of the model's first landing |
+| 2 | the data wordline's edge from a block run with the row decoder; the macro's fall resolved; a bitline's coupling to its own data line and to the bitlines that fall with it; a floating neighbour lifted above the rail and followers | 32.8 mV (swing), 13.0 mV (SAE) | `signoff sim ... agreement --corner tt`, on the core with the holds (below) |
+| 3 | the bitline's step as its precharge ends and its lift as its wordline rises | 13.0 mV (SAE), 12.1 mV (swing): met | the same, on the same core |
 
-A stored 0 agrees at SAE only because its data line is near 0 V there in both; the swing shows what the margin at SAE hides.
+## Attempt 2: what the macro does that the model did not
 
-## What the macro does that the model does not
+Each was found by rerunning the agreement's macro deck with the internal nets saved (bitlines, the chosen wordline, Y, RBL) and comparing them with the model's at the same instants.
 
-- Stored 1, the first read of column 1 after sixteen reads of column 0. In the macro run, read 16 (word 29) starts with the data line at 1.226 V at RWL's rise and falls to 1.063 V by SAE, before any kick; the read after it (read 17, same word) falls only from 1.237 to 1.202 V. A rerun of the same deck with the bitlines saved (the extracted nets are named bl0 to bl15) showed why: BL1 was precharged to 1.20 V, and it fell to 0.87 V as row 7's wordline rose, with no cell of its own conducting. Its neighbour BL0, the all-0 column read just before, had been precharged again at the start of the precharge phase (to 1.34 V, while column 0 was still selected), and row 7's cell discharged it; the extraction puts 2.48 fF between bl0 and bl1 and 2.0 fF between bl1 and bl2, against about 12 fF of bitline, and about 0.19 fF between DL0 and each of bl0 to bl4. The model first left all of this out.
-- Stored 0. The macro's data line reaches 0.9 of the rail 77 ps after RWL's rise (bit 0), where the model's is still at 1.135 V; from 0.7 to 0.3 of the rail the macro's falls at about 7 V/ns and the model's at about 8.8 V/ns. The model switches the cell on as a step at RWL's 50% point, while the macro's wordline comes from the row decoder with its own timing and edge, which the block runs do not measure (the SAE run has no row decoder). The faster fall points at too little capacitance or too much current in the model, or at the cell's current following its wordline's edge; it was not separated.
+- The wordline's edge. The block run of the sense timing had no row decoder, so the model switched the cell on as a step at RWL's rise. The macro's wordline reaches 0.9 V quickly and then crawls to the rail over 100 ps, and the cell's current follows it (85 uA at a 1.0 V gate, 147 uA at 1.2 V, at tt). The block run now reads a word through the row and column decoders (`benches/model/sae.sp`), the model takes the wordline's and RWL's edges from it as fractions of the rail against time from RWL's rise, and the cell's current from a table over its gate voltage.
+- The macro's own time step. The margin deck's step control took steps of 30 to 45 ps over a data line's fall, and its waveform, interpolated between them, put the fall 10 ps early. The agreement's macro run now places a timepoint every 5 ps over each read's sense by a source on a node of its own; with 2.5 ps the crossings moved by less than 0.1 ps. The model's 2 ps step against 1 ps changed its figure by 0.05 mV.
+- Coupling. A stored 0's falling bitline pulls its own data line through their 0.19 fF before the mux conducts, and the same column's bitlines of the other bits, falling with it, pull it too; the replica data line pulls DL3 through 0.134 fF as it falls before SAE (this was measured before as a step at the precharge's end, and now follows RDL's own fall in the model).
+- The selected Y sags about 15 mV under the falling bitlines and data lines (the column decoder's Y driver against the mux gates); the model takes the sag from a block run that reads the word of most 0s.
+- The sense latches flip in the read of the lone 1 after a 0, and the flip kicks the data line down further than a read that repeats its word; the block run now starts its latches from a 0.
+- In the core as first drawn, the unselected columns floated. The lone 1's first read found its neighbour, precharged again as the column decoder followed the new address, at 1.34 V, lifted by the read's own bitline precharging beside it, and falling as the row's wordline rose: the lone 1's bitline lost 0.35 V. With that case in the model, model_margin fell to 3 mV at sf_hot, and the core now holds the unselected columns at VSS (`docs/notes/aarom_core-bitline-holds.md`). The model keeps the floating case for a core without holds (a bitline's `held_by` list is empty there).
 
-## Bitline coupling in the model
+## Attempt 3: the bitline's own steps
 
-The block runs now read each bitline's and data line's extracted capacitance to every other bitline (`c_bitlines`), and the model drives a stored 1's bitline and data line with the current those capacitors carry from bitlines that fall in the same read (each computed as a stored 0's bitline of its own). Only the bitlines of the column read before can start at the rail, so by default the model lets fall those of the other column that couples most, each holding a 0 in the row read (`worst_neighbours`); the agreement bench gives it the sequence's own case, column 0 of every bit. With it the stored 1's error at SAE fell from 133.5 to 56.2 mV at tt, and model_margin's worst fell from 177.3 mV to 106.5 mV at sf_hot (runs of `signoff sim signoff/aarom.toml model`, one a corner). With every coupled bitline falling at once, which no precharge sequence allows, it fell below 0 at sf_hot.
-
-This is a weakness of the array as drawn, not only of the model: a stored 1 read in the cycle after a neighbouring column loses about 110 mV of data line at tt (the macro run above), and the margin bench catches it only because its lone 1 follows the all-0 column. Shielding the bitlines, or discharging the previous column's bitlines at the start of the precharge phase, would remove it; neither is done yet.
+With the holds the macro's bitline was seen to start 12 to 22 mV above the rail, where the model's started at it, and the model's fall led by about 3 ps all through. Two steps lift it: the precharge gate's rise as the precharge ends (through the PMOS's overlap and the wire) and the wordline's rise (through the contacted cell's gate over its drain). Each bitline's share of its capacitance to its precharge gate and to a contacted cell's wordline now comes from the ac block run (`benches/model/coupling.sp`, about 0.8 to 1.4 % and 1.3 to 2.3 % at tt), and the model steps the bitline by the first times the rail at the precharge's end and drives it with the second times the wordline's slope.
 
 ## The comparison can fail an optimistic model
 
-The same macro run compared with the model whose bitlines and data lines are their wires alone (no junction or gate capacitance, `--no-junctions`) gives errors of a few mV at SAE for a stored 0, as the full model does, and up to 817 mV across the swing: margin_error_mv 817.4 against 204.5. The SAE instant alone would not tell the two apart.
-
-## Next
-
-Measure the data wordline's edge from the row decoder in the block runs (the SAE run has no row decoder) and separate the stored 0's faster fall into capacitance and current; then compare again. model_agreement stays on `signoff/pending` with its figure until then.
-
-## Seen in the block runs, not yet acted on
-
-- The data lines float about 40 mV above the rail at tt (34 mV at ss_cold) once PDB rises: the precharge PMOS's gate kicks them. The model takes each line's step at the release from the SAE block run (`sae.release_lines`).
-- DL3 has an extracted coupling capacitor of 0.134 fF to RDL in the drawn core, which pulls it down about 34 mV as the replica's data line falls before SAE; DL0 to DL2 rise about 40 mV over the same interval, DL3 about 6 mV. It costs bit 3's stored 1 margin; the wiring is in `layout/core.py`.
-- With SAE high, a data line's capacitance about doubles near the trip point (about 14 fF against 6.3 fF), from the sense inverter's gain on its input devices' gate-drain capacitance; before SAE the inverter is off, and the model uses the idle figure there (`dataline.c_idle`).
+The same macro run against the model with its bitlines and data lines as wires alone (no junction or gate capacitance, `--no-junctions`) gives 901.1 mV across the swing, while at SAE a stored 0 agrees within a few mV: the instants across the swing are what make the comparison able to fail such a model (`docs/records/agreement.md`).
