@@ -180,16 +180,14 @@ Third review: the corners, the drawn core and the model
      - The agreement also compares earlier sense instants; sigmas come from
        the kit's mismatch coefficients and threshold-shift sensitivities.
      - ``agreement`` at tt in CI (row model_agreement) and ``make
-       agreement`` (``docs/records/agreement.md``): the model without junction
-       or gate capacitance on its lines agreed within 2.2 mV at SAE for a
-       stored 0, as the full model did, and missed by 817 mV across the
-       swing. The full model missed too (204.5 mV), so model_agreement stands
-       on ``signoff/pending`` (``docs/notes/model-agreement.md``). The
-       comparison found the bitline-to-bitline coupling that a falling
-       neighbour puts on a stored 1 (2.48 fF of about 12 fF), now in the
-       model and open in the array. Sigmas:
-       ``benches/model/params.py`` reads the kit's delvto coefficients and
-       shifts each device's gate.
+       agreement`` (``docs/records/agreement.md``): on the same macro run the
+       model without junction or gate capacitance on its lines agrees within
+       a few mV at SAE for a stored 0, as the full model does, and misses by
+       901.1 mV across the swing, while the full model agrees within 13.0 mV
+       (three attempts in ``docs/notes/model-agreement.md``). The comparison
+       found the bitline-to-bitline coupling of a floating neighbour (T6).
+       Sigmas: ``benches/model/params.py`` reads the kit's delvto
+       coefficients and shifts each device's gate.
    * - T2
      - A solver setting that cleared one stalled margin run let another stop
        in the next whole run, so a met row could turn into a failure.
@@ -202,7 +200,9 @@ Third review: the corners, the drawn core and the model
        ``docs/notes/benches-timestep.md`` has the runs.
        The ripple and powerup decks stopped after a Newton failure on a long
        step, from which ngspice does not recover with the kit's OSDI devices;
-       those two decks hold the step control to trtol 1.
+       those two decks held the step control to trtol 1. With the bitline
+       holds (T6) readall, access, energy and timing runs stopped the same
+       way, and every deck now holds it (``benches/options.inc``).
      - Every margin run of CI on the extracted core, and ``make mismatch``
        (220 margin runs), recorded in ``docs/records/mismatch.md``; ``make
        crossings`` on the extracted core; ``make phases`` (the ripple deck at
@@ -223,13 +223,19 @@ Third review: the corners, the drawn core and the model
      - Fault that proves nothing
      - The model's fault goes on the replica path in a block that stays
        schematic (the control's detector).
-     - Open. The control's detector NMOS at 0.15 um
-       (``tests/faults/replica_detector.patch``), planted by hand on a copy,
-       moved model_margin at ss_cold from 257.5 to 256.9 mV (before the model took in bitline coupling): the row stays
-       met, since a stored 0's data line is near 0 V at SAE even when SAE
-       comes earlier. SAE's NAND NMOS on WLEN in place of DET stopped the
-       model's block run instead of moving its figure. A slip that the row
-       catches is still to be chosen (``signoff/pending``).
+     - Planted: bit 0's sense inverter with its input PMOS at 10 um in
+       place of 1.0 um (``tests/faults/sense_trip.patch``, a [[fault]] on
+       model_margin): by hand on a copy, model_margin at sf_hot fell from
+       174.8 to 52.6 mV. Two slips on the replica path left the row met and
+       are kept as records, not faults: the detector NMOS at 0.15 um
+       (``tests/faults/replica_detector.patch``, 257.5 to 256.9 mV at ss_cold
+       on the first model) and the detector PMOS at 10 um
+       (``tests/faults/replica_detector_pmos.patch``: the wide gate loads RDL
+       more than the higher trip gains, SAE came later, 175.2 mV at sf_hot).
+       The model's stored 0 keeps 4.5-sigma margin above 60 mV until SAE
+       comes about 230 ps early at sf_hot (model, shifted SAE), which no
+       detector sizing gives, since RDL falls through the whole range of
+       trip points within about 100 ps.
    * - T5
      - The core's block bench would simulate the schematic core without its
        wire loads once the core is drawn, and crossings run before the
@@ -242,3 +248,30 @@ Third review: the corners, the drawn core and the model
        ``docs/records/crossings-schematic.md`` (before the drawing). The
        record says that the core's extracted wires do not follow the
        capacitance corner.
+   * - T6
+     - The unselected columns' bitlines floated. A stored 1 read beside a
+       neighbour left high, lifted above the rail by the read's own bitline
+       precharging beside it and falling with the new row, lost about 0.35 V
+       of bitline (macro run at tt: the neighbour at 1.34 V), and the model
+       put model_margin at 3 mV at sf_hot.
+     - Stored 1 read as 0
+     - Hold devices on every data bitline to VSS, gated by the other
+       columns' Ys (``rom/program.py``, ``layout/core.py``): every
+       unselected bitline is held during a read and shields the selected
+       one (``docs/notes/aarom_core-bitline-holds.md``).
+     - ``signoff run signoff/aarom_core.toml`` (DRC, LVS, core row, layout
+       fault); model_margin at every corner in CI, 174.8 mV at sf_hot in a
+       run of the bench (model); margin_1 at sf_hot 402.3 mV in a run of
+       the margin bench (extracted core); the model keeps the floating case
+       for a core without holds, with tests in ``tests/test_readpath.py``.
+   * - T7
+     - As the address latches open for a read of another column, the old
+       column stays selected until the column decoder follows, and its
+       bitlines precharge again for about 0.2 ns at tt.
+     - Energy, coupling
+     - With the holds the old column's bitlines are discharged again as the
+       new column's Y rises, before the wordline rises, so the precharge no longer
+       couples into the read; the charge is still spent. Not changed.
+     - Seen in the agreement's macro run (PCB0 low from 160.45 to 160.7 ns
+       at the column change, ``docs/notes/model-agreement.md``); the energy
+       bench's random words include it.

@@ -31,4 +31,6 @@ margin_0 at fs_cold, where the last clean-clone run found its least (510.9 mV), 
 
 The bitlines are longer by the two row pairs (3.06 um), so their coupling to each other grew. An unselected neighbour is now held, though, so that coupling is a fixed load and no longer injects charge. In `benches/blocks/aarom_core_read.sp` at tt on the extracted core, run by hand with its waveforms written out, an unselected bitline stayed between -50 and +13 mV from 0.3 ns after its neighbour's Y rose. The bitline read in the cycle before fell from 1.20 V to below 50 mV within 0.21 ns of the new Y rising, before the wordline. The read's own bitline peaked at 1.223 V. All 12 reads were right, with margin0 624.8 mV and margin1 488.2 mV at tt on that deck, without mismatch.
 
-`signoff sim signoff/aarom.toml access --corner ss_cold` on the new core stopped at 116.07 ns with 'timestep too small' on node vdd. That is 1.07 ns after the CLK rise of read 12, the replica-discharge point where `docs/notes/benches-timestep.md` records the same stop. The same deck was rerun by hand with `.option trtol=1` added, the step control that the ripple deck holds, and read all 13 words right with an access time of 1.3223 ns. `benches/access.sp` itself was not changed, so the access row at ss_cold has no figure from signoff until the stop is dealt with.
+`signoff sim signoff/aarom.toml access --corner ss_cold` on the new core stopped at 116.07 ns with 'timestep too small' on node vdd, 1.07 ns after the CLK rise of read 12, the replica-discharge point where `docs/notes/benches-timestep.md` records the same stop; readall at ss_cold and sf_hot, energy at ss_cold and two runs of `make timing` stopped the same way. Every deck now holds the step control to trtol 1 (`benches/options.inc`; `docs/notes/benches-timestep.md`, "With the bitline holds").
+
+With the holds the read-path model's 4.5-sigma margin under ripple is 174.8 mV at sf_hot, 256.3 mV at ss_cold and 310.9 mV at ff_hot (`signoff sim signoff/aarom.toml model`, one run a corner, model on block runs of the extracted core), where the core without holds gave 3 mV at sf_hot once the model took in the lifted neighbour.

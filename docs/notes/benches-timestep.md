@@ -80,3 +80,6 @@ The mend keeps the Newton solve from failing in the first place: the two decks h
 
 The proof is `make phases` (`benches/phases.py`, recorded in `docs/records/phases.md`): the ripple bench at ss_cold and ff_hot with the ripple delayed by 0, 1/4, 1/2 and 3/4 of its period (0 is CI's deck, 1/2 is review case R5), and the powerup bench at all five corners, 13 runs of the committed decks on the extracted core, with CI's own runs beside them.
 
+## With the bitline holds
+
+Once the core held its unselected columns at VSS (`docs/notes/aarom_core-bitline-holds.md`), the read decks stopped again in the same way: `access` at ss_cold at 116.07 ns, `readall` at ss_cold (395.8 ns) and sf_hot (96.07 ns) in a whole run, `energy` at ss_cold, and `make timing`'s least-CLK-low run at ss_cold and least-CLK-high run at ff_hot, each on node vdd about 1 ns after a CLK rise, where the replica discharges and the sense fires. The readall deck at tt was timed by hand: with two threads, 6.4 CPU minutes as it was and 11.1 with trtol 1 (1.7 times); with one thread, 240 s as it was, 350 s with trtol 3 and 380 s with a timepoint forced every 50 ps from 0.4 to 1.6 ns after each CLK rise, those two while other runs shared the machine. trtol 3 and the forced timepoints each ran the stalled ss_cold and sf_hot decks through; trtol 1 on the stalled ss_cold deck was stopped by hand before its end, so the whole run is its proof. trtol 1, the mend the ripple and powerup decks already held, now stands in `benches/options.inc`, so every deck that includes it holds it: it acts where the steps are long while the circuit switches, which is the cause, where the other settings only move the numerical path. It costs CI time, counted per bench in the README.
