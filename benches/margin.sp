@@ -21,10 +21,6 @@ sdl3 xdut.dl3 SWEEP FORCE 0 forcing
 .nodeset v(xdut.wlen)=0
 
 .include $ROOT/benches/options.inc
-* the step control back to its default here: with trtol 1 the 50 runs of a whole run took 8,800
-* core-seconds against 4,840, and none of the 270 margin runs on the core without holds since the
-* decoupling (CI and make mismatch) stopped without it; on the core with holds, the whole runs
-.option trtol=7
 .save v(xdut.sae) v(xdut.dl0) v(xdut.dl1) v(xdut.dl2) v(xdut.dl3)
 + v(xdut.xsense.sn0) v(xdut.xsense.sn1) v(xdut.xsense.sn2) v(xdut.xsense.sn3)
 .tran 100p {t_stop} 0 1n
