@@ -10,8 +10,8 @@ aarom stores 64 words of 4 bits, fixed by the drain contacts of its array (`rom/
 
 | port | direction | function | capacitance at tt |
 |---|---|---|---|
-| CLK | in | a read starts at each rising edge; the read ends by itself | 11.00 fF rising, 10.81 fF falling |
-| A5..A0 | in | word address: A1:A0 the column, A5:A2 the row (word = 4 x row + column) | 1.86 fF rising, 1.82 fF falling, each |
+| CLK | in | a read starts at each rising edge; the read ends by itself | 11.04 fF rising, 11.07 fF falling |
+| A5..A0 | in | word address: A1:A0 the column, A5:A2 the row (word = 4 x row + column) | 1.88 fF rising, 1.84 to 1.87 fF falling, each |
 | Q3..Q0 | out | the word, valid within the access time after CLK's rise, held to the next read's sense | drives a kit flip-flop's D and 2 fF of wire in the benches |
 | VDD, VSS | supply | 1.08 to 1.32 V | 0.5 pF of the macro's own decoupling between them |
 
@@ -29,15 +29,42 @@ Q     ========X=== word ==========X======
           |<- Q hold ->|   (the old word until the next read's sense)
 ```
 
-TIMING_TABLE
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| access time, CLK rise to Q valid (CI `access`) | 0.803 ns | 1.322 ns | 0.561 ns |
+| address setup to CLK rise | 0.336 ns | 0.579 ns | 0.286 ns |
+| address hold after CLK rise | -0.005 ns | -0.015 ns | 0.002 ns |
+| least CLK high | 0.078 ns | 0.125 ns | 0.078 ns |
+| least CLK low | 0.551 ns | 0.898 ns | 0.383 ns |
+| highest clock frequency, 50 % duty | 592.2 MHz | 353.9 MHz | 861.2 MHz |
+| Q hold after CLK rise (a Q bit 10 % of the supply off its rail) | 0.742 ns | 1.231 ns | 0.517 ns |
+| clock held low or high for 10 us | | | every read right, Q within 6.7 mV of its rail |
 
-Setup fails as the new column's bitlines are not yet precharged (a stored 1 reads 0); hold is about zero, so the address may change at CLK's rise. Any CLK-high pulse wider than about 0.14 ns starts a whole read, which ends by itself. With CLK held low for 10 us or held high for 10 us at ff_hot, Q stayed within 7.6 mV of its rail and every following read was right (`make timing`), so there is no lowest clock frequency. The access times are CI's `access` bench (the slowest of 13 reads chosen to toggle every Q both ways on the slowest cells); the other figures are `make timing`'s bisections on reads alternating word 0 and word 29, which differ in every bit (`docs/records/timing.md`, its criteria there; extracted array, no ripple).
+Setup fails as the new column's bitlines are not yet precharged (a stored 1 reads 0); hold is about zero, so the address may change at CLK's rise. Any CLK-high pulse wider than about 0.14 ns starts a whole read, which ends by itself. With CLK held low for 10 us or held high for 10 us at ff_hot, Q stayed within 6.7 mV of its rail and every following read was right (`make timing`), so there is no lowest clock frequency. The access times are CI's `access` bench (the slowest of 13 reads chosen to toggle every Q both ways on the slowest cells); the other figures are `make timing`'s bisections on reads alternating word 0 and word 29, which differ in every bit (`docs/records/timing.md`, its criteria there; extracted array, no ripple).
 
 ## Operating range and rows
 
 Supply 1.08 to 1.32 V, -40 to 85 C: the five corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_hot (1.08 V, 85 C) and fs_cold (1.08 V, -40 C). Every row of the specification, its worst figure over its corners and where it comes from:
 
-ROWS_TABLE
+| row | limit | worst | corner | from |
+|---|---|---|---|---|
+| access_time | at most 4.0 ns | 1.32 ns (tt 0.80, ff_hot 0.56, sf_hot 1.04, fs_cold 1.02) | ss_cold | extracted array |
+| access_time_stretch (stretch) | at most 2.5 ns at tt | 0.80 ns | tt | extracted array |
+| read_tt | 64 words at tt | 64 | tt | extracted array |
+| read_all | 64 words | 64 at every corner | all five | extracted array |
+| margin_0 | at least 250 mV | 508.1 mV, all 50 samples finished | fs_cold | extracted array |
+| margin_1 | at least 250 mV | 400.9 mV, all 50 samples finished | sf_hot | extracted array |
+| ripple_read | 64 words | 64 | ss_cold and ff_hot | extracted array |
+| energy | at most 1.2 pJ | 0.818 pJ | tt | extracted array |
+| standby | at most 1.0 uA | 0.517 uA | ff_hot | extracted array |
+| model_margin | at least 60 mV at 4.5 sigma, 10 MHz to 1 GHz | 171.3 mV (tt 283.4, ss_cold 256.2, fs_cold 283.2; ff_hot 307.5 in a run of the bench after the mend below) | sf_hot | model on block runs at the corner |
+| model_agreement | at most 30 mV at tt | 13.9 mV | tt | model against the extracted array |
+| powerup (project) | 25 reads | 25 | ss_cold and ff_hot | extracted array |
+| runt (project) | 8 reads | 8 | ss_cold and ff_hot | extracted array |
+| narrow (project) | 10 reads | 10 | ss_cold and ff_hot | extracted array |
+| core_discharge (aarom_core, project) | at most 1.2 ns | 0.29 ns | ss_cold | extracted core |
+
+Figures from CI (commit b89f120), except model_margin at ff_hot, from a run of the model bench after the mend of its coupling check (README, Results).
 
 ## Curves
 
@@ -47,28 +74,36 @@ Bit 0's data line, SAE and trip point in two reads of the margin bench at tt on 
 
 ![Access time over corners and crossings](docs/plots/access_crossings.png)
 
-Access time, CLK rise to the last Q crossing, worst over the access bench's reads, on the extracted array: the five corners from `make corners` (`docs/records/energy.md`) and six crossings of process, supply, temperature and passives from `make crossings` (`docs/records/crossings.md`), against the 4.0 ns limit.
+Access time, CLK rise to the last Q crossing, worst over the access bench's reads, on the extracted array: the five corners from `make corners` (`docs/records/energy.md`) and six crossings of process, supply, temperature and passives from `make crossings` (`docs/records/crossings.md`, run on the core before the bitline holds and not rerun since), against the 4.0 ns limit.
 
 ![Margin distributions](docs/plots/margin_distribution.png)
 
-MISMATCH_PARAGRAPH
+margin_0 at fs_cold and margin_1 at sf_hot over seeds 1 to 100 of `make mismatch` (`docs/records/margin-distribution.md`, 2 mV bins; plot by `docs/plots/plot_datasheet.py`), on the extracted array as it was before the bitline holds: margin_0 mean 518.0 mV, sigma 5.4 mV, least 505.3 mV; margin_1 mean 324.6 mV, sigma 6.7 mV, least 309.9 mV. The 100 samples were not rerun on the core with the holds (about 6 core-hours); CI's 10 samples a corner on it are in the rows above. The model's first-order spread of the same margins, from the cell and the sense inverter's two input devices only, is 8.4 mV for margin_1 at sf_hot and 8.3 mV for margin_0 at fs_cold (CI's block runs of the core with holds, no ripple), against the 6.7 and 5.4 mV sigma of the 100 transistor samples on the core before the holds, which vary every device of the macro.
 
 ![Energy and standby per corner](docs/plots/energy_corners.png)
 
-ENERGY_PARAGRAPH
+Energy per read at 100 MHz (32 counted reads of fixed-seed random words) and standby current with CLK held low, at each corner, on the extracted array (`make corners`, `docs/records/energy.md`; plot by `docs/plots/plot_datasheet.py`). Energy is 0.818 pJ at tt, 1.025 pJ at ff_hot and 0.653 to 0.666 pJ at the 1.08 V corners. Standby is 0.517 uA at ff_hot, 0.107 uA at sf_hot, 0.0087 uA at tt, 0.0020 uA at fs_cold and 0.0007 uA at ss_cold. The limits apply at tt (energy, 1.2 pJ) and ff_hot (standby, 1 uA) only. The bitline holds raised energy at tt from 0.759 pJ: each read of another column now precharges its four bitlines from 0 V.
 
 ![Model margin against ripple frequency](docs/plots/model_ripple.png)
 
-The model's 4.5-sigma margin of each state against the ripple's frequency, the worst over its phase, at each corner (`docs/plots/plot_model.py` on CI's model runs; model on block runs of the extracted core at each corner).
+The model's 4.5-sigma margin of each state against the ripple's frequency, the worst over its phase, at each corner (`docs/plots/plot_model.py` on CI's model runs, ff_hot from the run after the mend of the model's coupling check; model on block runs of the extracted core at each corner).
 
 ![The drawn core](docs/plots/aarom_core_layout.png)
 
-The drawn core, CORE_AREA (`layout/plot.py`): from the bottom, the column mux in four levels, the two row pairs of bitline holds, the 16 x 16 array, the replica row and the bitline precharge in its nwell; the six replica columns on the right.
+The drawn core, 415.6 um2 by signoff's `aarom_core.area_um2` (`layout/plot.py`): from the bottom, the column mux in four levels, the two row pairs of bitline holds, the 16 x 16 array, the replica row and the bitline precharge in its nwell; the six replica columns on the right.
 
 ## The model
 
-`model/readpath.py` integrates each read's bitline and data line from the block runs of `benches/model/params.py` at the corner: the cell's current against its gate and drain with its threshold shifted, the mux's against its gate, bitline and data line, the off currents, each line's capacitance with the drains' junctions and the extracted wires and its couplings to the lines that move beside it, the data wordline's and RWL's edges and the selected Y's sag from a read of the core with the decoders and control, the sense inverter's trip point with its input devices shifted, and SAE's timing. Its sigmas are the kit's Vt mismatch coefficients over each device's area; the 4.5-sigma point is found along the direction in which the margin falls fastest, then evaluated in full under 100 mV of antiphase ripple from 10 MHz to 1 GHz at every phase against the read. MODEL_PARAGRAPH
+`model/readpath.py` integrates each read's bitline and data line from the block runs of `benches/model/params.py` at the corner: the cell's current against its gate and drain with its threshold shifted, the mux's against its gate, bitline and data line, the off currents, each line's capacitance with the drains' junctions and the extracted wires and its couplings to the lines that move beside it, the data wordline's and RWL's edges and the selected Y's sag from a read of the core with the decoders and control, the sense inverter's trip point with its input devices shifted, and SAE's timing. Its sigmas are the kit's Vt mismatch coefficients over each device's area; the 4.5-sigma point is found along the direction in which the margin falls fastest, then evaluated in full under 100 mV of antiphase ripple from 10 MHz to 1 GHz at every phase against the read. In CI its 4.5-sigma margin under ripple is 171.3 mV at sf_hot, the worst corner (a stored 1 at 316 MHz), and it agrees with the macro within 13.9 mV at tt (`docs/records/agreement.md`, `docs/notes/model-agreement.md`); without the drains' junctions and gate capacitance it would miss by 901.1 mV across a stored 0's swing. It holds the worst neighbour case for a core whose unselected bitlines float; with the holds drawn none can fall.
 
 ## Against a standard-cell table
 
-COMPARE_SECTION
+The same 64 words synthesized from the kit's standard cells (Yosys on the typical Liberty; six address flip-flops and the decode) and run on the same energy and readall benches at tt (`make compare`, `docs/records/compare.md`), on the core as it was before the bitline holds:
+
+| design | words right | energy a read | peak supply current | rms supply current | area |
+|---|---|---|---|---|---|
+| standard-cell table, this pattern | 64 of 64 | 0.259 pJ | 0.863 mA | 0.097 mA | 415.5 um2 of cells, unplaced |
+| aarom, core without holds | 64 of 64 | 0.759 pJ | 0.969 mA | 0.183 mA | 334.0 um2 drawn core; other blocks not drawn |
+| standard-cell table, 64 random words | 64 of 64 | 0.668 pJ | 1.905 mA | 0.210 mA | 1014.2 um2 |
+
+With the holds, aarom's energy at tt is 0.818 pJ and its drawn core 415.6 um2 (`make corners`, CI); the comparison was not rerun. The stored pattern is the array's worst case and easy for logic. At this size and on these runs the table takes less energy a read than aarom for either pattern, and more peak current for random words.

@@ -6,7 +6,7 @@ The row model_agreement asks the model (`model/readpath.py` on the block runs of
 |---|---|---|---|
 | 1 | the model as first built: the cell on as a step at RWL's rise, then the bitline coupling of the column read before | 204.5 mV (swing), 56.2 mV (SAE) | CI run of the model's first landing |
 | 2 | the data wordline's edge from a block run with the row decoder; the macro's fall resolved; a bitline's coupling to its own data line and to the bitlines that fall with it; a floating neighbour lifted above the rail and followers | 32.8 mV (swing), 13.0 mV (SAE) | `signoff sim ... agreement --corner tt`, on the core with the holds (below) |
-| 3 | the bitline's step as its precharge ends and its lift as its wordline rises | 13.0 mV (SAE), 12.1 mV (swing): met | the same, on the same core |
+| 3 | the bitline's step as its precharge ends and its lift as its wordline rises | 13.0 mV (SAE), 12.1 mV (swing): met; 13.9 mV in CI (commit b89f120) | the same, on the same core |
 
 ## Attempt 2: what the macro does that the model did not
 
