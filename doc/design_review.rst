@@ -183,7 +183,7 @@ Third review: the corners, the drawn core and the model
        agreement`` (``docs/records/agreement.md``): on the same macro run the
        model without junction or gate capacitance on its lines agrees within
        a few mV at SAE for a stored 0, as the full model does, and misses by
-       901.1 mV across the swing, while the full model agrees within 13.0 mV
+       902.1 mV across the swing, while the full model agrees within 13.9 mV
        (three attempts in ``docs/notes/model-agreement.md``). The comparison
        found the bitline-to-bitline coupling of a floating neighbour (T6).
        Sigmas: ``benches/model/params.py`` reads the kit's delvto

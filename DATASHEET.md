@@ -94,7 +94,7 @@ The drawn core, 415.6 um2 by signoff's `aarom_core.area_um2` (`layout/plot.py`):
 
 ## The model
 
-`model/readpath.py` integrates each read's bitline and data line from the block runs of `benches/model/params.py` at the corner: the cell's current against its gate and drain with its threshold shifted, the mux's against its gate, bitline and data line, the off currents, each line's capacitance with the drains' junctions and the extracted wires and its couplings to the lines that move beside it, the data wordline's and RWL's edges and the selected Y's sag from a read of the core with the decoders and control, the sense inverter's trip point with its input devices shifted, and SAE's timing. Its sigmas are the kit's Vt mismatch coefficients over each device's area; the 4.5-sigma point is found along the direction in which the margin falls fastest, then evaluated in full under 100 mV of antiphase ripple from 10 MHz to 1 GHz at every phase against the read. In CI its 4.5-sigma margin under ripple is 171.3 mV at sf_hot, the worst corner (a stored 1 at 316 MHz), and it agrees with the macro within 13.9 mV at tt (`docs/records/agreement.md`, `docs/notes/model-agreement.md`); without the drains' junctions and gate capacitance it would miss by 901.1 mV across a stored 0's swing. It holds the worst neighbour case for a core whose unselected bitlines float; with the holds drawn none can fall.
+`model/readpath.py` integrates each read's bitline and data line from the block runs of `benches/model/params.py` at the corner: the cell's current against its gate and drain with its threshold shifted, the mux's against its gate, bitline and data line, the off currents, each line's capacitance with the drains' junctions and the extracted wires and its couplings to the lines that move beside it, the data wordline's and RWL's edges and the selected Y's sag from a read of the core with the decoders and control, the sense inverter's trip point with its input devices shifted, and SAE's timing. Its sigmas are the kit's Vt mismatch coefficients over each device's area; the 4.5-sigma point is found along the direction in which the margin falls fastest, then evaluated in full under 100 mV of antiphase ripple from 10 MHz to 1 GHz at every phase against the read. In CI its 4.5-sigma margin under ripple is 171.3 mV at sf_hot, the worst corner (a stored 1 at 316 MHz), and it agrees with the macro within 13.9 mV at tt (`docs/records/agreement.md`, `docs/notes/model-agreement.md`); without the drains' junctions and gate capacitance it would miss by 902.1 mV across a stored 0's swing. It holds the worst neighbour case for a core whose unselected bitlines float; with the holds drawn none can fall.
 
 ## Against a standard-cell table
 

@@ -59,7 +59,7 @@ The unselected columns' bitlines are held at VSS (`docs/notes/aarom_core-bitline
 
 With the holds the read decks stopped ('timestep too small' on node vdd, about 1 ns after a CLK rise, where the replica discharges and the sense fires) at several corners, as the ripple and powerup decks had before: a Newton failure on a long step, from which ngspice does not recover with the kit's OSDI devices. Every deck now holds the step control to trtol 1 (`benches/options.inc`, `docs/notes/benches-timestep.md`); a whole run with the margin deck at the default stopped two sf_hot samples. That costs CI time, counted below; KLU as the linear solver wins back about 13 %.
 
-The model (`model/readpath.py`, on block runs at each corner by `benches/model/params.py`) agrees with the macro within 13.9 mV at tt, at SAE and across a stored 0's swing, after three recorded attempts (`docs/notes/model-agreement.md`, `docs/records/agreement.md`); the same macro run against the model without junction or gate capacitance misses by 901.1 mV across the swing. Its fault is bit 0's sense inverter with its input PMOS at 10 um in place of 1.0 um (`tests/faults/sense_trip.patch`), which signoff's faults check plants and model_margin catches (49.0 mV at sf_hot in the first whole run with it). Two slips on the replica path, the detector NMOS at 0.15 um and the detector PMOS at 10 um, left model_margin met and are kept as records (`doc/design_review.rst`, T4). The control is transistors and the specification asks for no logic, so there is no logic fault.
+The model (`model/readpath.py`, on block runs at each corner by `benches/model/params.py`) agrees with the macro within 13.9 mV at tt, at SAE and across a stored 0's swing, after three recorded attempts (`docs/notes/model-agreement.md`, `docs/records/agreement.md`); the same macro run against the model without junction or gate capacitance misses by 902.1 mV across the swing. Its fault is bit 0's sense inverter with its input PMOS at 10 um in place of 1.0 um (`tests/faults/sense_trip.patch`), which signoff's faults check plants and model_margin catches (49.0 mV at sf_hot in the first whole run with it). Two slips on the replica path, the detector NMOS at 0.15 um and the detector PMOS at 10 um, left model_margin met and are kept as records (`doc/design_review.rst`, T4). The control is transistors and the specification asks for no logic, so there is no logic fault.
 
 `layout/rules.py` on the drawn core: LU.b largest distance 9.60 um (at most 20), least space beside a wide Metal2 line 0.30 um (at least 0.24). `make timing` found every datasheet timing figure at tt, ss_cold and ff_hot (`docs/records/timing.md`): address setup at most 0.579 ns and hold at most 0.002 ns, against the plan's 1.0 and 0.1 ns at ss_cold. `make crossings` (36 of 36 runs right) and `make mismatch` (220 margin runs) were run on the core before the holds and not since (`docs/records/crossings.md`, `docs/records/mismatch.md`).
 

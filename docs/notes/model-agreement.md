@@ -25,4 +25,4 @@ With the holds the macro's bitline was seen to start 12 to 22 mV above the rail,
 
 ## The comparison can fail an optimistic model
 
-The same macro run against the model with its bitlines and data lines as wires alone (no junction or gate capacitance, `--no-junctions`) gives 901.1 mV across the swing, while at SAE a stored 0 agrees within a few mV: the instants across the swing are what make the comparison able to fail such a model (`docs/records/agreement.md`).
+The same macro run against the model with its bitlines and data lines as wires alone (no junction or gate capacitance, `--no-junctions`) gives 902.1 mV across the swing, while at SAE a stored 0 agrees within a few mV: the instants across the swing are what make the comparison able to fail such a model (`docs/records/agreement.md`).
