@@ -35,7 +35,7 @@ The stored pattern has one hex digit a line, word 0 first, 64 lines. The default
 
 ## Results
 
-The core is drawn (`layout/core.py`, 415.6 um2 by signoff's `aarom_core.area_um2`, against 600 um2 in the plan) and every macro bench simulates its extraction; the other blocks are schematics with estimated wire loads. The core's extracted wires are plain capacitors and do not follow the capacitance corner. Figures come from the last clean-clone run of `.ci/run` (commit b89f120: aarom_core SIGNOFF PASS; aarom SIGNOFF FAIL, as the model bench at ff_hot stopped on its own check of a measured coupling share, which allowed an imaginary part of only a tenth of the share; BL0's share to a wordline, 0.016, carried 0.0021. The check now allows 0.01 or a tenth, whichever is more; the model bench at ff_hot and signoff's faults check were then run alone on that code, and a whole clean-clone run of it was not made). Worst means the worst over the row's corners.
+The core is drawn (`layout/core.py`, 415.6 um2 by signoff's `aarom_core.area_um2`, against 600 um2 in the plan) and every macro bench simulates its extraction; the other blocks are schematics with estimated wire loads. The core's extracted wires are plain capacitors and do not follow the capacitance corner. Figures come from the last clean-clone run of `.ci/run` (commit b89f120: aarom_core SIGNOFF PASS; aarom SIGNOFF FAIL, as the model bench at ff_hot stopped on its own check of a measured coupling share, which allowed an imaginary part of only a tenth of the share; BL0's share to a wordline, 0.016, carried 0.0021. The check now allows 0.01 or a tenth, whichever is more; the model bench at ff_hot was then run alone on that code (307.5 mV), and signoff's faults check was started alone: its faulty copy's model ran at all five corners and gave 49.0 mV at sf_hot, under the 60 mV limit, but the check's clean baseline did not finish, and no whole clean-clone run of that code was made). Worst means the worst over the row's corners.
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
