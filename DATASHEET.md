@@ -40,7 +40,7 @@ Q     ========X=== word ==========X======
 | Q hold after CLK rise (a Q bit 10 % of the supply off its rail) | 0.742 ns | 1.231 ns | 0.517 ns |
 | clock held low or high for 10 us | | | every read right, Q within 6.7 mV of its rail |
 
-Setup fails as the new column's bitlines are not yet precharged (a stored 1 reads 0); hold is about zero, so the address may change at CLK's rise. Any CLK-high pulse wider than about 0.14 ns starts a whole read, which ends by itself. With CLK held low for 10 us or held high for 10 us at ff_hot, Q stayed within 6.7 mV of its rail and every following read was right (`make timing`), so there is no lowest clock frequency. The access times are CI's `access` bench (the slowest of 13 reads chosen to toggle every Q both ways on the slowest cells); the other figures are `make timing`'s bisections on reads alternating word 0 and word 29, which differ in every bit (`docs/records/timing.md`, its criteria there; extracted array, no ripple).
+Setup fails as the new column's bitlines are not yet precharged (a stored 1 reads 0); hold is about zero, so the address may change at CLK's rise. Any CLK-high pulse wider than about 0.13 ns at the pin starts a whole read, which ends by itself. With CLK held low for 10 us or held high for 10 us at ff_hot, Q stayed within 6.7 mV of its rail and every following read was right (`make timing`), so there is no lowest clock frequency. The access times are CI's `access` bench (the slowest of 13 reads chosen to toggle every Q both ways on the slowest cells); the other figures are `make timing`'s bisections on reads alternating word 0 and word 29, which differ in every bit (`docs/records/timing.md`, its criteria there; extracted array, no ripple).
 
 ## Operating range and rows
 
