@@ -133,51 +133,43 @@ def draw(words):
     well_tie = precharge[3] + STRIP + PSD_TO_NACTIV + PSD_OVER_TIE + TIE // 2
     top = well_tie + TIE // 2 + WELL_TO_TIE
 
-    # array: rows in pairs on a shared grounded source, each cell with its own drain
-    for pair, base in enumerate(pairs):
-        rows = (2 * pair, 2 * pair + 1)
+    def row_pair(base, contacted):
+        """Two rows on a shared grounded source, each device with its own drain where contacted(row,
+        index); the data columns' gates from the left contact, the replica columns' on a gate of
+        their own tied to vss. Returns the two gates' lower edges."""
         source_y = base + DRAIN + L + SOURCE // 2
         for index, x in enumerate(every_x):
             d.box(ACTIV, x - CELL_W // 2, base, x + CELL_W // 2, base + PAIR)
             d.cut(x, source_y)
-            for row, y in zip(rows, (base + END, base + PAIR - END)):
-                contacted = index >= BITLINES or stored(words, row, index) == 0
-                if contacted:
+            for row, y in ((0, base + END), (1, base + PAIR - END)):
+                if contacted(row, index):
                     d.drain(x, y)
         d.box(METAL1, LEFT_ROW_END, source_y - ROW // 2, vss_x + STRAP, source_y + ROW // 2)
         d.via(vss_x + STRAP // 2, source_y)
-        for row, gate in zip(rows, (base + DRAIN, base + DRAIN + L + SOURCE)):
+        gates = (base + DRAIN, base + DRAIN + L + SOURCE)
+        for gate in gates:
             d.box(GATPOLY, PAD_X, gate, data_x[-1] + CELL_W // 2 + ENDCAP, gate + L)
             d.gate_contact(PAD_X, gate + L // 2)
-            d.label(f"WL{row}", m1_port, PAD_X, gate + L // 2, PORT_PAD)
-            # replica load cells, gates on vss
             d.box(GATPOLY, replica_x[0] - CELL_W // 2 - ENDCAP, gate, right_pad, gate + L)
             d.gate_contact(right_pad, gate + L // 2)
         d.box(METAL1, right_pad - 100, base + DRAIN + L // 2 - PORT_PAD[1] // 2, vss_x + STRAP,
               base + DRAIN + L + SOURCE + L // 2 + PORT_PAD[1] // 2)
+        return gates
+
+    # array: rows in pairs, each cell contacted where it stores a 0; the replica load cells' gates on vss
+    for pair, base in enumerate(pairs):
+        gates = row_pair(base, lambda row, index, pair=pair:
+                         index >= BITLINES or stored(words, 2 * pair + row, index) == 0)
+        for row, gate in enumerate(gates):
+            d.label(f"WL{2 * pair + row}", m1_port, PAD_X, gate + L // 2, PORT_PAD)
 
     # bitline holds: two row pairs like the array's, row r on y(3 - r) as the mux levels run; a drain on the bitline
     # where the bitline's column is not the row's y, the replica's gates on vss
     hold_gate = {}
     for pair, base in enumerate(holds):
-        rows = (2 * pair, 2 * pair + 1)
-        source_y = base + DRAIN + L + SOURCE // 2
-        for index, x in enumerate(every_x):
-            d.box(ACTIV, x - CELL_W // 2, base, x + CELL_W // 2, base + PAIR)
-            d.cut(x, source_y)
-            for row, y in zip(rows, (base + END, base + PAIR - END)):
-                if index % COLUMNS != 3 - row:
-                    d.drain(x, y)
-        d.box(METAL1, LEFT_ROW_END, source_y - ROW // 2, vss_x + STRAP, source_y + ROW // 2)
-        d.via(vss_x + STRAP // 2, source_y)
-        for row, gate in zip(rows, (base + DRAIN, base + DRAIN + L + SOURCE)):
-            d.box(GATPOLY, PAD_X, gate, data_x[-1] + CELL_W // 2 + ENDCAP, gate + L)
-            d.gate_contact(PAD_X, gate + L // 2)
-            hold_gate[3 - row] = gate + L // 2
-            d.box(GATPOLY, replica_x[0] - CELL_W // 2 - ENDCAP, gate, right_pad, gate + L)
-            d.gate_contact(right_pad, gate + L // 2)
-        d.box(METAL1, right_pad - 100, base + DRAIN + L // 2 - PORT_PAD[1] // 2, vss_x + STRAP,
-              base + DRAIN + L + SOURCE + L // 2 + PORT_PAD[1] // 2)
+        gates = row_pair(base, lambda row, index, pair=pair: index % COLUMNS != 3 - (2 * pair + row))
+        for row, gate in enumerate(gates):
+            hold_gate[3 - (2 * pair + row)] = gate + L // 2
 
     # replica row: one cell a column on a source of its own
     source_y = replica_row + STRIP - END

@@ -88,9 +88,9 @@ def compared_reads(words, contents):
 def timepoints(reads, start=0.25e-9, stop=1.0e-9, step=GRID):
     """A source on a node of its own whose corners put a timepoint every `step` over the sense
     of each read in `reads` (indices), from `start` to `stop` after its CLK edge: the comparison
-    across a data line's fall needs the fall resolved. The margin bench's own step control takes steps of 30 to 45 ps
-    over a fall; so resolved, the macro's data line crosses half the rail up to 10 ps earlier
-    (docs/notes/model-agreement.md)."""
+    across a data line's fall needs the fall resolved. At its default the step control took
+    steps of 30 to 45 ps over a fall (15 to 30 ps at trtol 1), and against 5 ps steps the data
+    line's crossings came up to 10 ps early (docs/notes/model-agreement.md)."""
     corners = []
     for read in reads:
         edge = (stimulus.START_NS + read * stimulus.PERIOD_NS) * 1e-9

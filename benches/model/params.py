@@ -702,22 +702,21 @@ def measure(out_dir):
     jobs = {}
     address, word = chosen_word(design.words)
     select, row = select_inc(design, address)
-    zeros_address, zeros_word = chosen_word(design.words, ones=False)
+    zeros_address, _ = chosen_word(design.words, ones=False)
     zeros_select, zeros_row = select_inc(design, zeros_address)
-    for k, rail in enumerate(rail_list):
+    def read_job(rail, select, row):
+        """One read of the core with the decoders and control at a static rail (sae.sp)."""
         extra = [f".param rail={rail} t_clk={T_CLK} t_stop={T_STOP} t_max={T_MAX}"]
-        jobs[f"sae_{k}"] = ("sae.sp", {".spiceinit": init, "header.spice": header(signoff_header, extra),
-                                       "cells.spice": include(netlist_path),
-                                       "stdcells.spice": include(stdcells),
-                                       "select.inc": select,
-                                       "loads.inc": loads_inc(design, read(DECKS / "sae.sp") + select,
-                                                              "cells/aarom.spice", {f"WL{row}": "WLS"})})
-        jobs[f"y_{k}"] = ("sae.sp", {".spiceinit": init, "header.spice": header(signoff_header, extra),
-                                     "cells.spice": include(netlist_path),
-                                     "stdcells.spice": include(stdcells),
-                                     "select.inc": zeros_select,
-                                     "loads.inc": loads_inc(design, read(DECKS / "sae.sp") + zeros_select,
-                                                            "cells/aarom.spice", {f"WL{zeros_row}": "WLS"})})
+        return ("sae.sp", {".spiceinit": init, "header.spice": header(signoff_header, extra),
+                           "cells.spice": include(netlist_path),
+                           "stdcells.spice": include(stdcells),
+                           "select.inc": select,
+                           "loads.inc": loads_inc(design, read(DECKS / "sae.sp") + select,
+                                                  "cells/aarom.spice", {f"WL{row}": "WLS"})})
+
+    for k, rail in enumerate(rail_list):
+        jobs[f"sae_{k}"] = read_job(rail, select, row)
+        jobs[f"y_{k}"] = read_job(rail, zeros_select, zeros_row)
     jobs["caps"] = ("caps.sp", dict(files, **{"caps.inc": caps_inc(design, source)}))
     jobs["coupling"] = ("coupling.sp", dict(files, **{"coupling.inc": coupling_inc(design, source)}))
     for name in ("mux", "cell", "trip", "precharge"):
