@@ -59,9 +59,10 @@ First review of the plan
      - ``tests/test_margin.py`` has a worst cell in the last row read and in
        the middle of the sequence. ``make mismatch`` compared rows 0 and 15
        alone with the whole column over 20 samples at ss_cold on the
-       extracted core: the whole column was at most 0.4 mV lower, because a
-       stored 0's data line is near 0 V at SAE and the trip point sets
-       margin_0 (``docs/records/mismatch.md``).
+       extracted core with the bitline holds: the whole column was 1.0 mV
+       lower on average and at most 5.3 mV, and the weakest cell lay in rows
+       0 and 15 in only 6 of 20 samples (``docs/records/mismatch.md``), so
+       reading the whole column is needed.
    * - R5
      - A word read once meets the ripple's worst phase only by chance.
      - Missed misreads
@@ -70,10 +71,9 @@ First review of the plan
      - ``ripple`` at ss_cold and ff_hot (row ripple_read). ``make phases``
        runs the same deck with the ripple delayed by 0, 1/4, 1/2 (the half
        period of this case) and 3/4 of its period at ss_cold and ff_hot
-       (``docs/records/phases.md``). The half-period run of ``make
-       mismatch`` (``docs/records/mismatch.md``) predates the ripple deck's
-       step control and stopped in ngspice at ss_cold
-       (``docs/notes/benches-timestep.md``).
+       (``docs/records/phases.md``). ``make mismatch`` runs it half a
+       period later at ss_cold and ff_hot on the core with the bitline holds:
+       64 of 64 words at both (``docs/records/mismatch.md``).
    * - R6
      - Off current at ff_hot is 10 to 15 times the room-temperature figure, and
        bench cells on the macro's supply would be counted.

@@ -74,11 +74,11 @@ Bit 0's data line, SAE and trip point in two reads of the margin bench at tt on 
 
 ![Access time over corners and crossings](docs/plots/access_crossings.png)
 
-Access time, CLK rise to the last Q crossing, worst over the access bench's reads, on the extracted array: the five corners from `make corners` (`docs/records/energy.md`) and six crossings of process, supply, temperature and passives from `make crossings` (`docs/records/crossings.md`, run on the core before the bitline holds and not rerun since), against the 4.0 ns limit.
+Access time, CLK rise to the last Q crossing, worst over the access bench's reads, on the extracted array: the five corners from `make corners` (`docs/records/energy.md`) and six crossings of process, supply, temperature and passives from `make crossings` (`docs/records/crossings.md`, on the core with the bitline holds; every block bench passed at every crossing), against the 4.0 ns limit. The slowest crossing is ss_hot_low (ss, 1.08 V, 85 C) at 1.32 ns.
 
 ![Margin distributions](docs/plots/margin_distribution.png)
 
-margin_0 at fs_cold and margin_1 at sf_hot over seeds 1 to 100 of `make mismatch` (`docs/records/margin-distribution.md`, 2 mV bins; plot by `docs/plots/plot_datasheet.py`), on the extracted array as it was before the bitline holds: margin_0 mean 518.0 mV, sigma 5.4 mV, least 505.3 mV; margin_1 mean 324.6 mV, sigma 6.7 mV, least 309.9 mV. The 100 samples were not rerun on the core with the holds (about 6 core-hours); CI's 10 samples a corner on it are in the rows above. The model's first-order spread of the same margins, from the cell and the sense inverter's two input devices only, is 8.4 mV for margin_1 at sf_hot and 8.3 mV for margin_0 at fs_cold (CI's block runs of the core with holds, no ripple), against the 6.7 and 5.4 mV sigma of the 100 transistor samples on the core before the holds, which vary every device of the macro.
+margin_0 at fs_cold and margin_1 at sf_hot over seeds 1 to 100 of `make mismatch` (`docs/records/mismatch.md`, `docs/records/margin-distribution.md`, 2 mV bins; plot by `docs/plots/plot_datasheet.py`), on the extracted array with the bitline holds: margin_0 mean 516.6 mV, sigma 5.8 mV, least 501.1 mV; margin_1 mean 410.8 mV, sigma 8.3 mV, least 387.6 mV. Seeds 1 to 10 are CI's samples and give CI's least of 508.1 and 400.9 mV. The model's first-order spread of the same margins, from the cell and the sense inverter's two input devices only, is 8.4 mV for margin_1 at sf_hot and 8.3 mV for margin_0 at fs_cold (CI's block runs, no ripple), against the 8.3 and 5.8 mV sigma of the 100 transistor samples, which vary every device of the macro. The model's figures are each for one read on one bit, while each transistor sample's margin is the least over the bench's reads and four bits; that difference was not separated in these runs.
 
 ![Energy and standby per corner](docs/plots/energy_corners.png)
 
@@ -98,12 +98,12 @@ The drawn core, 415.6 um2 by signoff's `aarom_core.area_um2` (`layout/plot.py`):
 
 ## Against a standard-cell table
 
-The same 64 words synthesized from the kit's standard cells (Yosys on the typical Liberty; six address flip-flops and the decode) and run on the same energy and readall benches at tt (`make compare`, `docs/records/compare.md`), on the core as it was before the bitline holds:
+The same 64 words synthesized from the kit's standard cells (Yosys on the typical Liberty; six address flip-flops and the decode) and run on the same energy and readall benches at tt (`make compare`, `docs/records/compare.md`, aarom on its extracted core with the bitline holds):
 
 | design | words right | energy a read | peak supply current | rms supply current | area |
 |---|---|---|---|---|---|
-| standard-cell table, this pattern | 64 of 64 | 0.259 pJ | 0.863 mA | 0.097 mA | 415.5 um2 of cells, unplaced |
-| aarom, core without holds | 64 of 64 | 0.759 pJ | 0.969 mA | 0.183 mA | 334.0 um2 drawn core; other blocks not drawn |
-| standard-cell table, 64 random words | 64 of 64 | 0.668 pJ | 1.905 mA | 0.210 mA | 1014.2 um2 |
+| standard-cell table, this pattern | 64 of 64 | 0.253 pJ | 0.863 mA | 0.097 mA | 415.5 um2 of cells, unplaced |
+| aarom | 64 of 64 | 0.818 pJ | 1.043 mA | 0.191 mA | 415.6 um2 drawn core; other blocks not drawn |
+| standard-cell table, 64 random words | 64 of 64 | 0.660 pJ | 1.906 mA | 0.210 mA | 1014.2 um2 |
 
-With the holds, aarom's energy at tt is 0.818 pJ and its drawn core 415.6 um2 (`make corners`, CI); the comparison was not rerun. The stored pattern is the array's worst case and easy for logic. At this size and on these runs the table takes less energy a read than aarom for either pattern, and more peak current for random words.
+The stored pattern is the array's worst case and easy for logic, and aarom was not reprogrammed with the random words. At this size and on these runs the table takes less energy a read than aarom for either pattern, and more peak current for random words.

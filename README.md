@@ -61,11 +61,11 @@ With the holds the read decks stopped ('timestep too small' on node vdd, about 1
 
 The model (`model/readpath.py`, on block runs at each corner by `benches/model/params.py`) agrees with the macro within 13.9 mV at tt, at SAE and across a stored 0's swing, after three recorded attempts (`docs/notes/model-agreement.md`, `docs/records/agreement.md`); the same macro run against the model without junction or gate capacitance misses by 902.1 mV across the swing. Its fault is bit 0's sense inverter with its input PMOS at 10 um in place of 1.0 um (`tests/faults/sense_trip.patch`), which signoff's faults check plants and model_margin catches (49.0 mV at sf_hot in the first whole run with it). Two slips on the replica path, the detector NMOS at 0.15 um and the detector PMOS at 10 um, left model_margin met and are kept as records (`doc/design_review.rst`, T4). The control is transistors and the specification asks for no logic, so there is no logic fault.
 
-`layout/rules.py` on the drawn core: LU.b largest distance 9.60 um (at most 20), least space beside a wide Metal2 line 0.30 um (at least 0.24). `make timing` found every datasheet timing figure at tt, ss_cold and ff_hot (`docs/records/timing.md`): address setup at most 0.579 ns and hold at most 0.002 ns, against the plan's 1.0 and 0.1 ns at ss_cold. `make crossings` (36 of 36 runs right) and `make mismatch` (220 margin runs) were run on the core before the holds and not since (`docs/records/crossings.md`, `docs/records/mismatch.md`).
+`layout/rules.py` on the drawn core: LU.b largest distance 9.60 um (at most 20), least space beside a wide Metal2 line 0.30 um (at least 0.24). `make timing` found every datasheet timing figure at tt, ss_cold and ff_hot (`docs/records/timing.md`): address setup at most 0.579 ns and hold at most 0.002 ns, against the plan's 1.0 and 0.1 ns at ss_cold. On the core with the holds, `make crossings` ran 36 of 36 runs right (`docs/records/crossings.md`), and `make mismatch` finished all 220 margin runs and both ripple runs half a period later (`docs/records/mismatch.md`): over 100 samples margin_0 at fs_cold is at least 501.1 mV (sigma 5.8 mV) and margin_1 at sf_hot at least 387.6 mV (sigma 8.3 mV).
 
-`make compare` ran the same 64 words synthesized from the kit's standard cells (Yosys on the typical Liberty; six address flip-flops and the decode) on the same energy and readall benches at tt, on the core before the holds (`docs/records/compare.md`): with this stored pattern, which is the array's worst case but is easy for logic, the table read all 64 words with 0.259 pJ a read against aarom's 0.759 pJ then (0.818 pJ with the holds), 0.86 against 0.97 mA peak supply current, and 415.5 um2 of unplaced cells against aarom's drawn core (its other blocks are not drawn). For 64 random words the table took 0.668 pJ a read, 1.91 mA peak and 1014 um2. On these runs aarom is not the lower-energy choice at this size.
+`make compare` ran the same 64 words synthesized from the kit's standard cells (Yosys on the typical Liberty; six address flip-flops and the decode) on the same energy and readall benches at tt, aarom on its extracted core with the holds (`docs/records/compare.md`): with this stored pattern, which is the array's worst case but is easy for logic, the table read all 64 words with 0.253 pJ a read against aarom's 0.818 pJ, 0.86 against 1.04 mA peak supply current, and 415.5 um2 of unplaced cells against aarom's drawn core (its other blocks are not drawn). For 64 random words the table took 0.660 pJ a read, 1.91 mA peak and 1014 um2; aarom was not reprogrammed with them. On these runs aarom is not the lower-energy choice at this size.
 
-A user's own words: `make read CONTENTS=path/to/words.hex` (`rom/read.py`) builds the array netlist and the drawn core from that file in `build/user/NAME/`, extracts it with `signoff extract`, reads every word at typical (`CORNER=ss_cold` for another corner) with a progress line every 5 s, and prints each word against the file and `words_ok`; a malformed file stops it with the line named. `make user-patterns` ran it on all-0, all-1, a fixed-seed random and the inverted sign-off pattern, on the core before the holds (`docs/records/user-patterns.md`): every word right, and no read slower than the access bench's figure for the sign-off pattern by more than 9.8 ps at tt and 8.9 ps at ss_cold. By construction the sign-off pattern holds the heaviest bitline (an all-0 column) and the weakest 1 (a lone 1 under fifteen 0s) that any pattern can; it does not bound a user's sense margin under mismatch, which was run only on the sign-off pattern, and the access bench never counts a read of word 63, which was the slowest read of the sign-off pattern in those runs.
+A user's own words: `make read CONTENTS=path/to/words.hex` (`rom/read.py`) builds the array netlist and the drawn core from that file in `build/user/NAME/`, extracts it with `signoff extract`, reads every word at typical (`CORNER=ss_cold` for another corner) with a progress line every 5 s, and prints each word against the file and `words_ok`; a malformed file stops it with the line named. `make user-patterns` ran it on all-0, all-1, a fixed-seed random and the inverted sign-off pattern, on the core with the holds (`docs/records/user-patterns.md`): every word right, and no read slower than the access bench's figure for the sign-off pattern by more than 1.2 ps at tt (inverted) and none slower at ss_cold. By construction the sign-off pattern holds the heaviest bitline (an all-0 column) and the weakest 1 (a lone 1 under fifteen 0s) that any pattern can; it does not bound a user's sense margin under mismatch, which was run only on the sign-off pattern. The slowest read of the sign-off pattern in readall order was word 40 at tt and word 4 at ss_cold, both in column 0, the all-0 column, whose rows 0, 1 and 15 the access bench reads.
 
 ## Commands
 
