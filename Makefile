@@ -11,7 +11,7 @@ MISMATCH_ONE ?= sf_hot
 CONTENTS ?=
 CORNER ?= tt
 
-.PHONY: all build stimulus read test pytest signoff pending leakage extract rules crossings mismatch phases compare user-patterns agreement timing corners plots layout-plot clean
+.PHONY: all build stimulus read test pytest signoff pending leakage extract rules crossings mismatch phases compare user-patterns agreement timing corners plots waves layout-plot clean
 
 all: build
 
@@ -94,6 +94,11 @@ corners: extract stimulus
 plots:
 	$(PYTHON) docs/plots/plot_datasheet.py
 	$(PYTHON) docs/plots/plot_model.py build/signoff/aarom/spec docs/plots/model_ripple.png
+
+# two reads on the extracted core at tt with its inner nets, plotted for the datasheet (needs matplotlib)
+waves: extract stimulus
+	$(PYTHON) benches/blocks/run.py benches/waves.sp tt --core extracted --out build/waves/tt
+	$(PYTHON) docs/plots/plot_waves.py build/waves/tt docs/plots/read_waves.png "benches/waves.sp at tt (make waves): extracted core, other blocks schematic"
 
 layout-plot: build/gds/aarom_core.gds
 	$(PYTHON) layout/plot.py

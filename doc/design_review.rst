@@ -216,9 +216,10 @@ Third review: the corners, the drawn core and the model
        the margin stall's cure is a circuit change that made the stalled run
        faster; the step control of the ripple and powerup decks costs the
        ripple deck about 1.5 times its run time and is kept to those decks.
-     - The README's table of run times from the last whole run. Open: with
-       trtol 1 in every deck (T2, T6) the whole run takes about 14,700
-       core-seconds, over the 12,000 budget (``signoff/pending``, ci_time).
+     - The README's table of core-seconds per bench from the last whole
+       run. Open: with trtol 1 in every deck (T2, T6) the last clean-clone
+       run took 12,254 core-seconds and an earlier one 11,970, against the
+       12,000 budget (``signoff/pending``, ci_time).
    * - T4
      - A model fault planted in the drawn core changes nothing once every
        bench simulates the extraction.

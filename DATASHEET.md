@@ -57,16 +57,20 @@ Supply 1.08 to 1.32 V, -40 to 85 C: the five corners are tt (1.20 V, 27 C), ss_c
 | ripple_read | 64 words | 64 | ss_cold and ff_hot | extracted array |
 | energy | at most 1.2 pJ | 0.818 pJ | tt | extracted array |
 | standby | at most 1.0 uA | 0.517 uA | ff_hot | extracted array |
-| model_margin | at least 60 mV at 4.5 sigma, 10 MHz to 1 GHz | 171.3 mV (tt 283.4, ss_cold 256.2, fs_cold 283.2; ff_hot 307.5 in a run of the bench after the mend below) | sf_hot | model on block runs at the corner |
+| model_margin | at least 60 mV at 4.5 sigma, 10 MHz to 1 GHz | 171.3 mV (tt 283.4, ss_cold 256.2, ff_hot 307.5, fs_cold 283.2) | sf_hot | model on block runs at the corner |
 | model_agreement | at most 30 mV at tt | 13.9 mV | tt | model against the extracted array |
 | powerup (project) | 25 reads | 25 | ss_cold and ff_hot | extracted array |
 | runt (project) | 8 reads | 8 | ss_cold and ff_hot | extracted array |
 | narrow (project) | 10 reads | 10 | ss_cold and ff_hot | extracted array |
 | core_discharge (aarom_core, project) | at most 1.2 ns | 0.29 ns | ss_cold | extracted core |
 
-Figures from CI (commit b89f120), except model_margin at ff_hot, from a run of the model bench after the mend of its coupling check (README, Results).
+Figures from CI (commit 6b55cef, SIGNOFF PASS on both configurations, with both circuit faults caught).
 
 ## Curves
+
+![Two reads at tt](docs/plots/read_waves.png)
+
+Two reads at tt on the extracted core (`make waves`: `benches/waves.sp`, plot by `docs/plots/plot_waves.py`): word 60, a stored 0 on BL0, then word 29, a stored 1 on BL1, both for bit 0. Each column's bitlines precharge while CLK is low before its read, and the other column's are held at VSS. As the column changes at CLK's fall, BL0 rises to 0.93 V about 0.5 ns after the fall and is back under 0.1 V 0.7 ns after it, since precharge (PCH) turns on before the column select has moved from column 0 to column 1 and the old column's precharge briefly fights its new holds. That charge is spent for nothing (the energy rows count it).
 
 ![A read at tt](docs/plots/read_tt.png)
 
@@ -86,7 +90,7 @@ Energy per read at 100 MHz (32 counted reads of fixed-seed random words) and sta
 
 ![Model margin against ripple frequency](docs/plots/model_ripple.png)
 
-The model's 4.5-sigma margin of each state against the ripple's frequency, the worst over its phase, at each corner (`docs/plots/plot_model.py` on CI's model runs, ff_hot from the run after the mend of the model's coupling check; model on block runs of the extracted core at each corner).
+The model's 4.5-sigma margin of each state against the ripple's frequency, the worst over its phase, at each corner (`docs/plots/plot_model.py` on CI's model runs, commit 6b55cef; model on block runs of the extracted core at each corner).
 
 ![The drawn core](docs/plots/aarom_core_layout.png)
 

@@ -35,7 +35,7 @@ The stored pattern has one hex digit a line, word 0 first, 64 lines. The default
 
 ## Results
 
-The core is drawn (`layout/core.py`, 415.6 um2 by signoff's `aarom_core.area_um2`, against 600 um2 in the plan) and every macro bench simulates its extraction; the other blocks are schematics with estimated wire loads. The core's extracted wires are plain capacitors and do not follow the capacitance corner. Figures come from the last clean-clone run of `.ci/run` (commit b89f120: aarom_core SIGNOFF PASS; aarom SIGNOFF FAIL, as the model bench at ff_hot stopped on its own check of a measured coupling share, which allowed an imaginary part of only a tenth of the share; BL0's share to a wordline, 0.016, carried 0.0021. The check now allows 0.01 or a tenth, whichever is more; the model bench at ff_hot was then run alone on that code (307.5 mV), and signoff's faults check was started alone: its faulty copy's model ran at all five corners and gave 49.0 mV at sf_hot, under the 60 mV limit, but the check's clean baseline did not finish, and no whole clean-clone run of that code was made). Worst means the worst over the row's corners.
+The core is drawn (`layout/core.py`, 415.6 um2 by signoff's `aarom_core.area_um2`, against 600 um2 in the plan) and every macro bench simulates its extraction; the other blocks are schematics with estimated wire loads. The core's extracted wires are plain capacitors and do not follow the capacitance corner. Figures come from the last clean-clone run of `.ci/run` (commit 6b55cef: SIGNOFF PASS on `signoff/aarom_core.toml` and on `signoff/aarom.toml`, with the layout fault and both circuit faults caught; the model fault gave 49.0 mV at sf_hot against the 60 mV limit). Worst means the worst over the row's corners.
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ The core is drawn (`layout/core.py`, 415.6 um2 by signoff's `aarom_core.area_um2
 | ripple_read | 64 words | 64 | ss_cold and ff_hot | extracted array |
 | energy | at most 1.2 pJ | 0.818 pJ | tt | extracted array |
 | standby | at most 1.0 uA | 0.517 uA | ff_hot | extracted array |
-| model_margin | at least 60 mV at 4.5 sigma, 10 MHz to 1 GHz | 171.3 mV (tt 283.4, ss_cold 256.2, fs_cold 283.2; ff_hot 307.5 in a run of the bench after the mend below) | sf_hot | model on block runs at the corner |
+| model_margin | at least 60 mV at 4.5 sigma, 10 MHz to 1 GHz | 171.3 mV (tt 283.4, ss_cold 256.2, ff_hot 307.5, fs_cold 283.2) | sf_hot | model on block runs at the corner |
 | model_agreement | at most 30 mV at tt | 13.9 mV | tt | model against the extracted array |
 | powerup (project) | 25 reads | 25 | ss_cold and ff_hot | extracted array |
 | runt (project) | 8 reads | 8 | ss_cold and ff_hot | extracted array |
@@ -59,7 +59,7 @@ The unselected columns' bitlines are held at VSS (`docs/notes/aarom_core-bitline
 
 With the holds the read decks stopped ('timestep too small' on node vdd, about 1 ns after a CLK rise, where the replica discharges and the sense fires) at several corners, as the ripple and powerup decks had before: a Newton failure on a long step, from which ngspice does not recover with the kit's OSDI devices. Every deck now holds the step control to trtol 1 (`benches/options.inc`, `docs/notes/benches-timestep.md`); a whole run with the margin deck at the default stopped two sf_hot samples. That costs CI time, counted below; KLU as the linear solver wins back about 13 %.
 
-The model (`model/readpath.py`, on block runs at each corner by `benches/model/params.py`) agrees with the macro within 13.9 mV at tt, at SAE and across a stored 0's swing, after three recorded attempts (`docs/notes/model-agreement.md`, `docs/records/agreement.md`); the same macro run against the model without junction or gate capacitance misses by 902.1 mV across the swing. Its fault is bit 0's sense inverter with its input PMOS at 10 um in place of 1.0 um (`tests/faults/sense_trip.patch`), which signoff's faults check plants and model_margin catches (49.0 mV at sf_hot in the first whole run with it). Two slips on the replica path, the detector NMOS at 0.15 um and the detector PMOS at 10 um, left model_margin met and are kept as records (`doc/design_review.rst`, T4). The control is transistors and the specification asks for no logic, so there is no logic fault.
+The model (`model/readpath.py`, on block runs at each corner by `benches/model/params.py`) agrees with the macro within 13.9 mV at tt, at SAE and across a stored 0's swing, after three recorded attempts (`docs/notes/model-agreement.md`, `docs/records/agreement.md`); the same macro run against the model without junction or gate capacitance misses by 902.1 mV across the swing. Its fault is bit 0's sense inverter with its input PMOS at 10 um in place of 1.0 um (`tests/faults/sense_trip.patch`), which signoff's faults check plants and model_margin catches (49.0 mV at sf_hot in CI). Two slips on the replica path, the detector NMOS at 0.15 um and the detector PMOS at 10 um, left model_margin met and are kept as records (`doc/design_review.rst`, T4). The control is transistors and the specification asks for no logic, so there is no logic fault.
 
 `layout/rules.py` on the drawn core: LU.b largest distance 9.60 um (at most 20), least space beside a wide Metal2 line 0.30 um (at least 0.24). `make timing` found every datasheet timing figure at tt, ss_cold and ff_hot (`docs/records/timing.md`): address setup at most 0.579 ns and hold at most 0.002 ns, against the plan's 1.0 and 0.1 ns at ss_cold. On the core with the holds, `make crossings` ran 36 of 36 runs right (`docs/records/crossings.md`), and `make mismatch` finished all 220 margin runs and both ripple runs half a period later (`docs/records/mismatch.md`): over 100 samples margin_0 at fs_cold is at least 501.1 mV (sigma 5.8 mV) and margin_1 at sf_hot at least 387.6 mV (sigma 8.3 mV).
 
@@ -75,7 +75,7 @@ A user's own words: `make read CONTENTS=path/to/words.hex` (`rom/read.py`) build
 | `make test` | the tests: pytest, `layout/rules.py` on the drawn core, `signoff run` on `signoff/aarom_core.toml` and `signoff/aarom.toml`, then prints `signoff/pending` |
 | `make read CONTENTS=path/to/words.hex` | a user's own words, read back at typical on a core drawn and extracted for them |
 
-`make phases` runs the ripple bench at four phases and the powerup bench at every corner (`docs/records/phases.md`), `make agreement` records the model against the macro at tt (`docs/records/agreement.md`), `make timing` measures the datasheet's pin capacitance, address setup and hold, least CLK high and low, Q hold, highest clock frequency and clock stops (`docs/records/timing.md`), `make corners` runs energy, standby and access at every corner (`docs/records/energy.md`), `make plots` makes the datasheet's plots (with matplotlib, which CI does not install), `make compare` the standard-cell table beside aarom (`docs/records/compare.md`), `make crossings` runs each block's shortest bench and the access bench at the crossings on the extracted core (`docs/records/crossings.md`), `make mismatch` runs 100 margin samples at each state's worst corner and the review runs R4 and R5 (`docs/records/mismatch.md`), `make rules` measures LU.b and the wide-metal spacing on the drawn core, and `make leakage` writes the off current of each array device type at ff_hot to `docs/records/leakage.md`. `DATASHEET.md` is the reference manual. Each block has its own bench in `benches/blocks/`, run at one corner with `python3 benches/blocks/run.py benches/blocks/DECK.sp CORNER`.
+`make phases` runs the ripple bench at four phases and the powerup bench at every corner (`docs/records/phases.md`), `make agreement` records the model against the macro at tt (`docs/records/agreement.md`), `make timing` measures the datasheet's pin capacitance, address setup and hold, least CLK high and low, Q hold, highest clock frequency and clock stops (`docs/records/timing.md`), `make corners` runs energy, standby and access at every corner (`docs/records/energy.md`), `make plots` makes the datasheet's plots (with matplotlib, which CI does not install), `make waves` runs two reads on the extracted core at tt with its inner nets saved and plots them, `make compare` the standard-cell table beside aarom (`docs/records/compare.md`), `make crossings` runs each block's shortest bench and the access bench at the crossings on the extracted core (`docs/records/crossings.md`), `make mismatch` runs 100 margin samples at each state's worst corner and the review runs R4 and R5 (`docs/records/mismatch.md`), `make rules` measures LU.b and the wide-metal spacing on the drawn core, and `make leakage` writes the off current of each array device type at ff_hot to `docs/records/leakage.md`. `DATASHEET.md` is the reference manual. Each block has its own bench in `benches/blocks/`, run at one corner with `python3 benches/blocks/run.py benches/blocks/DECK.sp CORNER`.
 
 The project needs `signoff`, the sign-off command installed on these machines, with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Only its last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything failing is on `signoff/pending`, which lists every row not yet met and every part not yet built. The configuration is of kind `models`, so signoff does not check that each corner is present, that the blocks are transistors, or that a post script's figure comes from a simulation. The decks instantiate `aarom` from `cells/aarom.spice`, whose blocks are all transistor netlists, and every figure is printed from that deck's own run.
 
@@ -83,25 +83,28 @@ The project needs `signoff`, the sign-off command installed on these machines, w
 
 `.ci/run` installs the Python packages of `requirements.txt` and runs `make test`, which builds the array netlist, the core's GDS and the stimulus, runs pytest, measures the two layout rules with `layout/rules.py`, runs `signoff run` on `signoff/aarom_core.toml` and then on `signoff/aarom.toml`, and prints `signoff/pending`. CI fails on SIGNOFF FAIL or ERROR, on a failed rule and on any pytest failure.
 
-Each run is one ngspice process on one thread, and signoff runs them side by side. The times below are the wall time of each run in the last clean-clone run of `.ci/run` on 8 cores (commit b89f120), taken from its run folders; with eight runs sharing the cores their sum is close to the core-seconds spent. Its spec check took 38 minutes; `make timing` shared the machine for its first minutes.
+Each run is one ngspice process on one thread, and signoff runs them side by side. The last clean-clone run of `.ci/run` (commit 6b55cef, 8 cores, empty HOME) ended SIGNOFF PASS on both configurations in 35.5 minutes, and `/usr/bin/time` counted 12,254 core-seconds (12,214 user and 40 system). The table splits that by bench, from each process's own CPU time sampled every 0.5 s during the run; processes shorter than that are missed, which accounts for the 210 core-seconds between the table's sum and the total. A niced `make phases` shared the machine for the whole run, running the same ripple and powerup decks, which may have slowed CI's own runs through the shared caches.
 
-| bench | simulated | corners | runs | time a run | core-seconds |
+| bench | simulated | corners | runs | CPU a run | core-seconds |
 |---|---|---|---|---|---|
-| margin | 18 reads and a DC trip sweep | all five, 10 samples each | 50 | 106 to 145 s | 6,080 |
-| ripple | 164 reads, 1.65 us, steps of at most 0.2 ns | ss_cold, ff_hot | 2 | 1,153 to 1,242 s | 2,400 |
-| readall | 64 reads, 0.65 us | all five | 5 | 399 to 456 s | 2,100 |
-| powerup | five cases, two with a 10 us ramp | ss_cold, ff_hot | 2 | 535 to 572 s | 1,110 |
-| model | block runs (DC, AC, eleven transients) and the ripple sweep | all five | 5 | 94 to 167 s | 660 |
-| access | 13 reads | all five | 5 | 93 to 113 s | 530 |
-| energy | 34 reads | tt | 1 | 273 s | 270 |
-| agreement | the margin sequence on the macro, 5 ps timepoints over three reads, and the model's block runs | tt | 1 | 232 s | 230 |
-| runt | 10 reads | ss_cold, ff_hot | 2 | 56 to 69 s | 130 |
-| narrow | 10 reads | ss_cold, ff_hot | 2 | 55 to 56 s | 110 |
-| standby | 6 us, CLK held low | ff_hot | 1 | 84 s | 80 |
-| faults: access and model on the faulty copies | | all five each | 10 | about 100 s | about 1,000 |
-| aarom_core: DRC, LVS, extraction, core row, layout fault | 2 reads on the core alone | all five | 5 | under 15 s | about 50 |
+| margin | 18 reads and a DC trip sweep | all five, 10 samples each | 50 | 85 to 116 s | 5,012 |
+| ripple | 164 reads, 1.65 us, steps of at most 0.2 ns | ss_cold, ff_hot | 2 | 859 to 921 s | 1,780 |
+| readall | 64 reads, 0.65 us | all five | 5 | 302 to 350 s | 1,629 |
+| powerup | five cases, two with a 10 us ramp | ss_cold, ff_hot | 2 | 386 to 428 s | 814 |
+| model | block runs (DC, AC, eleven transients) and the ripple sweep | all five | 5 | 97 to 107 s and the sweep | 638 |
+| faults: model on the sense_trip copy | | all five | 5 | about 115 s | 583 |
+| faults: access on the column_select_swap copy | | all five | 5 | 69 to 80 s | 376 |
+| access | 13 reads | all five | 5 | 68 to 78 s | 367 |
+| agreement | the margin sequence on the macro, 5 ps timepoints over three reads, and the model's block runs | tt | 1 | 242 s | 242 |
+| energy | 34 reads | tt | 1 | 178 s | 178 |
+| runt | 10 reads | ss_cold, ff_hot | 2 | 58 to 59 s | 116 |
+| narrow | 10 reads | ss_cold, ff_hot | 2 | 53 to 56 s | 109 |
+| pytest | | | | | 78 |
+| standby | 6 us, CLK held low | ff_hot | 1 | 44 s | 44 |
+| aarom_core: DRC, LVS, extraction, core row, layout fault | 2 reads on the core alone | all five | 5 | 7 to 8 s | about 50 |
+| signoff's own work, the rules script, set-up | | | | | about 40 |
 
-That is about 14,700 core-seconds, over the budget of 12,000 (30 minutes on 8 cores, 100 minutes on 2): on 2 cores the run would take about 125 minutes, past the 120 that lands. The step control that every deck now holds (trtol 1, `docs/notes/benches-timestep.md`) costs most of it: the margin runs took 4,840 core-seconds before it, readall 1,140. This is open. A whole-macro read now costs 5 to 7 s of one core at 100 MHz. Longer sweeps are make targets outside CI: `make timing` (111 runs, about 100 core-minutes), `make corners` (15 runs, about 45 core-minutes), `make crossings` (36 runs, about 37 core-minutes before the step control), `make mismatch` (220 margin runs and two ripple runs, about 6 core-hours before it), `make phases` (13 runs, about 3.5 core-hours), `make compare` (about 17 minutes on 2 cores), `make user-patterns` and `make agreement`.
+That is 254 core-seconds over the budget of 12,000 (30 minutes on 8 cores, 100 minutes on 2). An earlier clean-clone run of the same benches and decks (commit 26e3f37) took 11,970 core-seconds, with margin at 5,264, readall 2,002, ripple 1,594 and powerup 725 (*aarom design review of the plan*, fourth and fifth reviews). Either way the run sits within about 2 % of the budget, against an aim of 10,000, and the row `ci_time` stays open. The step control that every deck holds (trtol 1, `docs/notes/benches-timestep.md`) costs most of it: the margin runs took 4,840 core-seconds before it, readall 1,140. A whole-macro read costs 5 to 7 s of one core at 100 MHz. Longer sweeps are make targets outside CI: `make timing` (111 runs, about 100 core-minutes), `make corners` (15 runs, about 45 core-minutes), `make crossings` (36 runs, about 32 core-minutes), `make mismatch` (220 margin runs and two ripple runs, about 8 core-hours), `make phases` (13 runs, about 3 core-hours; the run times in its last record are wall times of runs that shared the machine at the lowest priority with a CI run), `make compare` (about 40 core-minutes), `make user-patterns` (about 50 core-minutes), `make waves` (about 25 core-seconds) and `make agreement`.
 
 ## Layout of the project
 
