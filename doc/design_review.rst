@@ -218,7 +218,7 @@ Third review: the corners, the drawn core and the model
        ripple deck about 1.5 times its run time and is kept to those decks.
      - The README's table of core-seconds per bench from the last whole
        run. Open: with trtol 1 in every deck (T2, T6) the last clean-clone
-       run took 12,254 core-seconds and an earlier one 11,970, against the
+       run took 12,259 core-seconds and an earlier one 11,970, against the
        12,000 budget (``signoff/pending``, ci_time).
    * - T4
      - A model fault planted in the drawn core changes nothing once every

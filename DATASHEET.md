@@ -64,7 +64,7 @@ Supply 1.08 to 1.32 V, -40 to 85 C: the five corners are tt (1.20 V, 27 C), ss_c
 | narrow (project) | 10 reads | 10 | ss_cold and ff_hot | extracted array |
 | core_discharge (aarom_core, project) | at most 1.2 ns | 0.29 ns | ss_cold | extracted core |
 
-Figures from CI (commit 6b55cef, SIGNOFF PASS on both configurations, with both circuit faults caught).
+Figures from CI (commit b266476, SIGNOFF PASS on both configurations, with both circuit faults caught; the run before it, commit 6b55cef, gave the same figures).
 
 ## Curves
 
