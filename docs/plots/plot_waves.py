@@ -29,11 +29,16 @@ PANELS = [
 ]
 FIRST_READ = 2
 READS = 2
+# the words that the saved nets belong to: WL15 and BL0 for word 60, WL7 and BL1 for word 29
+WORDS = (60, 29)
 
 
 def main(folder, out, title):
     time, wave = waveform.load(pathlib.Path(folder) / "waves.txt", COLUMNS)
     words = stimulus.access_sequence()
+    if tuple(words[FIRST_READ:FIRST_READ + READS]) != WORDS:
+        raise SystemExit(f"the access sequence reads {words[FIRST_READ:FIRST_READ + READS]} at reads "
+                         f"{FIRST_READ} and {FIRST_READ + 1}, not the words {WORDS} whose nets benches/waves.sp saves")
     start = (stimulus.START_NS + FIRST_READ * stimulus.PERIOD_NS - 1.0) * 1e-9
     stop = (stimulus.START_NS + (FIRST_READ + READS) * stimulus.PERIOD_NS - 0.5) * 1e-9
     if time[-1] < stop:

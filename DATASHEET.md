@@ -70,7 +70,7 @@ Figures from CI (commit b266476, SIGNOFF PASS on both configurations, with both 
 
 ![Two reads at tt](docs/plots/read_waves.png)
 
-Two reads at tt on the extracted core (`make waves`: `benches/waves.sp`, plot by `docs/plots/plot_waves.py`): word 60, a stored 0 on BL0, then word 29, a stored 1 on BL1, both for bit 0. Each column's bitlines precharge while CLK is low before its read, and the other column's are held at VSS. As the column changes at CLK's fall, BL0 rises to 0.93 V about 0.5 ns after the fall and is back under 0.1 V 0.7 ns after it, since precharge (PCH) turns on before the column select has moved from column 0 to column 1 and the old column's precharge briefly fights its new holds. That charge is spent for nothing (the energy rows count it).
+Two reads at tt on the extracted core (`make waves`: `benches/waves.sp`, plot by `docs/plots/plot_waves.py`): word 60, a stored 0 on BL0, then word 29, a stored 1 on BL1, both for bit 0. Each column's bitlines precharge while CLK is low before its read, and the other column's are held at VSS. As the column changes at CLK's fall, BL0 rises to 0.93 V about 0.5 ns after the fall and is back under 0.1 V 0.7 ns after it, since PCH rises 0.22 ns before Y0 falls, so PCB0 pulls low for 0.25 ns while BL0's holds are already on (the same run with PCH, PCB0, Y0 and Y1 saved). That charge is spent for nothing (the energy rows count it).
 
 ![A read at tt](docs/plots/read_tt.png)
 
