@@ -212,11 +212,10 @@ class Params:
 
     def _logic_delays(self):
         """What SAE takes after the replica's crossing, at each static rail (block run less model)."""
-        delays = []
-        for rail in self.rails:
-            still = Ripple(0.0, 1e8, 0.0)
-            crossing = replica_crossing(self, still, np.array([0.0]), self.vdd - rail)
-            delays.append(float(self.t_sae(rail)) - float(crossing[0]) + float(self.t_rwl(rail)))
+        # one batch, a static rail each
+        still = Ripple(0.0, 1e8, np.zeros(len(self.rails)))
+        crossing = replica_crossing(self, still, still.phase, self.vdd - self.rails)
+        delays = [float(self.t_sae(rail)) - float(c) + float(self.t_rwl(rail)) for rail, c in zip(self.rails, crossing)]
         return Grid([self.rails], delays, "t_logic")
 
 
@@ -225,10 +224,12 @@ class Ripple:
     half a period, so at the top of the band it becomes a triangle."""
 
     def __init__(self, amplitude, frequency, phase):
+        # frequency is one number, or one per phase, so that a batch may span the band
         self.amplitude = amplitude
-        self.period = 1.0 / frequency
-        self.edge = min(EDGE, self.period / 2)
         self.phase = np.asarray(phase, dtype=float)
+        frequency = np.asarray(frequency, dtype=float)
+        self.period = float(1.0 / frequency) if frequency.ndim == 0 else 1.0 / frequency
+        self.edge = np.minimum(EDGE, self.period / 2)
 
     def r(self, t):
         u = np.mod(t / self.period + self.phase, 1.0) * self.period
@@ -599,14 +600,12 @@ def columns(params):
 def direction(params, bitline, state):
     """Unit direction, in (cell, sense NMOS, sense PMOS) sigma space, of the steepest fall of
     the margin, at the corner's own supply without ripple."""
-    still = Ripple(0.0, 1e8, np.array([0.0]))
+    # one batch: no shift, then one sigma on each device in turn
+    still = Ripple(0.0, 1e8, np.zeros(4))
     crossing = replica_crossing(params, still, still.phase)
-    base = read(params, bitline, state, still, crossing=crossing)["margin"][0]
-    gradient = np.zeros(3)
-    for axis in range(3):
-        x = [0.0, 0.0, 0.0]
-        x[axis] = 1.0
-        gradient[axis] = read(params, bitline, state, still, tuple(x), crossing=crossing)["margin"][0] - base
+    shifts = np.eye(4)[:, 1:]
+    margins = read(params, bitline, state, still, tuple(shifts[:, axis] for axis in range(3)), crossing=crossing)["margin"]
+    gradient = margins[1:] - margins[0]
     norm = float(np.linalg.norm(gradient))
     if norm == 0:
         raise ModelError(f"{params.corner}: the margin of a stored {state} does not move with any device")
@@ -624,16 +623,25 @@ def sweep(params, freqs=None, phases_of=phases_for):
     """Both states' 4.5-sigma margins over ripple frequency and phase, and the worst of each;
     the shift direction is that of the steepest fall at the corner's own supply."""
     freqs = frequencies() if freqs is None else freqs
+    # every frequency's phases in one batch, so that the integration steps once through the band
+    spans, batch_f, batch_p = [], [], []
+    for frequency in freqs:
+        phases = list(phases_of(frequency))
+        spans.append((len(batch_p), len(batch_p) + len(phases)))
+        batch_f += [float(frequency)] * len(phases)
+        batch_p += phases
+    if not batch_p:
+        raise ModelError("no ripple frequency or phase to sweep")
+    ripple = Ripple(AMPLITUDE, np.array(batch_f), np.array(batch_p))
     result = {}
     for state in (0, 1):
         bitline = columns(params)[state]
         unit = direction(params, bitline, state)
+        margins = margin_4p5sigma(params, state, ripple, unit, bitline)
         rows = []
-        for frequency in freqs:
-            phases = phases_of(frequency)
-            margins = margin_4p5sigma(params, state, Ripple(AMPLITUDE, frequency, phases), unit, bitline)
-            value, (j,) = worst(margins)
-            rows.append((value, float(frequency), float(phases[j])))
+        for frequency, (first, last) in zip(freqs, spans):
+            value, (j,) = worst(margins[first:last])
+            rows.append((value, float(frequency), float(batch_p[first + j])))
         value, (i,) = worst([row[0] for row in rows])
         result[state] = {"margin": value, "frequency": rows[i][1], "phase": rows[i][2], "bitline": bitline,
                          "direction": unit.tolist(), "by_frequency": rows}

@@ -273,3 +273,32 @@ def test_the_mux_follows_the_selected_y_as_it_sags():
     params.y_sag = readpath.Grid([params.rails, times], [[0.0] * len(times)] * 5, "y")
     level = readpath.read(params, "BL0", 0, STILL, sense_times=[after])
     assert TRIP - level["at"][0][0] == pytest.approx(VDD - I0 * (after - 50e-12) / (C_BL + C_DL), abs=0.005)
+
+
+def test_one_batch_over_the_band_gives_each_frequency_its_own_worst():
+    # a stored 1 whose data line keeps half its swing with the rails while the trip point
+    # follows the rail: the ripple moves the margin, by an amount that depends on the frequency.
+    # Two frequencies with unequal phase counts, in both orders: each row of the batched sweep
+    # must equal the same frequency's phases read alone
+    rails = [VDD - 0.2, VDD - 0.1, VDD, VDD + 0.1, VDD + 0.2]
+    trip = [TRIP + 0.5 * (rail - VDD) for rail in rails]
+    dvt = [-0.15, -0.10, -0.05, 0.0, 0.05, 0.10, 0.15]
+    params = Params(simple(coupling={"bl": 0.5, "dl": 0.5},
+                           trip={"v": trip, "vn": [[t + 0.4 * d for t in trip] for d in dvt],
+                                 "vp": [[t - 0.6 * d for t in trip] for d in dvt],
+                                 "sigma_n": 0.02, "sigma_p": 0.01}))
+
+    def phases_of(frequency):
+        count = 3 if frequency < 1e8 else 5
+        return np.arange(count) / count
+    unit = readpath.direction(params, "BL1", 1)
+    alone = {}
+    for frequency in (20e6, 600e6):
+        ripple = Ripple(readpath.AMPLITUDE, frequency, phases_of(frequency))
+        alone[frequency] = readpath.worst(readpath.margin_4p5sigma(params, 1, ripple, unit, "BL1"))[0]
+    assert abs(alone[20e6] - alone[600e6]) > 1e-3
+    for order in ([20e6, 600e6], [600e6, 20e6]):
+        rows = readpath.sweep(params, np.array(order), phases_of)[1]["by_frequency"]
+        assert [row[1] for row in rows] == order
+        for value, frequency, _ in rows:
+            assert value == pytest.approx(alone[frequency], abs=2e-4)
