@@ -35,7 +35,7 @@ The stored pattern has one hex digit a line, word 0 first, 64 lines. The default
 
 ## Results
 
-The core is drawn (`layout/core.py`, 415.6 um2 by signoff's `aarom_core.area_um2`, against 600 um2 in the plan) and every macro bench simulates its extraction; the other blocks are schematics with estimated wire loads. The core's extracted wires are plain capacitors and do not follow the capacitance corner. Figures come from the last clean-clone run of `.ci/run` (commit b266476: SIGNOFF PASS on `signoff/aarom_core.toml` and on `signoff/aarom.toml`, with the layout fault and both circuit faults caught; the model fault gave 49.0 mV at sf_hot against the 60 mV limit). Worst means the worst over the row's corners.
+The core is drawn (`layout/core.py`, 415.6 um2 by signoff's `aarom_core.area_um2`, against 600 um2 in the plan) and every macro bench simulates its extraction; the other blocks are schematics with estimated wire loads. The core's extracted wires are plain capacitors and do not follow the capacitance corner. Figures come from the last clean-clone run of `.ci/run` (commit 30d4d67, the same figures as the run of b266476 before it: SIGNOFF PASS on `signoff/aarom_core.toml` and on `signoff/aarom.toml`, with the layout fault and both circuit faults caught; the model fault gave 49.07 mV at sf_hot against the 60 mV limit). Worst means the worst over the row's corners.
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
@@ -83,28 +83,28 @@ The project needs `signoff`, the sign-off command installed on these machines, w
 
 `.ci/run` installs the Python packages of `requirements.txt` and runs `make test`, which builds the array netlist, the core's GDS and the stimulus, runs pytest, measures the two layout rules with `layout/rules.py`, runs `signoff run` on `signoff/aarom_core.toml` and then on `signoff/aarom.toml`, and prints `signoff/pending`. CI fails on SIGNOFF FAIL or ERROR, on a failed rule and on any pytest failure.
 
-Each run is one ngspice process on one thread, and signoff runs them side by side. The last clean-clone run of `.ci/run` (commit b266476, 8 cores, empty HOME, nothing else running) ended SIGNOFF PASS on both configurations in 33.9 minutes, and `/usr/bin/time` counted 12,259 core-seconds (12,221 user and 38 system). The table splits that by bench, from each process's own CPU time sampled every 0.5 s during the run; processes shorter than that are missed, which accounts for the 220 core-seconds between the table's sum and the total. The run before it (commit 6b55cef, the same benches, with a niced `make phases` sharing the machine) took 12,254.
+Each run is one ngspice process on one thread, and signoff runs them side by side. The last clean-clone run of `.ci/run` (commit 30d4d67, 8 cores, empty HOME; a pytest run and the CPU sampler shared the machine) ended SIGNOFF PASS on both configurations in 42.0 minutes, and `/usr/bin/time` counted 14,842 core-seconds (14,795 user and 47 system). The table splits that by bench, from each process's own CPU time sampled every 0.5 s during the run; processes shorter than that are missed, which accounts for the 187 core-seconds between the table's sum (14,655) and the total.
 
 | bench | simulated | corners | runs | CPU a run | core-seconds |
 |---|---|---|---|---|---|
-| margin | 18 reads and a DC trip sweep | all five, 10 samples each | 50 | 89 to 118 s | 5,111 |
-| ripple | 164 reads, 1.65 us, steps of at most 0.2 ns | ss_cold, ff_hot | 2 | 855 to 881 s | 1,736 |
-| readall | 64 reads, 0.65 us | all five | 5 | 305 to 343 s | 1,610 |
-| powerup | five cases, two with a 10 us ramp | ss_cold, ff_hot | 2 | 417 to 434 s | 850 |
-| model | block runs (DC, AC, eleven transients) and the ripple sweep | all five | 5 | 98 to 107 s and the sweep | 636 |
-| faults: model on the sense_trip copy | | all five | 5 | about 115 s | 582 |
-| faults: access on the column_select_swap copy | | all five | 5 | about 77 s | 387 |
-| access | 13 reads | all five | 5 | 58 to 66 s | 306 |
-| agreement | the margin sequence on the macro, 5 ps timepoints over three reads, and the model's block runs | tt | 1 | 231 s | 231 |
-| energy | 34 reads | tt | 1 | 180 s | 180 |
-| narrow | 10 reads | ss_cold, ff_hot | 2 | 58 to 62 s | 120 |
-| runt | 10 reads | ss_cold, ff_hot | 2 | 51 to 63 s | 114 |
-| pytest | | | | | 69 |
-| standby | 6 us, CLK held low | ff_hot | 1 | 43 s | 43 |
-| aarom_core: DRC, LVS, extraction, core row, layout fault | 2 reads on the core alone | all five | 5 | 5 to 6 s | about 30 |
-| signoff's own work, the rules script, set-up | | | | | about 35 |
+| margin | 18 reads and a DC trip sweep | all five, 10 samples each | 50 | 96 to 143 s | 6,016 |
+| ripple | 164 reads, 1.65 us, steps of at most 0.2 ns | ss_cold, ff_hot | 2 | 1,077 to 1,158 s | 2,235 |
+| readall | 64 reads, 0.65 us | all five | 5 | 383 to 451 s | 2,058 |
+| powerup | five cases, two with a 10 us ramp | ss_cold, ff_hot | 2 | 562 to 579 s | 1,140 |
+| faults: model on the sense_trip copy | | all five | 5 | 125 to 140 s | 655 |
+| model | block runs (DC, AC, eleven transients) and the ripple sweep | all five | 5 | 118 to 131 s | 632 |
+| faults: access on the column_select_swap copy | | all five | 5 | 84 to 98 s | 449 |
+| access | 13 reads | all five | 5 | 78 to 88 s | 409 |
+| agreement | the margin sequence on the macro, 5 ps timepoints over three reads, and the model's block runs | tt | 1 | 313 s | 313 |
+| energy | 34 reads | tt | 1 | 246 s | 246 |
+| runt | 10 reads | ss_cold, ff_hot | 2 | 75 to 80 s | 155 |
+| narrow | 10 reads | ss_cold, ff_hot | 2 | 68 to 74 s | 141 |
+| pytest | | | | | 61 |
+| standby | 6 us, CLK held low | ff_hot | 1 | 55 s | 55 |
+| aarom_core: DRC, LVS, extraction, core row, layout fault | 2 reads on the core alone | all five | 5 | | about 60 |
+| signoff's own work, the rules script, set-up | | | | | about 30 |
 
-That is 259 core-seconds over the budget of 12,000 (30 minutes on 8 cores, 100 minutes on 2), against an aim of 10,000, so the row `ci_time` stays open. An earlier clean-clone run of the same benches and decks (commit 26e3f37) took 11,970 core-seconds, with margin at 5,264, readall 2,002, ripple 1,594 and powerup 725 (*aarom design review of the plan*, fourth and fifth reviews). The step control that every deck holds (trtol 1, `docs/notes/benches-timestep.md`) costs most of it: the margin runs took 4,840 core-seconds before it, readall 1,140. A whole-macro read costs 5 to 7 s of one core at 100 MHz. Longer sweeps are make targets outside CI: `make timing` (111 runs, about 100 core-minutes), `make corners` (15 runs, about 45 core-minutes), `make crossings` (36 runs, about 32 core-minutes), `make mismatch` (220 margin runs and two ripple runs, about 8 core-hours), `make phases` (13 runs, about 3 core-hours; the run times in its last record are wall times of runs that shared the machine at the lowest priority with a CI run), `make compare` (about 40 core-minutes), `make user-patterns` (about 50 core-minutes), `make waves` (about 25 core-seconds) and `make agreement`.
+That is 2,842 core-seconds over the budget of 12,000 (100 minutes on 2 cores), against an aim of 10,000, so the row `ci_time` stays open. The same benches took 12,259 core-seconds in the run of b266476 and 11,970 in that of 26e3f37: every deck's runs took 20 to 35 % more CPU in this session (a tt margin run 117 to 142 s against 89 to 118 s, on the same deck and core), and one tt margin run of this run's deck alone on the machine afterwards took 126 s, so the machine, not the concurrency, is slower. Only the model bench's own Python changed (the ripple sweep in one batch, 59 s to 9 s a corner at ss_cold). The attempts on this row are in `docs/records/ci-time.md`. The step control that every deck holds (trtol 1, `docs/notes/benches-timestep.md`) costs most of the rest: the margin runs took 4,840 core-seconds before it, readall 1,140, on the machine of that session. A whole-macro read costs 5 to 8 s of one core at 100 MHz. Longer sweeps are make targets outside CI: `make timing` (111 runs, about 100 core-minutes), `make corners` (15 runs, about 45 core-minutes), `make crossings` (36 runs, about 32 core-minutes), `make mismatch` (220 margin runs and two ripple runs, about 8 core-hours), `make phases` (13 runs, about 3 core-hours; the run times in its last record are wall times of runs that shared the machine at the lowest priority with a CI run), `make compare` (about 40 core-minutes), `make user-patterns` (about 50 core-minutes), `make waves` (about 25 core-seconds) and `make agreement`. These figures were taken on the machines of earlier sessions.
 
 ## Layout of the project
 

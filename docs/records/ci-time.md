@@ -1,0 +1,19 @@
+# CI time: the attempts on the row ci_time
+
+The budget: a clean-clone `.ci/run` within 12,000 core-seconds (user plus system CPU under `/usr/bin/time`), so that a 2-core machine finishes within its 120 minutes; the aim is 10,000. Every row and sample stays, and the decks keep trtol 1 until the read is redesigned (`docs/notes/benches-timestep.md`). Each line is a clean-clone run on 8 cores with an empty HOME; the per-bench splits are in the README of the commit named.
+
+| commit | what changed for CPU | core-seconds | minutes | margin | ripple | readall | powerup | model |
+|---|---|---|---|---|---|---|---|---|
+| 26e3f37 | KLU in every deck (a readall run at tt 13 % faster by hand against the default solver) | 11,970 | 34 | 5,264 | 1,594 | 2,002 | 725 | about 100 a corner |
+| 6b55cef | none (a niced `make phases` shared the machine) | 12,254 | | | | | | |
+| b266476 | none | 12,259 | 33.9 | 5,111 | 1,736 | 1,610 | 850 | 636 |
+| 30d4d67 | the model's ripple sweep in one batch over the band (59 s to 9 s at ss_cold in a run alone, the same margins) | 14,842 | 42.0 | 6,016 | 2,235 | 2,058 | 1,140 | 632 |
+
+The run of 30d4d67 came in a later session, on a machine on which every deck took 20 to 35 % more CPU than in the run of b266476 (a tt margin run 117 to 142 s against 89 to 118 s, on the same deck and core). One tt margin run of the 30d4d67 deck, alone on the machine after CI had ended, took 126 s, within the CI run's own range, so the concurrency of CI's runs does not explain it.
+
+Tried and not kept, each measured on one run of a deck of 30d4d67:
+
+- The margin deck's DC trip sweep over 0.25 to 0.75 of the rail in place of 0 to the rail, at the same 2 mV step, alone on the machine: 13.8 s against 14.9 s for the operating point, 2 ns of transient and the sweep; the sweep's cost is its first solve, with every forcing switch changed, not its points.
+- The model's SAE read ending at 8 ns in place of 12 ns after the 3 ns idle, with two other simulations on the machine: 12.1 s against 13.0 s a run, for ten runs a corner; the operating point (3.3 s) and the read itself carry the rest.
+
+Best figure: 11,970 core-seconds (26e3f37). On the machine of the last run, the same work is about 14,800.
