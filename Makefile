@@ -30,7 +30,8 @@ stimulus: benches/stimulus.py rom/contents.hex
 # with CONTENTS=path, a user's own words on a core drawn and extracted for them in build/user/NAME/
 ifeq ($(strip $(CONTENTS)),)
 read: build
-	signoff sim $(CONFIG) readall --corner tt
+	$(PYTHON) benches/progress.py --label "readall tt" --log $(SIM).readall/spec/readall/tt/run.log \
+		--stimulus build/stim/readall.inc -- signoff sim $(CONFIG) readall --corner tt
 	$(PYTHON) benches/reads.py readall --dir $(SIM).readall/spec/readall/tt --vdd 1.2 --show
 else
 read:

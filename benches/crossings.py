@@ -20,6 +20,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import provenance  # noqa: E402
 from benches.blocks import run  # noqa: E402
 
 CROSSINGS = [
@@ -117,7 +118,7 @@ def record(results, core, path):
     lines = [
         "# Crossings",
         "",
-        f"Written by `benches/crossings.py --core {core}` on {datetime.date.today().isoformat()}, on {source}. "
+        f"Written by `benches/crossings.py --core {core}` on {datetime.date.today().isoformat()}, on {provenance.code_state()}, on {source}. "
         "Each block's shortest bench and the macro's access bench ran once at each crossing, outside CI.",
         "",
     ]

@@ -109,15 +109,20 @@ def load_run(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
+    parser.add_argument("--each", action="store_true", help="also print every read's margin of every bit")
     args = waveform.parse_run_arguments(parser, argv, stimulus.CONTENTS)
     folder = pathlib.Path(args.dir)
     try:
         contents = stimulus.load_contents(args.contents)
         time, wave, trips = load_run(folder)
-        worst = margins(time, wave, trips, stimulus.margin_sequence(), contents, args.vdd)
+        values = read_margins(time, wave, trips, stimulus.margin_sequence(), contents, args.vdd)
+        worst = worst_margins(values)
     except (WaveformError, ValueError) as error:
         print(f"margin.py: {error}", file=sys.stderr)
         return 1
+    if args.each:
+        for value, read, address, bit, state in values:
+            print(f"read {read:2d} word {address:2d} bit {bit} stored {state}: {value * 1e3:7.1f} mV")
     if args.show:
         print("trip points: " + " ".join(f"{trip * 1e3:.1f}" for trip in trips) + " mV")
         for state in (0, 1):

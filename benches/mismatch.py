@@ -26,6 +26,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import provenance  # noqa: E402
 from benches import stimulus  # noqa: E402
 from benches.blocks import run  # noqa: E402
 from benches import margin, reads  # noqa: E402
@@ -195,7 +196,7 @@ def main():
     if args.record:
         head = ["# Mismatch and the recorded review runs", "",
                 f"Written by `benches/mismatch.py --zero {args.zero} --one {args.one} --samples {args.samples} "
-                f"--chosen-samples {args.chosen_samples} --core {args.core}` on {datetime.date.today().isoformat()}. "
+                f"--chosen-samples {args.chosen_samples} --core {args.core}` on {datetime.date.today().isoformat()}, on {provenance.code_state()}. "
                 f"The margin runs are the margin bench with the kit's mismatch models and seeds 1 to N (signoff sim), "
                 f"on the {'extracted' if args.core == 'extracted' else 'schematic'} core; the ripple runs are outside signoff "
                 f"(benches/blocks/run.py) with the same decks.", ""]

@@ -24,6 +24,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import provenance  # noqa: E402
 from benches.blocks import run  # noqa: E402
 
 RIPPLE_CORNERS = ("ss_cold", "ff_hot")
@@ -118,7 +119,7 @@ def main():
 
     if args.record:
         head = ["# Ripple phases and powerup corners", "",
-                f"Written by `benches/phases.py --core {args.core}` on {datetime.date.today().isoformat()}. "
+                f"Written by `benches/phases.py --core {args.core}` on {datetime.date.today().isoformat()}, on {provenance.code_state()}. "
                 f"The decks are the committed `benches/ripple.sp` and `benches/powerup.sp`, prepared outside signoff "
                 f"(benches/blocks/run.py) on the {'extracted' if args.core == 'extracted' else 'schematic'} core, "
                 f"with the ripple's delay shifted; the figures are those of `benches/reads.py`, as in CI.", ""]

@@ -31,18 +31,26 @@ def load_contents(path=CONTENTS):
 
 def access_sequence():
     # toggles every Q both ways on the slowest cells: the lone 1 after its
-    # column sat discharged, and stored 0s of the all-0 column at both ends
-    return [63, ALL_ONE_WORD, 60, ALL_ONE_WORD, 0, 31, 30, 3, 7, 1, 61, ALL_ONE_WORD, 4]
+    # column sat discharged, and stored 0s of the all-0 column at both ends.
+    # The first read is not timed, since the idle state leaves Q at 1111 at some
+    # corners and 0000 at others: word 3 (A) first, so that word 63 (5) after it
+    # moves every Q and is timed with every read after it
+    return [3, 63, ALL_ONE_WORD, 60, ALL_ONE_WORD, 0, 31, 30, 3, 7, 1, 61, ALL_ONE_WORD, 4]
 
 
 def readall_sequence():
     return list(range(64))
 
 
+BESIDE_REPLICA = (3, 59)   # stored 1s on bl15 (bit 3, column 3), the bitline next to the replica
+
+
 def margin_sequence():
-    # every row of the all-0 column, then the lone 1 twice: first after its
-    # column sat discharged through sixteen reads elsewhere, then again
-    return [4 * row for row in range(16)] + [ALL_ONE_WORD, ALL_ONE_WORD]
+    # every row of the all-0 column; then stored 1s on bl15, the bitline beside the
+    # replica's, first after a read of another column and then again in the same
+    # column; then the lone 1 twice: first after its column sat discharged through
+    # eighteen reads elsewhere, then again
+    return [4 * row for row in range(16)] + list(BESIDE_REPLICA) + [ALL_ONE_WORD, ALL_ONE_WORD]
 
 
 def ripple_sequence(alternating=100):

@@ -60,11 +60,21 @@ def figures(result):
 
 
 def test_known_margins_of_both_states(tmp_path):
-    # worst 0: read 11, bit 2: 0.58 - 0.31; worst 1: read 17, bit 0: 0.95 - 0.60
-    margin_file(tmp_path, zero={(11, 2): 0.31}, one={(17, 0): 0.95})
+    # worst 0: read 11, bit 2: 0.58 - 0.31; worst 1: read 19 (the lone 1's second read), bit 0: 0.95 - 0.60
+    margin_file(tmp_path, zero={(11, 2): 0.31}, one={(19, 0): 0.95})
     result = figures(run(tmp_path))
     assert result["margin0_mv"] == pytest.approx(270.0, abs=1.0)
     assert result["margin1_mv"] == pytest.approx(350.0, abs=1.0)
+
+
+def test_the_stored_ones_beside_the_replica_are_judged(tmp_path):
+    # reads 16 and 17 are words 3 and 59, each with a stored 1 on bl15 (bit 3, column 3)
+    words = stimulus.margin_sequence()
+    assert [words[16] % 4, words[17] % 4] == [3, 3]
+    margin_file(tmp_path, one={(17, 3): 0.90})
+    assert figures(run(tmp_path))["margin1_mv"] == pytest.approx(290.0, abs=1.0)   # 0.90 - 0.61
+    margin_file(tmp_path, one={(16, 3): 0.85})
+    assert figures(run(tmp_path))["margin1_mv"] == pytest.approx(240.0, abs=1.0)   # 0.85 - 0.61
 
 
 def test_worst_zero_is_the_last_row_read(tmp_path):
@@ -155,3 +165,12 @@ def test_a_sweep_that_never_crosses_fails(tmp_path):
     result = run(tmp_path)
     assert result.returncode != 0
     assert "0 places where SN crosses DL" in result.stderr
+
+
+def test_each_read_and_bit_is_listed_on_request(tmp_path):
+    margin_file(tmp_path, one={(17, 3): 0.90})
+    result = run(tmp_path, "--each")
+    assert result.returncode == 0, result.stderr
+    lines = [line for line in result.stdout.splitlines() if line.startswith("read ")]
+    assert len(lines) == 4 * len(stimulus.margin_sequence())
+    assert "read 17 word 59 bit 3 stored 1:   290.0 mV" in lines

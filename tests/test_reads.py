@@ -154,3 +154,14 @@ def test_narrow_counts_every_read(tmp_path):
     words = stimulus.narrow_sequence()
     reads_file(tmp_path, words, wrong={(6, 2)}, high=stimulus.NARROW_HIGH_NS)
     assert figure(run(tmp_path, "narrow"), "reads_ok") == len(words) - 1
+
+
+def test_the_second_read_moves_every_q_and_is_timed(tmp_path):
+    # the idle state leaves Q at 1111 or 0000 by corner: the untimed first read sets every Q
+    # to the opposite of the second's, so word 63's every bit is timed
+    words = stimulus.access_sequence()
+    contents = stimulus.load_contents()
+    assert words[1] == 63 and contents[words[0]] ^ contents[words[1]] == 0xF
+    for bit in range(4):
+        reads_file(tmp_path, words, delay={(1, bit): 3.3})
+        assert figure(run(tmp_path, "access"), "t_access_ns") == pytest.approx(3.3 - 0.025, abs=0.005)

@@ -3,8 +3,13 @@
 
 usage: benches/blocks/leakage_record.py LOG RECORD
 """
+import pathlib
 import re
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+
+from benches import provenance  # noqa: E402
 
 DEVICES = [
     ("cell_na", "array cell, sg13_lv_nmos", 0.40),
@@ -30,7 +35,7 @@ def main(log, record):
         "",
         "Each device has the full supply across it with its gate off, as in standby "
         "(ff corner, 1.32 V, 85 C, L = 0.13 um). Written by `make leakage` from a DC run of "
-        "`benches/blocks/leakage.sp` on the schematic devices.",
+        f"`benches/blocks/leakage.sp` on the schematic devices, on {provenance.code_state()}.",
         "",
         "| device | W (um) | off current (nA) | nA/um |",
         "|---|---|---|---|",

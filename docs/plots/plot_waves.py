@@ -3,7 +3,7 @@
 
 usage: docs/plots/plot_waves.py RUN_DIR OUT.png TITLE
 
-Reads RUN_DIR/waves.txt, written by benches/waves.sp (make waves): reads 2 and 3 of
+Reads RUN_DIR/waves.txt, written by benches/waves.sp (make waves): reads 3 and 4 of
 the access sequence, word 60 on BL0 and then word 29 on BL1, both for bit 0.
 """
 import pathlib
@@ -27,7 +27,7 @@ PANELS = [
     [("v(xdut.dl0)", "DL0", "tab:green"), ("v(xdut.sae)", "SAE", "tab:gray")],
     [("v(q0)", "Q0", "tab:red")],
 ]
-FIRST_READ = 2
+FIRST_READ = 3
 READS = 2
 # the words that the saved nets belong to: WL15 and BL0 for word 60, WL7 and BL1 for word 29
 WORDS = (60, 29)

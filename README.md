@@ -104,6 +104,17 @@ Each run is one ngspice process on one thread, and signoff runs them side by sid
 | aarom_core: DRC, LVS, extraction, core row, layout fault | 2 reads on the core alone | all five | 5 | | about 60 |
 | signoff's own work, the rules script, set-up | | | | | about 30 |
 
+Counted by reads, from the same run: a read of the whole macro costs 6 to 8 s of one core on this machine, and the margin deck's DC trip sweep about 10 s a run. The work that the review's repairs add to CI, before it is built:
+
+| bench | runs | reads a run now | s a read | added | core-seconds added |
+|---|---|---|---|---|---|
+| margin | 50 | 18 | 6.1 | words 3 and 59, stored 1s on bl15 beside the replica | about 610 |
+| access, and its fault's copy | 10 | 13 | 6.3 | word 3 first, so that word 63 moves every Q and is timed | about 65 |
+| agreement | 1 | 18 (5 ps timepoints over 3) | 17 | words 3 and 59 (two more reads at 5 ps), and the margin sequence again under ripple at one phase | about 190 |
+| model, and its fault's copy | 10 | one read a rail, five rails, in block runs | | all four bits, both states and every moving neighbour in the one ripple sweep (9 s a corner now, batched), the sense inverters' trip per bit, the precharge devices' on-current | about 200 |
+
+That is about 1,070 core-seconds more, against a run already 2,842 over the budget on this machine.
+
 That is 2,842 core-seconds over the budget of 12,000 (100 minutes on 2 cores), against an aim of 10,000, so the row `ci_time` stays open. The same benches took 12,259 core-seconds in the run of b266476 and 11,970 in that of 26e3f37: every deck's runs took 20 to 35 % more CPU in this session (a tt margin run 117 to 142 s against 89 to 118 s, on the same deck and core), and one tt margin run of this run's deck alone on the machine afterwards took 126 s, so the machine, not the concurrency, is slower. Only the model bench's own Python changed (the ripple sweep in one batch, 59 s to 9 s a corner at ss_cold). The attempts on this row are in `docs/records/ci-time.md`. The step control that every deck holds (trtol 1, `docs/notes/benches-timestep.md`) costs most of the rest: the margin runs took 4,840 core-seconds before it, readall 1,140, on the machine of that session. A whole-macro read costs 5 to 8 s of one core at 100 MHz. Longer sweeps are make targets outside CI: `make timing` (111 runs, about 100 core-minutes), `make corners` (15 runs, about 45 core-minutes), `make crossings` (36 runs, about 32 core-minutes), `make mismatch` (220 margin runs and two ripple runs, about 8 core-hours), `make phases` (13 runs, about 3 core-hours; the run times in its last record are wall times of runs that shared the machine at the lowest priority with a CI run), `make compare` (about 40 core-minutes), `make user-patterns` (about 50 core-minutes), `make waves` (about 25 core-seconds) and `make agreement`. These figures were taken on the machines of earlier sessions.
 
 ## Layout of the project
