@@ -7,8 +7,6 @@ JOBS ?= 8
 # the corners of the least margin_0 and margin_1 in the last whole run
 MISMATCH_ZERO ?= fs_cold
 MISMATCH_ONE ?= sf_hot
-# make read CONTENTS=path/to/words.hex [CORNER=ss_cold]: a user's own words
-CONTENTS ?=
 CORNER ?= tt
 
 .PHONY: all build stimulus read test pytest signoff pending leakage extract rules crossings mismatch phases compare user-patterns agreement timing corners plots waves layout-plot clean
@@ -26,17 +24,12 @@ build/gds/aarom_core.gds: layout/core.py rom/program.py rom/contents.hex
 stimulus: benches/stimulus.py rom/contents.hex
 	$(PYTHON) benches/stimulus.py
 
-# the main job: all 64 words at typical on the extracted core, each against its stored value;
-# with CONTENTS=path, a user's own words on a core drawn and extracted for them in build/user/NAME/
-ifeq ($(strip $(CONTENTS)),)
-read: build
-	$(PYTHON) benches/progress.py --label "readall tt" --log $(SIM).readall/spec/readall/tt/run.log \
-		--stimulus build/stim/readall.inc -- signoff sim $(CONFIG) readall --corner tt
-	$(PYTHON) benches/reads.py readall --dir $(SIM).readall/spec/readall/tt --vdd 1.2 --show
-else
+# the main job: all 64 words of rom/contents.hex read back at typical on the extracted core, each
+# against its stored value, with a progress line every 5 s (rom/read.py draws and extracts the core
+# for the file in build/user/NAME/); CONTENTS=path reads a user's own words, CORNER=ss_cold another corner
+CONTENTS ?= rom/contents.hex
 read:
 	$(PYTHON) rom/read.py --contents $(CONTENTS) --corner $(CORNER)
-endif
 
 test: build pytest rules signoff pending
 

@@ -8,5 +8,5 @@
 * Newton solve failed on a long step over the replica's discharge and the sense firing, from
 * which ngspice does not recover with the kit's OSDI devices (docs/notes/benches-timestep.md)
 .option trtol=1
-* KLU as the linear solver: the same 64 words, a hand run of CI's readall deck at tt 13 % faster (425 s against 489 s)
+* KLU as the linear solver: the same 64 words, one run of CI's readall deck at tt with each solver, outside signoff: 13 % faster (425 s against 489 s)
 .options klu

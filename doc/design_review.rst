@@ -228,8 +228,9 @@ Third review: the corners, the drawn core and the model
        schematic (the control's detector).
      - Planted: bit 0's sense inverter with its input PMOS at 10 um in
        place of 1.0 um (``tests/faults/sense_trip.patch``, a [[fault]] on
-       model_margin): by hand on a copy, model_margin at sf_hot fell from
-       174.8 to 52.6 mV. Two slips on the replica path left the row met and
+       model_margin): on a copy with the patch applied, the model bench at
+       sf_hot (``signoff sim``) moved model_margin from 174.8 to 52.6 mV;
+       CI's faults check gave 49.07 mV at sf_hot (run of 30d4d67). Two slips on the replica path left the row met and
        are kept as records, not faults: the detector NMOS at 0.15 um
        (``tests/faults/replica_detector.patch``, 257.5 to 256.9 mV at ss_cold
        on the first model) and the detector PMOS at 10 um

@@ -14,7 +14,7 @@ SCRIPT = ROOT / "layout/rules.py"
 CASES = ROOT / "tests/cases/rules"
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks"
 
-# layer numbers as read by hand from the kit's layers_def.drc
+# layer numbers as the kit's layers_def.drc gives them
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD_block": (7, 21), "Metal1": (8, 0),
     "Metal2": (10, 0), "pSD": (14, 0), "IND": (27, 0), "Metal3": (30, 0), "NWell": (31, 0),

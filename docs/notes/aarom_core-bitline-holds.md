@@ -23,7 +23,7 @@ Every figure below comes from the extracted core, with the macro's other blocks 
 | gate on each Y | 16 mux gates of 0.30 um | and 12 hold gates of 0.40 um | cells/aarom_core.spice |
 | core_discharge, ss_cold | 0.26 ns | 0.291 ns | `signoff run signoff/aarom_core.toml` |
 | access time, tt | 0.786 ns | 0.813 ns | `signoff sim signoff/aarom.toml access --corner tt` |
-| access time, ss_cold | 1.305 ns | 1.322 ns, hand run with trtol 1 | see below |
+| access time, ss_cold | 1.305 ns | 1.322 ns, a run of the access deck with trtol 1 outside signoff | see below |
 | margin_1, sf_hot, least of 10 samples | 314.2 mV | 402.3 mV | `signoff sim signoff/aarom.toml margin --corner sf_hot` |
 | margin_0, sf_hot, least of 10 samples | | 558.5 mV | same |
 

@@ -24,7 +24,7 @@ Each change let the one or two stalled runs it was tried on go through, and then
 
 With the drawn core extracted, the 50 margin runs of a whole run (`signoff sim signoff/aarom.toml margin`, seeds 1 to 10 at each corner) lost one, ss_cold sample 8, at 146.09 ns, 1.09 ns after read 14's CLK rise, again on node vdd. That deck was rerun by hand with every node saved. Over the replica's discharge the step had grown to 90 to 124 ps, so RDL fell from 1.05 V to 0.65 V and then to 0.17 V in two accepted steps, and at the last accepted point the detector output had just started to rise (0.43 V). The next point puts the detector, the SAE driver, the four sense inverters and their latches in transition at once. Their current all flows through the 1 ohm feed into VDD, and VDD had no capacitance of its own: only device terminals, whose other ends move too. Its value in each Newton iteration depended on every switching device's current, the iterations did not settle, and cutting the step did not help, since a shorter step adds nothing that holds a node with no capacitor on it. ngspice stopped at a step of 1.25e-21 s. The earlier stalls (ss_cold sample 1 at 136.15 ns, sample 7 at 181.6 ns on the schematic core) came at the same point of a read.
 
-Run by hand on the stalled deck, all with the same seed (run times are rough, since other runs shared the machine):
+Runs of the stalled deck with ngspice outside signoff, all with the same seed (run times are rough, since other runs shared the machine):
 
 | change to the deck | result | run time |
 |---|---|---|
@@ -46,7 +46,7 @@ The proof is every run that CI and `make mismatch` make on the extracted core: t
 
 In the last clean-clone run of `.ci/run`, the first with the decoupling on the extracted core, all 50 margin runs finished, and so did the 220 margin runs of `make mismatch`. Two other runs stopped: `ripple` at ss_cold at 786.8 ns (node vdd) and `powerup` at ss_cold at 7.37 us (node xbclk.net1, the bench's clock buffer); the ripple run half a period later at ss_cold stopped too. Both rows were met before the change and stand on `signoff/pending` until these stops are understood.
 
-The two stalled decks of that run were rerun by hand with the same seed, the decoupling changed:
+The two stalled decks of that run were rerun with ngspice outside signoff, with the same seed, the decoupling changed:
 
 | decoupling | ripple at ss_cold | powerup at ss_cold |
 |---|---|---|
@@ -59,14 +59,14 @@ The powerup stop does not come from the decoupling, since the deck without it st
 
 ## The ripple and powerup stops: a step too long, and no way back
 
-Both stalled decks were rerun by hand with every node saved over the last 10 to 100 ns before the stop (ripple from 780 ns, powerup's 10 us ramp with CLK held high from 7.3 us).
+Both stalled decks were rerun with ngspice outside signoff, with every node saved over the last 10 to 100 ns before the stop (ripple from 780 ns, powerup's 10 us ramp with CLK held high from 7.3 us).
 
 - Ripple at ss_cold: RWL had risen at 786.1 ns, inside the ripple's rising edge (VDD went from 0.98 to 1.08 V over the last 0.5 ns). The steps had grown to 109, 137 and 142 ps over the replica's discharge, so RDL fell from 0.95 to 0.68 and then to 0.17 V in two accepted steps, the four data lines from 0.73 to 0.05 V, and the detector's output had just begun to rise (0.04 to 0.61 V). The next step puts the detector, the SAE driver and the four sense inverters in transition at once, as in the margin stall, but on a VDD that is moving.
 - Powerup at ss_cold: the 10 us ramp is taken in steps of 1 ns (its maximum). At 7.37 us, with VDD at 0.796 V, the row predecoder outputs were switching (one went from 0.09 to 0.24 V in one step) while the address latch outputs still moved towards their levels. The node named, the bench's clock buffer's inner node, sits near 0 V, where the convergence test is tightest (1 uV).
 
 In both, one Newton solve failed on a long step; what needs explaining is why none of the 13 shorter retries, down to 1e-21 s, converged. ngspice's published source explains it (read, not traced in a debugger; the build here is ngspice 45): after a failed solve it cuts the step by 8 and starts the next solve from the failed solve's last iterate. Its built-in devices, the plain capacitor among them, take their first-iteration state from the last accepted point (its predictor mode), but the kit's MOSFETs are OSDI (PSP 103) devices, which ngspice evaluates at the previous iterate in every mode. So each retry starts where the failed one ended, and a shorter step does not bring it back. The hand runs agree: 40 Newton iterations a step instead of 10 stop at the same instant in both decks, and an ideal capacitor on VDD (a built-in device) let the ripple deck through.
 
-Run by hand on the stalled decks (rough times, other runs shared the machine):
+Runs of the stalled decks with ngspice outside signoff (rough times, other runs shared the machine):
 
 | change to the deck | ripple at ss_cold (to 800 ns) | powerup at ss_cold (10 us ramp, to 7.4 us) |
 |---|---|---|

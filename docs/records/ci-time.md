@@ -4,7 +4,7 @@ The budget: a clean-clone `.ci/run` within 12,000 core-seconds (user plus system
 
 | commit | what changed for CPU | core-seconds | minutes | margin | ripple | readall | powerup | model |
 |---|---|---|---|---|---|---|---|---|
-| 26e3f37 | KLU in every deck (a readall run at tt 13 % faster by hand against the default solver) | 11,970 | 34 | 5,264 | 1,594 | 2,002 | 725 | about 100 a corner |
+| 26e3f37 | KLU in every deck (one run of the readall deck at tt with each solver, outside signoff: 13 % faster than the default solver) | 11,970 | 34 | 5,264 | 1,594 | 2,002 | 725 | about 100 a corner |
 | 6b55cef | none (a niced `make phases` shared the machine) | 12,254 | | | | | | |
 | b266476 | none | 12,259 | 33.9 | 5,111 | 1,736 | 1,610 | 850 | 636 |
 | 30d4d67 | the model's ripple sweep in one batch over the band (59 s to 9 s at ss_cold in a run alone, the same margins) | 14,842 | 42.0 | 6,016 | 2,235 | 2,058 | 1,140 | 632 |
