@@ -11,7 +11,7 @@ MISMATCH_ONE ?= sf_hot
 CONTENTS ?=
 CORNER ?= tt
 
-.PHONY: all build stimulus read test pytest signoff pending leakage extract rules crossings mismatch phases compare user-patterns agreement timing corners plots waves layout-plot clean
+.PHONY: all build stimulus read test pytest signoff pending leakage extract rules coupling crossings mismatch phases compare user-patterns agreement timing corners plots waves layout-plot clean
 
 all: build
 
@@ -38,7 +38,7 @@ read:
 	$(PYTHON) rom/read.py --contents $(CONTENTS) --corner $(CORNER)
 endif
 
-test: build pytest rules signoff pending
+test: build pytest rules signoff coupling pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -53,6 +53,10 @@ pending:
 
 extract: build
 	signoff extract $(CORE_CONFIG) aarom_core
+
+# no data bitline or data line couples more than 0.2 fF to the replica bitline or data line, in the extraction
+coupling: extract
+	$(PYTHON) layout/coupling.py build/extracted/aarom_core.spice
 
 # the kit's latch-up tie distance and wide-metal spacing, measured on the drawn core
 rules: build
