@@ -11,7 +11,7 @@ import klayout.db as db
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "rom"))
-from program import (BITLINES, COLUMNS, REPLICA_CELLS, REPLICA_COLUMNS, ROWS,  # noqa: E402
+from program import (BITLINES, COLUMNS, REPLICA_COLUMNS, REPLICA_DISCHARGE, ROWS,  # noqa: E402
                      ContentsError, read_contents, stored)
 
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
@@ -47,7 +47,9 @@ SOURCE = 2 * CUT_TO_GATE + CUT                           # 380: a shared source 
 PAIR = 2 * DRAIN + 2 * L + SOURCE                        # 1320
 PAIR_PITCH = PAIR + ACTIV_SPACE                          # 1530 along a bitline, two rows
 PITCH = CELL_W + ACTIV_SPACE                             # 610 across
-REPLICA_GAP = CELL_W + 2 * ENDCAP + POLY_SPACE + 10      # 950: data wordlines stop short of the replica
+# data wordlines stop short of the replica (at least CELL_W + 2 * ENDCAP + POLY_SPACE, 940), and a vss shield runs
+# halfway, so that bl15 and the first replica column each see it as a held neighbour at the array's pitch
+REPLICA_GAP = 2 * PITCH                                  # 1220
 STRIP = 2 * DRAIN + L                                    # 810: a precharge or mux device
 LEVEL = STRIP - DRAIN + POLY_TO_ACTIV + 10               # 550: a level's gate row clears the next level's devices
 END = CUT_IN_ACTIV + CUT // 2                            # 150: a cut's centre from its activ's end
@@ -111,34 +113,44 @@ def draw(words):
     d = Drawing()
     m1_port, m2_port, m2_name = (METAL1_PIN, METAL1_TEXT), (METAL2_PIN, METAL2_TEXT), (None, METAL2_TEXT)
 
-    # across: bitlines 0..15, the replica columns, right gate contacts, vss strap, vdd strap
+    # across: bitlines 0..15, the replica columns, the dummy column, right gate contacts, vss strap, vdd strap
     data_x = [X0 + PITCH * bitline for bitline in range(BITLINES)]
     replica_x = [data_x[-1] + REPLICA_GAP + PITCH * column for column in range(REPLICA_COLUMNS)]
     every_x = data_x + replica_x
-    right_pad = replica_x[-1] + 500
+    dummy_x = replica_x[-1] + PITCH
+    cell_x = every_x + [dummy_x]
+    shield_x = data_x[-1] + REPLICA_GAP // 2
+    right_pad = dummy_x + 500
     vss_x = right_pad + 200
     vdd_x = vss_x + STRAP + 300
     right = vdd_x + 800
 
-    # along, from the bottom: substrate tie, mux levels, bitline holds, array, replica row, substrate tie, precharge levels in the nwell
+    # along, from the bottom: substrate tie, mux levels, bitline holds, array, replica pair, dummy row, substrate tie,
+    # precharge levels in the nwell
     bottom_tie = 80 + TIE // 2
     mux_top = [bottom_tie + TIE // 2 + PSD_OVER_TIE + PSD_TO_NACTIV + STRIP + LEVEL * (3 - level) for level in range(4)]
     holds = [mux_top[0] + ACTIV_SPACE + PAIR_PITCH * pair for pair in range(COLUMNS // 2)]
     array = holds[-1] + PAIR_PITCH
     pairs = [array + PAIR_PITCH * pair for pair in range(ROWS // 2)]
-    replica_row = array + PAIR_PITCH * (ROWS // 2)
-    top_tie = replica_row + STRIP + PSD_TO_NACTIV + PSD_OVER_TIE + TIE // 2
+    replica_pair = array + PAIR_PITCH * (ROWS // 2)
+    dummy_row = replica_pair + PAIR_PITCH
+    top_tie = dummy_row + STRIP + PSD_TO_NACTIV + PSD_OVER_TIE + TIE // 2
     well = top_tie + TIE // 2 + WELL_TO_TIE
     precharge = [well + WELL_OVER_PMOS + LEVEL * level for level in range(4)]
     well_tie = precharge[3] + STRIP + PSD_TO_NACTIV + PSD_OVER_TIE + TIE // 2
     top = well_tie + TIE // 2 + WELL_TO_TIE
 
-    def row_pair(base, contacted):
-        """Two rows on a shared grounded source, each device with its own drain where contacted(row,
-        index); the data columns' gates from the left contact, the replica columns' on a gate of
-        their own tied to vss. Returns the two gates' lower edges."""
+    sources = []
+
+    def row_pair(base, contacted, kinds=("word", "word")):
+        """Two rows on a shared grounded source across every column, each device with its own drain
+        where contacted(row, index). A word row has the data columns' gate from the left contact and
+        the replica and dummy columns' on a gate of their own tied to vss; the rwl row is one gate
+        from the left contact; a dummy row is one gate tied to vss at the right. Returns the two
+        gates' lower edges."""
         source_y = base + DRAIN + L + SOURCE // 2
-        for index, x in enumerate(every_x):
+        sources.append(source_y)
+        for index, x in enumerate(cell_x):
             d.box(ACTIV, x - CELL_W // 2, base, x + CELL_W // 2, base + PAIR)
             d.cut(x, source_y)
             for row, y in ((0, base + END), (1, base + PAIR - END)):
@@ -147,19 +159,25 @@ def draw(words):
         d.box(METAL1, LEFT_ROW_END, source_y - ROW // 2, vss_x + STRAP, source_y + ROW // 2)
         d.via(vss_x + STRAP // 2, source_y)
         gates = (base + DRAIN, base + DRAIN + L + SOURCE)
-        for gate in gates:
-            d.box(GATPOLY, PAD_X, gate, data_x[-1] + CELL_W // 2 + ENDCAP, gate + L)
-            d.gate_contact(PAD_X, gate + L // 2)
-            d.box(GATPOLY, replica_x[0] - CELL_W // 2 - ENDCAP, gate, right_pad, gate + L)
-            d.gate_contact(right_pad, gate + L // 2)
+        for gate, kind in zip(gates, kinds):
+            if kind in ("word", "rwl"):
+                end = data_x[-1] if kind == "word" else cell_x[-1]
+                d.box(GATPOLY, PAD_X, gate, end + CELL_W // 2 + ENDCAP, gate + L)
+                d.gate_contact(PAD_X, gate + L // 2)
+            if kind in ("word", "dummy"):
+                start = replica_x[0] if kind == "word" else data_x[0]
+                d.box(GATPOLY, start - CELL_W // 2 - ENDCAP, gate, right_pad, gate + L)
+                d.gate_contact(right_pad, gate + L // 2)
         d.box(METAL1, right_pad - 100, base + DRAIN + L // 2 - PORT_PAD[1] // 2, vss_x + STRAP,
               base + DRAIN + L + SOURCE + L // 2 + PORT_PAD[1] // 2)
         return gates
 
-    # array: rows in pairs, each cell contacted where it stores a 0; the replica load cells' gates on vss
+    # array: rows in pairs, each cell contacted where it stores a 0; the replica load cells' gates on vss, the
+    # dummy column's drains bare
     for pair, base in enumerate(pairs):
         gates = row_pair(base, lambda row, index, pair=pair:
-                         index >= BITLINES or stored(words, 2 * pair + row, index) == 0)
+                         index in range(BITLINES, len(every_x))
+                         or index < BITLINES and stored(words, 2 * pair + row, index) == 0)
         for row, gate in enumerate(gates):
             d.label(f"WL{2 * pair + row}", m1_port, PAD_X, gate + L // 2, PORT_PAD)
 
@@ -167,29 +185,44 @@ def draw(words):
     # where the bitline's column is not the row's y, the replica's gates on vss
     hold_gate = {}
     for pair, base in enumerate(holds):
-        gates = row_pair(base, lambda row, index, pair=pair: index % COLUMNS != 3 - (2 * pair + row))
+        gates = row_pair(base, lambda row, index, pair=pair:
+                         index < len(every_x) and index % COLUMNS != 3 - (2 * pair + row))
         for row, gate in enumerate(gates):
             hold_gate[3 - (2 * pair + row)] = gate + L // 2
 
-    # replica row: one cell a column on a source of its own
-    source_y = replica_row + STRIP - END
-    for index, x in enumerate(every_x):
-        d.box(ACTIV, x - CELL_W // 2, replica_row, x + CELL_W // 2, replica_row + STRIP)
+    # replica row: the lower row of a pair drawn as the array's, its discharging cells in the middle replica columns;
+    # its partner row and a row beyond are dummies on vss, so the replica cells do not sit at the tie
+    gate, _ = row_pair(replica_pair, lambda row, index: row == 0 and index - BITLINES in REPLICA_DISCHARGE,
+                       ("rwl", "dummy"))
+    d.label("RWL", m1_port, PAD_X, gate + L // 2, PORT_PAD)
+
+    # dummy row at the top edge: one strip a column, its bare drain towards the array, its source on vss
+    source_y = dummy_row + STRIP - END
+    sources.append(source_y)
+    for x in cell_x:
+        d.box(ACTIV, x - CELL_W // 2, dummy_row, x + CELL_W // 2, dummy_row + STRIP)
         d.cut(x, source_y)
-        if index - BITLINES in range(REPLICA_CELLS):
-            d.drain(x, replica_row + END)
     d.box(METAL1, LEFT_ROW_END, source_y - ROW // 2, vss_x + STRAP, source_y + ROW // 2)
     d.via(vss_x + STRAP // 2, source_y)
-    gate = replica_row + DRAIN
-    d.box(GATPOLY, PAD_X, gate, replica_x[-1] + CELL_W // 2 + ENDCAP, gate + L)
-    d.gate_contact(PAD_X, gate + L // 2)
-    d.label("RWL", m1_port, PAD_X, gate + L // 2, PORT_PAD)
+    gate = dummy_row + DRAIN
+    d.box(GATPOLY, data_x[0] - CELL_W // 2 - ENDCAP, gate, right_pad, gate + L)
+    d.gate_contact(right_pad, gate + L // 2)
+    d.box(METAL1, right_pad - 100, gate + L // 2 - PORT_PAD[1] // 2, vss_x + STRAP, source_y + ROW // 2)
+
+    # vss shield between bl15 and the replica columns, from the bottom tie to the bitlines' tops: it keeps the replica
+    # bitline's and data line's full swing off bl15 and dl3. It is drawn on metal1 as well, because the drain pads on
+    # metal1 still coupled bl15 to rbl by 0.13 fF past a shield on metal2 alone.
+    shield_top = max(precharge) + END + VIA_END
+    d.box(METAL2, shield_x - WIRE2 // 2, bottom_tie - VIA_END, shield_x + WIRE2 // 2, shield_top)
+    d.box(METAL1, shield_x - WIRE2 // 2, bottom_tie, shield_x + WIRE2 // 2, shield_top)
+    for y in [bottom_tie, top_tie] + sources:
+        d.via(shield_x, y)
 
     # substrate ties under the mux and above the array, joined by the vss strap
     for y in (bottom_tie, top_tie):
-        d.box(ACTIV, X0 - 460, y - TIE // 2, replica_x[-1] + 460, y + TIE // 2)
-        d.box(PSD, X0 - 460 - PSD_OVER_TIE, y - TIE // 2 - PSD_OVER_TIE, replica_x[-1] + 460 + PSD_OVER_TIE, y + TIE // 2 + PSD_OVER_TIE)
-        for x in every_x:
+        d.box(ACTIV, X0 - 460, y - TIE // 2, cell_x[-1] + 460, y + TIE // 2)
+        d.box(PSD, X0 - 460 - PSD_OVER_TIE, y - TIE // 2 - PSD_OVER_TIE, cell_x[-1] + 460 + PSD_OVER_TIE, y + TIE // 2 + PSD_OVER_TIE)
+        for x in cell_x:
             d.cut(x, y)
         d.box(METAL1, X0 - 460, y - 130, vss_x + STRAP, y + 130)
         d.via(vss_x + STRAP // 2, y)
@@ -214,15 +247,15 @@ def draw(words):
     d.box(GATPOLY, replica_x[0] - PERIPHERY_W // 2 - ENDCAP, gate, right_pad, gate + L)
     d.gate_contact(right_pad, gate + L // 2)
     d.label("PCBR", m1_port, right_pad, gate + L // 2, PORT_PAD)
-    d.box(PSD, X0 - 720, precharge[0] - PSD_TO_NACTIV, replica_x[-1] + 680, precharge[3] + STRIP + PSD_TO_NACTIV)
-    d.box(NWELL, X0 - 760, well, replica_x[-1] + 800, top)
+    d.box(PSD, X0 - 720, precharge[0] - PSD_TO_NACTIV, cell_x[-1] + 680, precharge[3] + STRIP + PSD_TO_NACTIV)
+    d.box(NWELL, X0 - 760, well, cell_x[-1] + 800, top)
 
     # nwell tie under the vdd bar
-    d.box(ACTIV, X0 - 460, well_tie - TIE // 2, replica_x[-1] + 460, well_tie + TIE // 2)
-    for x in every_x:
+    d.box(ACTIV, X0 - 460, well_tie - TIE // 2, cell_x[-1] + 460, well_tie + TIE // 2)
+    for x in cell_x:
         d.cut(x, well_tie)
         d.via(x, well_tie)
-    d.box(METAL1, X0 - 460, well_tie - 130, replica_x[-1] + 460, well_tie + 130)
+    d.box(METAL1, X0 - 460, well_tie - 130, cell_x[-1] + 460, well_tie + 130)
     d.box(METAL2, X0 - 460, well_tie - 150, vdd_x + 400, well_tie + 150)
     d.label("VDD", m2_port, X0, well_tie, (600, 300))
 
@@ -274,7 +307,7 @@ def draw(words):
     for index, x in enumerate(every_x):
         d.box(METAL2, x - WIRE2 // 2, bitline_bottom[index], x + WIRE2 // 2, bitline_top[index])
         if index < BITLINES:
-            d.label(f"BL{index}", m2_name, x, (array + replica_row) // 2)
+            d.label(f"BL{index}", m2_name, x, (array + replica_pair) // 2)
     d.box(METAL2, first - WIRE2 // 2, top_tie - WIRE2 // 2, last + WIRE2 // 2, top_tie + WIRE2 // 2)
     d.label("RBL", m2_name, (first + last) // 2, top_tie)
 

@@ -19,6 +19,13 @@ BITLINES = BITS * COLUMNS
 REPLICA_CELLS = 2
 REPLICA_LOAD = 3
 REPLICA_COLUMNS = REPLICA_LOAD * REPLICA_CELLS
+# the replica columns whose RWL cells carry a drain contact: the middle two, so that each
+# discharging cell has replica columns at the array's pitch on both sides
+REPLICA_DISCHARGE = tuple(range((REPLICA_COLUMNS - REPLICA_CELLS) // 2, (REPLICA_COLUMNS + REPLICA_CELLS) // 2))
+# dummy rows with their gates on vss: RWL's partner in its pair and one row beyond it at the top
+# edge; one dummy column beyond the last replica column
+DUMMY_ROWS = 2
+CELL_COLUMNS = BITLINES + REPLICA_COLUMNS + 1
 
 CELL = "w=0.40u l=0.13u"
 PRECHARGE = "w=0.30u l=0.13u"
@@ -108,8 +115,9 @@ def netlist(words, source):
             lines.append(f"xr{row}_{column} RBL VSS VSS VSS sg13_lv_nmos {CELL}")
 
     lines.append(f"* replica row: {REPLICA_CELLS} cells discharge {REPLICA_COLUMNS} columns, so rdl trips after a 0.66x cell's data line on the drawn core")
+    lines.append("* drawn as one row of a shared-source pair, as the data rows are, in the middle replica columns")
     for column in range(REPLICA_COLUMNS):
-        drain = "RBL" if column < REPLICA_CELLS else f"DRR_{column}"
+        drain = "RBL" if column in REPLICA_DISCHARGE else f"DRR_{column}"
         lines.append(f"xrr_{column} {drain} RWL VSS VSS sg13_lv_nmos {CELL}")
 
     lines.append("* replica holds off, three drains a column as on a data bitline")
@@ -117,6 +125,20 @@ def netlist(words, source):
         for column in range(REPLICA_COLUMNS):
             drain = "RBL" if (BITLINES + column) % COLUMNS != hold else f"DHR{hold}_{column}"
             lines.append(f"xhr{hold}_{column} {drain} VSS VSS VSS sg13_lv_nmos {CELL}")
+
+    lines.append("* dummy column beyond the last replica column, drains bare: the replica's outer column")
+    lines.append("* gets a neighbour at the array's pitch; gates on vss in the data and hold rows, on rwl in its row")
+    for row in range(ROWS):
+        lines.append(f"xdc{row} DC{row} VSS VSS VSS sg13_lv_nmos {CELL}")
+    for hold in range(COLUMNS):
+        lines.append(f"xdch{hold} DCH{hold} VSS VSS VSS sg13_lv_nmos {CELL}")
+    lines.append(f"xdcr DCR RWL VSS VSS sg13_lv_nmos {CELL}")
+
+    lines.append("* dummy rows, gates on vss, drains bare: rwl's partner in its shared-source pair, and a row")
+    lines.append("* beyond it at the top edge, so that the replica cells' pair sits inside the array and not at the tie")
+    for row in range(DUMMY_ROWS):
+        for column in range(CELL_COLUMNS):
+            lines.append(f"xdr{row}_{column} DR{row}_{column} VSS VSS VSS sg13_lv_nmos {CELL}")
 
     lines.append("* replica precharge and mux")
     for column in range(REPLICA_COLUMNS):

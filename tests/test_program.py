@@ -85,6 +85,26 @@ def test_replica_discharges_its_own_bitline(netlist):
     assert len(load) == 16 * len(row)
 
 
+def test_replica_cells_in_the_middle_columns(netlist):
+    row = re.findall(r"^xrr_(\d+) (\S+) RWL VSS VSS", netlist, re.M)
+    assert [int(column) for column, drain in row if drain == "RBL"] == [2, 3]
+    assert len(row) == 6
+
+
+def test_dummies_have_bare_drains_and_gates_on_vss(netlist):
+    dummies = re.findall(r"^(xd(?:c|ch|r)\S*) (\S+) (\S+) (\S+) (\S+) sg13_lv_nmos (.*)$", netlist, re.M)
+    # one dummy column (16 data rows, 4 hold rows, the rwl row), two dummy rows across 23 columns
+    assert len(dummies) == 16 + 4 + 1 + 2 * 23
+    for name, drain, gate, source, body, size in dummies:
+        assert drain.startswith("D") and drain not in ("VDD", "VSS"), name
+        assert (source, body, size) == ("VSS", "VSS", "w=0.40u l=0.13u"), name
+        assert gate == ("RWL" if name == "xdcr" else "VSS"), name
+    drains = [drain for _, drain, *_ in dummies]
+    assert len(set(drains)) == len(drains)
+    words = re.findall(r"\S+", netlist)
+    assert all(words.count(drain) == 1 for drain in drains)
+
+
 def test_same_bytes_every_run(tmp_path, netlist):
     again = tmp_path / "again.spice"
     assert build(CONTENTS, again).returncode == 0
