@@ -6,8 +6,8 @@ usage: layout/coupling.py EXTRACTED_NETLIST [--cell aarom_core]
 Sums every capacitor between each data bitline (BL0..BL15) or data line (DL0..DL3) and the
 replica bitline RBL or the replica data line RDL, prints the largest sum of each kind in fF, then
 `coupling: pass` or `coupling: fail`. Exits 0 on pass, 1 when a pair couples more than 0.2 fF,
-2 when the netlist cannot be read: a missing file or cell, a net that is not there, or a
-capacitor line that does not parse.
+2 when the netlist cannot be read: a missing file or cell, a net that is not there, no
+capacitor at all, or a capacitor line that does not parse.
 
 Net names are matched without regard to case, as the extraction writes some in lower case
 (bl15, rbl) and the ports as the schematic names them (DL3, RDL).
@@ -87,6 +87,8 @@ def read(path, cell):
             nets.update(word.lower() for word in words[1:] if "=" not in word)
     if not found:
         raise CouplingError(f"{path}: no subcircuit {cell}")
+    if not capacitors:
+        raise CouplingError(f"{path}: {cell} has no capacitors; is it the extraction?")
     missing = [net for net in BITLINES + DATA_LINES + REPLICA if net not in nets]
     if missing:
         raise CouplingError(f"{path}: {cell} has no net {', '.join(net.upper() for net in missing)}")
@@ -122,8 +124,8 @@ def main():
             worst = max(victims, key=lambda victim: total[(victim, aggressor)])
             figure = total[(worst, aggressor)]
             verdict = "fail" if figure > LIMIT_FF else "pass"
-            print(f"{kind}_to_{aggressor}_max_ff = {figure:.4f} {worst.upper()} to {aggressor.upper()}, "
-                  f"at most {LIMIT_FF} {verdict}")
+            pair = f"{worst.upper()} to {aggressor.upper()}" if figure > 0 else "no capacitor"
+            print(f"{kind}_to_{aggressor}_max_ff = {figure:.4f} {pair}, at most {LIMIT_FF} {verdict}")
     for (victim, aggressor), figure in sorted(total.items()):
         if figure > LIMIT_FF:
             over.append(f"{victim.upper()} to {aggressor.upper()} {figure:.4f} fF")

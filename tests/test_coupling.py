@@ -19,7 +19,7 @@ def run(path):
 def figures(stdout):
     found = {}
     for line in stdout.splitlines():
-        match = re.match(r"^(\w+)_max_ff = (\S+) (\w+) to (\w+), at most 0\.2 (pass|fail)$", line)
+        match = re.match(r"^(\w+)_max_ff = (\S+) (?:(\w+) to (\w+)|no capacitor), at most 0\.2 (pass|fail)$", line)
         if match:
             found[match[1]] = (float(match[2]), match[3], match[4], match[5])
     return found
@@ -45,11 +45,10 @@ def test_case(case, code, expect, over):
     for kind, (value, victim) in expect.items():
         figure, named, _, verdict = got[kind]
         assert abs(figure - value) <= TOL, f"{kind} = {figure}, want {value}\n{result.stdout}"
-        if victim:
-            assert named == victim, result.stdout
+        assert named == victim, result.stdout
         assert verdict == ("fail" if value > 0.2 else "pass")
     for kind in set(KINDS) - set(expect):
-        assert got[kind][0] == 0.0, result.stdout
+        assert got[kind][:2] == (0.0, None), result.stdout
     named_over = re.findall(r"^over 0\.2 fF: (\w+ to \w+) ", result.stdout, re.M)
     assert named_over == over, result.stdout
     assert result.stdout.rstrip().endswith("coupling: " + ("pass" if code == 0 else "fail"))
@@ -62,6 +61,7 @@ def test_case(case, code, expect, over):
     ("no_rbl", r"no net RBL"),
     ("no_bl7", r"no net BL7$"),
     ("other_cell", r"no subcircuit aarom_core"),
+    ("no_capacitors", r"aarom_core has no capacitors"),
 ])
 def test_unreadable_netlist_fails(case, message):
     result = run(CASES / f"{case}.spice")
