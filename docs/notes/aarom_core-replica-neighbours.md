@@ -64,7 +64,7 @@ The replica's slack, as `docs/notes/aarom_core-extracted-replica-slack.md` measu
 
 The slack did not fall (1 ps more): RBL is 1.26 fF heavier and RWL slower, while the data bitlines grew by 0.26 to 0.44 fF. The replica's load was left at k = 3. In the same run bit 3's stored 1 at SAE lay 24 mV below bits 0 to 2 before (read 2: 1.092 V against 1.117 V) and now lies within 1 mV of them, since RDL's and RBL's fall no longer reach DL3 and bl15.
 
-The block deck's own run time grew from 207 and 235 core-seconds (two runs of the old core) to 1,193 core-seconds on the new one. That deck runs with ngspice's default integration and no rshunt, unlike every CI deck (`benches/options.inc`), and is not run in CI. Its DC sweep alone took 199 against 134 core-seconds when both extractions were run side by side, so most of the growth is in the transient. A copy of the new extraction with the dummies (and the six replica holds with bare drains) removed was still slower than the old core after 4.7 core-minutes, so the dummies are not the whole cause. The cause was not found.
+The block deck's own run time grew from 207 and 235 core-seconds (two runs of the old core) to 1,193 core-seconds on the new one. That deck runs with ngspice's default integration and no rshunt, unlike every CI deck (`benches/options.inc`), and is not run in CI. Its DC sweep alone took 199 against 134 core-seconds when both extractions were run side by side, so most of the growth is in the transient. A copy of the new extraction with the dummies (and the six replica holds with bare drains) removed had not finished after 7.6 core-minutes, when it was stopped, so the dummies are not the cause. The cause was not found.
 
 ## Cost
 
@@ -78,3 +78,5 @@ The 67 dummy devices are simulated in every macro bench on the extracted core. E
 | `signoff run signoff/aarom_core.toml --only drc,lvs,pex,spec,faults` | 81.8 s | 79.5 s | |
 
 The macro decks take about 5 % more CPU. If every macro bench of the clean-clone run grows alike, CI grows by about 700 core-seconds.
+
+On this drawing `signoff sim signoff/aarom.toml access` also ran at ss_cold (1.3331 ns, 108.8 core-seconds) and sf_hot (1.0493 ns, 101.2 core-seconds) with no step-size stop; the old core was not run at those corners here.
