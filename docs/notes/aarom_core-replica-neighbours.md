@@ -80,3 +80,17 @@ The 67 dummy devices are simulated in every macro bench on the extracted core. E
 The macro decks take about 5 % more CPU. If every macro bench of the clean-clone run grows alike, CI grows by about 700 core-seconds.
 
 On this drawing `signoff sim signoff/aarom.toml access` also ran at ss_cold (1.3331 ns, 108.8 core-seconds) and sf_hot (1.0493 ns, 101.2 core-seconds) with no step-size stop; the old core was not run at those corners here.
+
+## Margins of the stored 1s beside the replica, at sf_hot
+
+The margin sequence reads stored 1s on bl15 since commit 81fd3f5: word 3 (row 0) after a read of column 0, then word 59 (row 14) in the same column. `signoff sim signoff/aarom.toml margin --corner sf_hot --samples 0` (no mismatch) ran once on the extraction of commit 81fd3f5 and once on this drawing (commit bb92c1f), and `benches/margin.py --each` gave each read's margin (trip point 612.9 mV for every bit in both runs):
+
+| stored 1 | before | after |
+|---|---|---|
+| bl15, word 3, after the column change | 396.8 mV, the least of the run | 426.5 mV |
+| bl15, word 59 | 429.3 mV | 458.7 mV |
+| bit 3's lone 1 (bl13, word 29), first read | 444.6 mV | 470.6 mV |
+| bit 1 in word 3 (bl7, column 3), after the column change | 415.0 mV | 415.3 mV, now the least of the run |
+| bits 0 and 2's lone 1 (word 29), first read | 437.0 and 436.9 mV | 436.9 and 437.1 mV |
+
+Before the shield, bl15's stored 1 read after a column change was 18 mV below bit 1's in the same read; after it, 11 mV above. Bit 3's lone 1 went from 8 mV above bits 0 and 2 to 34 mV above them, since RDL no longer pulls DL3 down. The least stored 1 of the run is now a read after a column change on a bitline that the replica does not reach. margin0 was 599.3 and 598.6 mV.
