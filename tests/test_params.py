@@ -208,3 +208,80 @@ def test_script_fails_without_its_inputs(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0 and "missing.spice: cannot read" in result.stderr
     assert not (tmp_path / "params.json").exists()
+
+
+def test_the_kick_is_the_least_value_over_the_window_less_the_start():
+    # DL0 dips from 1.20 V to 1.10 V within the pulse and comes back to 1.17 V by its end:
+    # the kick is the dip (-0.10 V), not the change end to end (-0.03 V)
+    ns = lambda *pairs: [(t * NS, v) for t, v in pairs]  # noqa: E731
+    time, wave = read_waves()
+    wave["dl0"] = ramps(ns((1.05, 1.16), (1.25, 1.20), (1.61, 1.20), (1.80, 1.10), (2.20, 1.17)), time)
+    timing = waves.sense_timing(time, wave, RAIL)
+    assert timing["kicks"]["dl0"] == pytest.approx(-0.10, abs=1e-6)
+    # a line that only rises: its least in the window is where the window opens (SAE at half
+    # the rail, 1.65 ns), 0.05 V x 0.04 / 0.59 above its value at SAE's start (1.61 ns)
+    wave["dl0"] = ramps(ns((1.05, 1.16), (1.25, 1.20), (1.61, 1.20), (2.20, 1.25)), time)
+    assert waves.sense_timing(time, wave, RAIL)["kicks"]["dl0"] == pytest.approx(0.05 * 0.04 / 0.59, abs=1e-6)
+
+
+def write_coupling(path, imag):
+    """A one-point ac table of one measured net, share 0.2 with the given imaginary part."""
+    path.mkdir(parents=True, exist_ok=True)
+    (path / "coupling.txt").write_text(f"frequency m_dl0 m_dl0\n1e8 0.2 {imag}\n")
+
+
+def test_the_coupling_check_holds_the_imaginary_part_near_what_the_runs_show(tmp_path):
+    item = params.Measured("DL0", "dl0", [], 0.0)
+    # DL3 at ff_hot showed 5.8e-3: passes; twice that, or 0.01 (the old bound), fails; either sign
+    for imag, passes in ((5.8e-3, True), (-5.8e-3, True), (0.0116, False), (-0.0116, False), (0.01, False)):
+        write_coupling(tmp_path / str(imag), imag)
+        if passes:
+            assert params.coupling_table(tmp_path / str(imag), [item]) == {"DL0": 0.2}
+        else:
+            with pytest.raises(params.ParamsError, match="moves"):
+                params.coupling_table(tmp_path / str(imag), [item])
+    # the bound does not grow with the share: a tenth of 0.2 is 0.02, which must fail
+    write_coupling(tmp_path / "tenth", 0.019)
+    with pytest.raises(params.ParamsError):
+        params.coupling_table(tmp_path / "tenth", [item])
+
+
+def test_each_bit_has_its_own_trip_table(tmp_path):
+    # two bits, each copy's output crossing its input at its own point: bit 1's 0.1 V above bit 0's
+    sweep = [0.002 * k for k in range(601)]
+    for k, rail in enumerate((1.1, 1.2)):
+        sweep = [0.002 * n for n in range(round(rail / 0.002) + 1)]
+        names = ["in", "r"] + [f"{kind}{bit}_{n}" for bit in range(2) for n in range(len(params.DVT)) for kind in ("on", "op")]
+        rows = []
+        for v in sweep:
+            row = [v, v, rail]
+            for bit in range(2):
+                for n, dvt in enumerate(params.DVT):
+                    for kind in ("on", "op"):
+                        trip = 0.5 + 0.1 * bit + (0.3 if kind == "on" else -0.4) * dvt
+                        row.append(min(rail, max(0.0, trip + 8 * (trip - v))))
+            rows.append(" ".join(f"{x:.6g}" for x in row))
+        (tmp_path / f"trip_{k}.txt").write_text(" ".join(["in"] + names) + "\n" + "\n".join(rows) + "\n")
+    tables = params.trip_tables(tmp_path, [1.1, 1.2], bits=2)
+    assert tables[0]["v"] == pytest.approx([0.5, 0.5], abs=1e-4)
+    assert tables[1]["v"] == pytest.approx([0.6, 0.6], abs=1e-4)
+    last = len(params.DVT) - 1
+    assert tables[1]["vn"][last][1] == pytest.approx(0.6 + 0.3 * params.DVT[last], abs=1e-4)
+    assert tables[0]["vp"][0][0] == pytest.approx(0.5 - 0.4 * params.DVT[0], abs=1e-4)
+    with pytest.raises(WaveError, match="no vector"):
+        params.trip_tables(tmp_path, [1.1, 1.2], bits=3)
+
+
+def test_the_precharge_tables_and_a_device_that_does_not_drive_fail(tmp_path):
+    v = [0.02 * k for k in range(71)]
+    for k, rail in enumerate((1.1, 1.2)):
+        rows = [f"{x:.4g} {rail} {x:.4g} 1e-12 {2e-4 * (rail - x):.6g} {3e-4 * (rail - x):.6g}" for x in v]
+        (tmp_path / f"precharge_{k}.txt").write_text("v(dl) v(r) v(dl) i(va) i(vaon) i(vablon)\n" + "\n".join(rows) + "\n")
+    off, on, bitline_on = params.precharge_tables(tmp_path, [1.1, 1.2], v)
+    assert on[1][0] == pytest.approx(2e-4 * 1.2) and bitline_on[0][-1] == pytest.approx(3e-4 * (1.1 - 1.4))
+    assert off[0][3] == pytest.approx(1e-12)
+    # an on device that pushes its line away from the rail (a swapped sign) fails
+    rows = [f"{x:.4g} 1.1 {x:.4g} 1e-12 {-2e-4 * (1.1 - x):.6g} {3e-4 * (1.1 - x):.6g}" for x in v]
+    (tmp_path / "precharge_0.txt").write_text("v(dl) v(r) v(dl) i(va) i(vaon) i(vablon)\n" + "\n".join(rows) + "\n")
+    with pytest.raises(params.ParamsError, match="does not drive"):
+        params.precharge_tables(tmp_path, [1.1, 1.2], v)

@@ -10,6 +10,7 @@ I0 = 20e-6          # constant cell current
 C_BL = 10e-15
 C_DL = 5e-15
 G_MUX = 1e-3        # an on mux as a plain conductance
+G_PRE = 1e-3        # a precharge device on, as a plain conductance from the rail
 TRIP = 0.5
 VDD = 1.2
 
@@ -26,7 +27,9 @@ def simple(**change):
         "corner": "test", "vdd": VDD, "temp": 27, "rails": rails, "v": v, "dvt": dvt,
         "cell": {"i": cell, "i_off": [[0.0] * len(v) for _ in rails], "sigma_vt": 0.02},
         "mux": {"i": mux, "sign": "bitline to data line"},
-        "precharge": {"i_off": [[0.0] * len(v) for _ in rails]},
+        "precharge": {"i_off": [[0.0] * len(v) for _ in rails],
+                      "i_on": [[G_PRE * (rail - x) for x in v] for rail in rails],
+                      "bitline_on": [[G_PRE * (rail - x) for x in v] for rail in rails]},
         "bitline": [{"name": "BL0", "bit": 0, "column": 0, "n_contacted": 16, "c": [C_BL] * len(v)},
                     {"name": "BL1", "bit": 0, "column": 1, "n_contacted": 15, "c": [C_BL] * len(v)}],
         "dataline": {f"DL{b}": {"c": [C_DL] * len(v)} for b in range(4)},
@@ -34,6 +37,8 @@ def simple(**change):
         "trip": {"v": [TRIP] * 5,
                  "vn": [[TRIP + 0.4 * d] * 5 for d in dvt],
                  "vp": [[TRIP - 0.6 * d] * 5 for d in dvt],
+                 "bits": [{"v": [TRIP] * 5, "vn": [[TRIP + 0.4 * d] * 5 for d in dvt],
+                           "vp": [[TRIP - 0.6 * d] * 5 for d in dvt]} for _ in range(4)],
                  "sigma_n": 0.02, "sigma_p": 0.01},
         "sae": {"t_rwl": [0.3e-9] * 5, "t_sae": [0.7e-9] * 5, "t_pdb": [0.1e-9] * 5,
                 "width": [0.5e-9] * 5, "kick": [0.0] * 5},
@@ -118,7 +123,11 @@ def test_no_margin_or_a_margin_that_is_not_a_number_fails():
 
 def test_missing_parameters_fail():
     data = simple()
-    del data["trip"]["vn"]
+    del data["trip"]["bits"][1]["vn"]
+    with pytest.raises(ModelError):
+        Params(data)
+    data = simple()
+    del data["precharge"]["i_on"]
     with pytest.raises(ModelError):
         Params(data)
 
@@ -283,10 +292,8 @@ def test_one_batch_over_the_band_gives_each_frequency_its_own_worst():
     rails = [VDD - 0.2, VDD - 0.1, VDD, VDD + 0.1, VDD + 0.2]
     trip = [TRIP + 0.5 * (rail - VDD) for rail in rails]
     dvt = [-0.15, -0.10, -0.05, 0.0, 0.05, 0.10, 0.15]
-    params = Params(simple(coupling={"bl": 0.5, "dl": 0.5},
-                           trip={"v": trip, "vn": [[t + 0.4 * d for t in trip] for d in dvt],
-                                 "vp": [[t - 0.6 * d for t in trip] for d in dvt],
-                                 "sigma_n": 0.02, "sigma_p": 0.01}))
+    bit = {"v": trip, "vn": [[t + 0.4 * d for t in trip] for d in dvt], "vp": [[t - 0.6 * d for t in trip] for d in dvt]}
+    params = Params(simple(coupling={"bl": 0.5, "dl": 0.5}, trip=dict(bit, bits=[bit] * 4, sigma_n=0.02, sigma_p=0.01)))
 
     def phases_of(frequency):
         count = 3 if frequency < 1e8 else 5
@@ -298,7 +305,88 @@ def test_one_batch_over_the_band_gives_each_frequency_its_own_worst():
         alone[frequency] = readpath.worst(readpath.margin_4p5sigma(params, 1, ripple, unit, "BL1"))[0]
     assert abs(alone[20e6] - alone[600e6]) > 1e-3
     for order in ([20e6, 600e6], [600e6, 20e6]):
-        rows = readpath.sweep(params, np.array(order), phases_of)[1]["by_frequency"]
+        swept = readpath.sweep(params, np.array(order), phases_of, cases={(0, 1): readpath.Case("BL1", 1, [])})
+        rows = swept["cases"][(0, 1)]["by_frequency"]
         assert [row[1] for row in rows] == order
         for value, frequency, _ in rows:
             assert value == pytest.approx(alone[frequency], abs=2e-4)
+
+
+def test_each_bit_is_sensed_by_its_own_inverter():
+    data = simple()
+    dvt = data["dvt"]
+    data["trip"]["bits"][2] = {"v": [0.7] * 5, "vn": [[0.7 + 0.4 * d] * 5 for d in dvt],
+                               "vp": [[0.7 - 0.6 * d] * 5 for d in dvt]}
+    params = Params(data)
+    assert params.trip_point(VDD, 0.0, 0.0, 2) == pytest.approx(0.7)
+    assert params.trip_point(VDD, 0.0, 0.0, 1) == pytest.approx(TRIP)
+    assert params.trip_point(VDD, 1.0, 0.0, 2) == pytest.approx(0.7 + 0.4 * 0.02)
+    # bit 2's stored 1 is read against its own, higher trip point
+    data["bitline"].append({"name": "BL9", "bit": 2, "column": 1, "n_contacted": 15, "c": [C_BL] * 71})
+    params = Params(data)
+    one = readpath.read(params, "BL9", 1, STILL)["margin"][0]
+    assert one == pytest.approx(VDD - 0.7, abs=1e-3)
+    # a missing bit's table fails
+    del data["trip"]["bits"][3]
+    with pytest.raises(ModelError):
+        Params(data)
+
+
+def floating(share):
+    """A stored 1 with no current on its bitline and data line (no cell, no leakage), each with
+    the given share of its capacitance to VDD."""
+    return Params(simple(coupling={"bl": share, "dl": share}))
+
+
+@pytest.mark.parametrize("edge, before", [("rising", VDD - 0.2), ("falling", VDD + 0.2)])
+def test_the_models_own_ripple_moves_a_floating_line_by_its_share_of_the_rail_step(edge, before):
+    # 100 mV on each rail in antiphase: the rail between them steps by 0.4 V. The edge starts at
+    # 0.2 ns, after the precharge ends (0.1 ns), and is over by 1.2 ns; the lines float from
+    # 0.1 ns at the rail of before the edge, and move by the share of the step
+    period = 100e-9
+    start = 0.0 if edge == "rising" else 0.5
+    phase = (start - 0.2e-9 / period) % 1.0
+    ripple = Ripple(readpath.AMPLITUDE, 1 / period, np.array([phase]))
+    step = 0.4 if edge == "rising" else -0.4
+    for share in (0.3, 0.6):
+        result = readpath.read(floating(share), "BL1", 1, ripple, sense_times=[1.1e-9], aggressors=[])
+        line = result["at"][0][0] + TRIP
+        assert line == pytest.approx(before + share * step, abs=3e-3)
+        # the data line sits at the rail of before the edge until it starts
+        k = int(np.searchsorted(result["times"], 0.15e-9))
+        assert result["dl"][k][0] == pytest.approx(before, abs=2e-3)
+
+
+def weak_in_the_trough():
+    """A cell whose current does not depend on its threshold with its gate at the rail (it
+    empties its lines long before SAE), but is weak, and the weaker for a raised threshold, with
+    its gate 0.2 V lower, as the ripple's trough puts it."""
+    data = simple()
+    v = data["v"]
+
+    def current(dvt, gate, x):
+        strong, weak = 3 * I0, 0.15 * 3 * I0 * (1 - dvt / 0.3)
+        blend = min(max((gate - 1.0) / 0.1, 0.0), 1.0)
+        return (blend * strong + (1 - blend) * weak) * min(1.0, gate / 1.0) * min(1.0, x / 0.1)
+    data["cell"] = {"gate": v, "i": [[[current(d, g, x) for x in v] for g in v] for d in data["dvt"]],
+                    "i_off": [0.0] * len(v), "sigma_vt": 0.02}
+    times = [k * 10e-12 for k in range(-10, 41)]
+    ramp = [min(max(t / 50e-12, 0.0), 1.0) for t in times]
+    data["sae"].update(shape_t=times, wl_shape=[ramp] * 5, rwl_shape=[ramp] * 5)
+    return Params(data)
+
+
+def test_the_direction_is_taken_again_where_the_ripple_is_worst():
+    params = weak_in_the_trough()
+    case = readpath.Case("BL0", 0, [])
+    # at the still rail the cell's threshold does not move the margin
+    unit = readpath.direction(params, "BL0", 0)
+    assert abs(unit[0]) < 0.05
+    swept = readpath.sweep(params, np.array([10e6]), lambda f: np.arange(8) / 8, cases={(0, 0): case})
+    found = swept["cases"][(0, 0)]
+    # in the trough it does, and the iterated direction holds the cell weak
+    assert found["direction"][0] > 0.3
+    # the least kept is below what the still direction gives over the same phases
+    still = readpath.margin_4p5sigma(params, 0, Ripple(readpath.AMPLITUDE, 10e6, np.arange(8) / 8), unit, "BL0")
+    assert found["margin"] < float(np.min(still)) - 0.01
+    assert found["points"][0][1] == "direction at the still supply"

@@ -6,18 +6,28 @@ SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set. It
 
 1. runs the model's block runs (benches/model/params.py) and writes params.json;
 2. runs the macro, extracted core, through the margin bench's sequence (benches/margin.sp,
-   the same reads and DC trip sweep, no mismatch), saving RWL too;
+   the same reads and DC trip sweep, no mismatch), saving RWL too; and again, in ripple/,
+   under the specification's ripple (100 mV on each rail in antiphase, 23 MHz, 1 ns edges,
+   as benches/supplies.inc sets it) with a rising edge starting RIPPLE_AFTER past the CLK
+   rise of read RIPPLE_READ, between PDB's rise and SAE, saving VDD and VSS too;
 3. compares, for every bit, the model's margin with the macro's: at SAE (the worst over
    the reads of each state, as benches' margin measurement takes it) and at earlier sense
    instants across the stored 0's data-line swing (where the macro's line has fallen to
-   0.9, 0.7, 0.5 and 0.3 of the rail), for both states.
+   0.9, 0.7, 0.5 and 0.3 of the rail), for both states; under ripple the same, with each
+   read's model at that read's phase of the ripple, and every data line and trip point taken
+   from VSS, the trip point of each bit at the rail of the instant from the block run.
 
-Prints margin_error_mv, the largest error of all those comparisons, with the parts.
+Every bit's stored 0 and stored 1, every level and every instant must be there: a data line
+that never crosses a level, or a bit with no read of a state, fails the bench.
+
+Prints margin_error_mv, the largest error of all those comparisons (still and rippled),
+margin_error_still_mv and margin_error_ripple_mv, with the parts.
 `--compare-only DIR` redoes step 3 on a finished run folder; `--no-junctions` there
 replaces every bitline's and data line's capacitance by its wires alone (extracted and
 top-cell loads), the optimistic model that the comparison must be able to fail.
 """
 import argparse
+import concurrent.futures
 import json
 import os
 import pathlib
@@ -43,10 +53,44 @@ COLUMNS = 4
 LEVELS = (0.9, 0.7, 0.5, 0.3)
 GRID = 5e-12
 RWL = "v(xdut.rwl)"
+RAILS = ("v(vdd)", "v(vss)")
+# the rippled run: the specification's ripple, a rising edge starting this long after the CLK
+# rise of this read (word 59, stored 1s on bl15 beside the replica and on bit 1), after PDB's
+# rise (70 ps at tt) and before SAE (670 ps)
+RIPPLE = 0.1
+RIPPLE_PERIOD_NS = 43.478
+RIPPLE_READ = 17
+RIPPLE_AFTER_NS = 0.1
 
 
-def macro_deck(folder):
-    """The margin deck at the corner, through signoff's header and netlist, saving RWL as well."""
+def ripple_delay_ns():
+    """The supplies' first rising edge, so that one starts RIPPLE_AFTER_NS past read RIPPLE_READ's CLK rise."""
+    return (stimulus.START_NS + RIPPLE_READ * stimulus.PERIOD_NS + RIPPLE_AFTER_NS) % RIPPLE_PERIOD_NS
+
+
+def rippled(body):
+    """The margin deck's body under the ripple: supplies.inc inlined with its edge placed, VDD
+    and VSS saved, steps of 0.2 ns at most over the supplies' edges (as benches/ripple.sp)."""
+    supplies = (ROOT / "benches/supplies.inc").read_text()
+    supplies, delays = re.subn(r"(?m)^\.param ripple_delay=\S+ ripple_period=(\S+)$",
+                               lambda m: f".param ripple_delay={ripple_delay_ns():.4f}n ripple_period={m.group(1)}",
+                               supplies)
+    period = re.search(r"ripple_period=([0-9.]+)n", supplies)
+    if delays != 1 or not period or abs(float(period.group(1)) - RIPPLE_PERIOD_NS) > 1e-6:
+        raise readpath.ModelError("benches/supplies.inc: no ripple_delay and ripple_period of 43.478n to set")
+    body, includes = re.subn(r"(?m)^\.include \S*benches/supplies\.inc$", lambda m: supplies, body)
+    body, levels = re.subn(r"(?m)^\.param ripple=0$", f".param ripple={RIPPLE}", body)
+    body, steps = re.subn(r"(?m)^\.tran 100p \{t_stop\} 0 1n$", ".tran 100p {t_stop} 0 0.2n", body)
+    body, saves = re.subn(r"(?m)^\.save v\(xdut\.rwl\)", ".save v(vdd) v(vss) v(xdut.rwl)", body)
+    body, writes = re.subn(r"(?m)^wrdata margin\.txt v\(xdut\.rwl\)", "wrdata margin.txt v(vdd) v(vss) v(xdut.rwl)", body)
+    if (includes, levels, steps, saves, writes) != (1, 1, 1, 1, 1):
+        raise readpath.ModelError("benches/margin.sp: no supplies include, ripple=0, .tran or saves to set the ripple in")
+    return body
+
+
+def macro_deck(folder, ripple=False):
+    """The margin deck at the corner, through signoff's header and netlist, saving RWL as well;
+    with ripple, under the specification's ripple (rippled())."""
     text = (ROOT / "benches/margin.sp").read_text()
     lines = text.splitlines()
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
@@ -54,6 +98,10 @@ def macro_deck(folder):
     body, writes = re.subn(r"(?m)^wrdata margin\.txt v\(xdut\.sae\)", f"wrdata margin.txt {RWL} v(xdut.sae)", body)
     if saves != 1 or writes != 1:
         raise readpath.ModelError("benches/margin.sp: no .save or wrdata of SAE to add RWL to")
+    if ripple:
+        body = rippled(body)
+        folder = folder / "ripple"
+        folder.mkdir(parents=True, exist_ok=True)
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -102,6 +150,44 @@ def timepoints(reads, start=0.25e-9, stop=1.0e-9, step=GRID):
             f"vgrid grid 0 pwl(0 0\n{body})\nrgrid grid 0 1meg\n")
 
 
+def level_instants(time, line, start, stop, vdd, what):
+    """The first instant, after start, at which the line falls through each of LEVELS of the
+    rail before stop, in s after start; a level it never crosses there is an error."""
+    instants = []
+    for level in LEVELS:
+        crossings = [t for t in waveform.crossings(time, line, level * vdd, rising=False) if start < t < stop]
+        if not crossings:
+            raise waveform.WaveformError(f"{what}: the data line never falls through {level} of the rail before SAE")
+        instants.append(crossings[0] - start)
+    return instants
+
+
+def figures_of(time, lines, gap, values, rises, windows, vdd):
+    """Per bit and state: the worst margin at SAE over the reads, and the gap to the trip point
+    at each instant (s after RWL's rise) where the middle stored 0's line crosses LEVELS of the
+    rail. values: (margin, read, address, bit, state) of every read; gap(bit, state, read, t)
+    the margin of that read at time t. A bit with no stored 0 or no stored 1 is an error."""
+    figures = {}
+    for bit in range(BITS):
+        for state in (0, 1):
+            reads = [(value, read) for value, read, address, b, s in values if b == bit and s == state]
+            if not reads:
+                raise waveform.WaveformError(f"bit {bit}: no read of a stored {state} in the sequence")
+            worst, read = min(reads)
+            figures[(bit, state)] = {"sae": worst, "read": read}
+        # the stored 0 read in the middle of the sequence sets the instants
+        zero_reads = [read for value, read, address, b, s in values if b == bit and s == 0]
+        middle = zero_reads[len(zero_reads) // 2]
+        figures[(bit, 0)]["swing_read"] = middle
+        instants = level_instants(time, lines[bit], rises[middle], windows[middle][0], vdd,
+                                  f"bit {bit}, read {middle}")
+        for state in (0, 1):
+            read = middle if state == 0 else figures[(bit, 1)]["read"]
+            figures[(bit, state)]["instants"] = instants
+            figures[(bit, state)]["at"] = [gap(bit, state, read, rises[read] + s) for s in instants]
+    return figures
+
+
 def macro_figures(folder, vdd, contents):
     """Per bit and state: the worst margin at SAE, and the data line's gap to the trip point
     at each instant (s after RWL's rise) where a stored 0's line crosses LEVELS of the rail."""
@@ -113,34 +199,46 @@ def macro_figures(folder, vdd, contents):
     if len(rises) != len(words):
         raise waveform.WaveformError(f"{len(rises)} RWL rises, the sequence has {len(words)} reads")
     windows = macro_margin.sense_windows(time, wave[macro_margin.SAE], vdd)
-    figures = {}
-    for bit in range(BITS):
-        line = wave[macro_margin.data_line(bit)]
-        for state in (0, 1):
-            reads = [(value, read) for value, read, address, b, s in values if b == bit and s == state]
-            if not reads:
-                continue
-            worst, read = min(reads)
-            figures[(bit, state)] = {"sae": worst, "read": read}
-        if (bit, 0) not in figures:
-            continue
-        # the stored 0 read in the middle of the sequence sets the instants
-        zero_reads = [read for value, read, address, b, s in values if b == bit and s == 0]
-        middle = zero_reads[len(zero_reads) // 2]
-        figures[(bit, 0)]["swing_read"] = middle
-        start, (rise, _) = rises[middle], windows[middle]
-        instants = []
-        for level in LEVELS:
-            crossings = [t for t in waveform.crossings(time, line, level * vdd, rising=False) if start < t < rise]
-            if crossings:
-                instants.append(crossings[0] - start)
-        figures[(bit, 0)]["instants"] = instants
-        figures[(bit, 0)]["at"] = [trips[bit] - waveform.value_at(time, line, rises[middle] + s) for s in instants]
-        if (bit, 1) in figures:
-            one = figures[(bit, 1)]["read"]
-            figures[(bit, 1)]["instants"] = instants
-            figures[(bit, 1)]["at"] = [waveform.value_at(time, line, rises[one] + s) - trips[bit] for s in instants]
-    return figures
+    lines = [wave[macro_margin.data_line(bit)] for bit in range(BITS)]
+
+    def gap(bit, state, read, t):
+        value = waveform.value_at(time, lines[bit], t)
+        return trips[bit] - value if state == 0 else value - trips[bit]
+    return figures_of(time, lines, gap, values, rises, windows, vdd)
+
+
+def rippled_figures(folder, vdd, contents, params):
+    """macro_figures of the rippled run: every line from VSS, each bit's trip point from the
+    block run at the rail (VDD less VSS) of each instant, the sense window where SAE, from VSS,
+    is above half the nominal rail. Also each read's RWL rise and the rail there."""
+    names = macro_margin.read_columns() + [RWL, *RAILS]
+    time, wave = waveform.load(folder / "margin.txt", names)
+    time = np.asarray(time)
+    vss = np.asarray(wave["v(vss)"])
+    rail = np.asarray(wave["v(vdd)"]) - vss
+    lines = [np.asarray(wave[macro_margin.data_line(bit)]) - vss for bit in range(BITS)]
+    trips = [params.trip_point(rail, 0.0, 0.0, bit) for bit in range(BITS)]
+    words = stimulus.margin_sequence()
+    windows = macro_margin.sense_windows(list(time), list(np.asarray(wave[macro_margin.SAE]) - vss), vdd)
+    rises = waveform.crossings(list(time), list(np.asarray(wave[RWL]) - vss), vdd / 2, rising=True)
+    if len(rises) != len(words) or len(windows) != len(words):
+        raise waveform.WaveformError(f"{len(rises)} RWL rises and {len(windows)} SAE pulses, "
+                                     f"the sequence has {len(words)} reads")
+    values = []
+    for read, ((start, stop), address) in enumerate(zip(windows, words)):
+        inside = (time > start) & (time < stop)
+        for bit in range(BITS):
+            state = (contents[address] >> bit) & 1
+            ends = [float(np.interp(t, time, lines[bit] - trips[bit])) for t in (start, stop)]
+            over = list(lines[bit][inside] - trips[bit][inside]) + ends
+            value = min(over) if state else -max(over)
+            values.append((value, read, address, bit, state))
+
+    def gap(bit, state, read, t):
+        value = float(np.interp(t, time, lines[bit] - trips[bit]))
+        return -value if state == 0 else value
+    figures = figures_of(list(time), [list(line) for line in lines], gap, values, rises, windows, vdd)
+    return figures, rises, [float(np.interp(t, time, rail)) for t in rises]
 
 
 def aggressors(words, contents, k, bit):
@@ -173,60 +271,123 @@ def without_junctions(data):
     return data
 
 
-def compare(folder, data, contents, vdd):
-    params = readpath.Params(data)
-    macro = macro_figures(folder, vdd, contents)
-    still = readpath.Ripple(0.0, 1e8, [0.0])
-    rows = []
-    words = stimulus.margin_sequence()
+def read_phase(rise, rail, params):
+    """The model's ripple phase for a read whose RWL rises at `rise` in the rippled macro run,
+    the rail there `rail`: the model's CLK rise is t_rwl before it, and the supplies' rising
+    edges start at ripple_delay and every period after."""
+    clk = rise - float(params.t_rwl(rail))
+    return ((clk - ripple_delay_ns() * 1e-9) / (RIPPLE_PERIOD_NS * 1e-9)) % 1.0
+
+
+def model_rows(params, macro, words, contents, phase_of, amplitude=0.0, frequency=1e8):
+    """The model against the macro's figures: each (bit, state) at SAE on its worst read, and
+    across the swing on its middle read (a stored 0's; a stored 1's is its worst read), each
+    read at its own phase_of(read) of the ripple; one batch."""
+    columns, cases, phases = [], [], []
     for (bit, state), figure in sorted(macro.items()):
-        # the model reads the bitline of the read compared, beside the bitlines that fall with it
-        k = figure.get("swing_read", figure["read"])
-        bitline = f"BL{bit * COLUMNS + words[k] % COLUMNS}"
-        instants = figure.get("instants", [])
-        model = readpath.read(params, bitline, state, still, sense_times=instants or None,
-                              aggressors=aggressors(words, contents, k, bit))
-        rows.append((bit, state, "SAE", figure["sae"], float(model["margin"][0])))
-        for k, s in enumerate(instants):
-            rows.append((bit, state, f"RWL + {s * 1e12:.0f} ps", figure["at"][k], float(model["at"][k][0])))
-    if not rows:
-        raise readpath.ModelError("nothing to compare")
+        for k, label in {(figure["read"], "SAE"), (figure.get("swing_read", figure["read"]), "swing")}:
+            # the model reads the bitline of the read compared, beside the bitlines that fall with it
+            bitline = f"BL{bit * COLUMNS + words[k] % COLUMNS}"
+            columns.append((bit, state, label))
+            cases.append(readpath.Case(bitline, state, aggressors(words, contents, k, bit)))
+            phases.append(phase_of(k))
+    instants = sorted({s for figure in macro.values() for s in figure["instants"]})
+    ripple = readpath.Ripple(amplitude, frequency, phases)
+    model = readpath.read_many(params, cases, np.arange(len(cases)), ripple, sense_times=instants)
+    rows = []
+    for j, (bit, state, label) in enumerate(columns):
+        figure = macro[(bit, state)]
+        if label == "SAE":
+            rows.append((bit, state, "SAE", figure["sae"], float(model["margin"][j])))
+        else:
+            for n, s in enumerate(figure["instants"]):
+                rows.append((bit, state, f"RWL + {s * 1e12:.0f} ps", figure["at"][n],
+                             float(model["at"][instants.index(s)][j])))
+    rows.sort(key=lambda row: (row[0], row[1], row[2] != "SAE"))
+    check_rows(rows)
     return rows
 
 
+def compare(folder, data, contents, vdd):
+    params = readpath.Params(data)
+    macro = macro_figures(folder, vdd, contents)
+    return model_rows(params, macro, stimulus.margin_sequence(), contents, lambda k: 0.0)
+
+
+def compare_rippled(folder, data, contents, vdd):
+    """The rippled run against the model, each read at its own phase of the same ripple."""
+    params = readpath.Params(data)
+    macro, rises, rails = rippled_figures(folder / "ripple", vdd, contents, params)
+    return model_rows(params, macro, stimulus.margin_sequence(), contents,
+                      lambda k: read_phase(rises[k], rails[k], params), RIPPLE, 1 / (RIPPLE_PERIOD_NS * 1e-9))
+
+
+def check_rows(rows):
+    """Every bit and state compared at SAE and at every instant of the swing, once each."""
+    for bit in range(BITS):
+        for state in (0, 1):
+            mine = [at for b, s, at, _, _ in rows if b == bit and s == state]
+            if mine.count("SAE") != 1 or len([at for at in mine if at != "SAE"]) != len(LEVELS):
+                raise ValueError(f"bit {bit} stored {state}: {mine.count('SAE')} comparisons at SAE and "
+                                 f"{len(mine) - mine.count('SAE')} across the swing, 1 and {len(LEVELS)} expected")
+
+
 def errors(rows):
+    check_rows(rows)
     sae = max(abs(model - macro) for _, _, at, macro, model in rows if at == "SAE")
-    swing = max((abs(model - macro) for _, _, at, macro, model in rows if at != "SAE"), default=0.0)
+    swing = max(abs(model - macro) for _, _, at, macro, model in rows if at != "SAE")
     return sae, swing
 
 
-def report(rows):
-    sae, swing = errors(rows)
-    for bit, state, at, macro, model in rows:
-        print(f"bit {bit} stored {state} at {at}: macro {macro * 1e3:.1f} mV, model {model * 1e3:.1f} mV, "
-              f"error {(model - macro) * 1e3:+.1f} mV")
-    print(f"margin_error_sae_mv = {sae * 1e3:.2f}")
-    print(f"margin_error_swing_mv = {swing * 1e3:.2f}")
-    print(f"margin_error_mv = {max(sae, swing) * 1e3:.2f}")
+def report(rows, rippled_rows):
+    worst = 0.0
+    for name, table in (("still", rows), ("ripple", rippled_rows)):
+        sae, swing = errors(table)
+        for bit, state, at, macro, model in table:
+            print(f"{name}: bit {bit} stored {state} at {at}: macro {macro * 1e3:.1f} mV, model {model * 1e3:.1f} mV, "
+                  f"error {(model - macro) * 1e3:+.1f} mV")
+        print(f"margin_error_{name}_sae_mv = {sae * 1e3:.2f}")
+        print(f"margin_error_{name}_swing_mv = {swing * 1e3:.2f}")
+        print(f"margin_error_{name}_mv = {max(sae, swing) * 1e3:.2f}")
+        worst = max(worst, sae, swing)
+    print(f"margin_error_mv = {worst * 1e3:.2f}")
 
 
-def record(path, folder, full, optimistic):
-    """The agreement of the model and of the model without junction capacitance, as a markdown record."""
+def record(path, folder, full, rippled_rows, optimistic):
+    """The agreement of the model, still and under ripple, and of the model without junction
+    capacitance, as a markdown record."""
     lines = ["# The model against the extracted macro", "",
              f"Written by `benches/model/agreement.py --compare-only {folder} --record {path}` from the agreement "
              "run of `signoff sim signoff/aarom.toml agreement --corner tt` (`make agreement`): the macro on the "
              "extracted core through the margin sequence, no mismatch, and the model on the block runs of the same "
              "run. Margins in mV; a stored 0's earlier instants are where the macro's data line crosses 0.9, 0.7, 0.5 "
-             "and 0.3 of the rail, counted from RWL's rise, and a stored 1 is compared at the same instants.", ""]
-    for title, rows in (("The model", full), ("The model with its bitlines and data lines as wires alone "
-                                               "(no junction or gate capacitance)", optimistic)):
+             "and 0.3 of the rail, counted from RWL's rise, and a stored 1 is compared at the same instants. Under "
+             f"ripple, the macro runs the same sequence with {RIPPLE * 1e3:.0f} mV on each rail in antiphase at 23 MHz, "
+             f"a rising edge starting {RIPPLE_AFTER_NS:.1f} ns past the CLK rise of read {RIPPLE_READ}, and the model "
+             "reads each read at its own phase; every line and trip point is taken from VSS, each bit's trip point at "
+             "the rail of the instant from the block run.", ""]
+    for title, rows in (("The model", full), ("The model under ripple", rippled_rows),
+                        ("The model with its bitlines and data lines as wires alone "
+                         "(no junction or gate capacitance)", optimistic)):
         sae, swing = errors(rows)
         lines += [f"## {title}", "", "| bit | state | instant | macro | model | error |", "|---|---|---|---|---|---|"]
         lines += [f"| {bit} | {state} | {at} | {macro * 1e3:.1f} | {model * 1e3:.1f} | {(model - macro) * 1e3:+.1f} |"
                   for bit, state, at, macro, model in rows]
         lines += ["", f"Largest error at SAE {sae * 1e3:.1f} mV, across the swing {swing * 1e3:.1f} mV: "
-                      f"margin_error_mv {max(sae, swing) * 1e3:.1f} (at most 30).", ""]
+                      f"{max(sae, swing) * 1e3:.1f} mV (model_agreement: the worse of still and under ripple, "
+                      "at most 30).", ""]
     pathlib.Path(path).write_text("\n".join(lines))
+
+
+def run_all(folder):
+    """The block runs (one at a time) beside the still and the rippled macro runs: three threads."""
+    block_runs.JOBS = 1
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(macro_deck, folder), pool.submit(macro_deck, folder, True)]
+        data = block_runs.measure(folder)
+        for job in runs:
+            job.result()
+    return data
 
 
 def main(argv=None):
@@ -234,7 +395,7 @@ def main(argv=None):
     parser.add_argument("--compare-only", help="a finished agreement run folder")
     parser.add_argument("--no-junctions", action="store_true")
     parser.add_argument("--vdd", type=float, default=None)
-    parser.add_argument("--record", help="with --compare-only: write both comparisons to this markdown file")
+    parser.add_argument("--record", help="with --compare-only: write the comparisons to this markdown file")
     args = parser.parse_args(argv)
     try:
         contents = stimulus.load_contents()
@@ -243,22 +404,23 @@ def main(argv=None):
             data = json.loads((folder / "params.json").read_text())
         else:
             folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-            data = block_runs.measure(folder)
+            data = run_all(folder)
             (folder / "params.json").write_text(json.dumps(data))
-            macro_deck(folder)
         vdd = args.vdd or float(os.environ.get("SIGNOFF_VDD", data["vdd"]))
         if args.record:
             if not args.compare_only:
                 raise ValueError("--record needs --compare-only")
             record(args.record, args.compare_only, compare(folder, data, contents, vdd),
+                   compare_rippled(folder, data, contents, vdd),
                    compare(folder, without_junctions(data), contents, vdd))
         if args.no_junctions:
             data = without_junctions(data)
         rows = compare(folder, data, contents, vdd)
+        rippled_rows = compare_rippled(folder, data, contents, vdd)
     except (readpath.ModelError, block_runs.ParamsError, waveform.WaveformError, OSError, ValueError, KeyError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
-    report(rows)
+    report(rows, rippled_rows)
     return 0
 
 

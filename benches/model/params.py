@@ -34,12 +34,15 @@ RAIL_OFFSETS = [-0.2, -0.1, 0.0, 0.1, 0.2]
 V_STEP = 0.02
 V_ABOVE = 0.2
 DVT = [-0.15, -0.10, -0.05, 0.0, 0.05, 0.10, 0.15]
-TRIP_STEP = 1e-3
+TRIP_STEP = 2e-3     # as the macro's own trip sweep (benches/margin.sp); the crossing is interpolated
 F_CAP = 1e6
 F_COUPLING = 1e8
-# one read: idle precharge, a CLK rise, the SAE pulse over by t_stop at the slowest rail
-T_CLK = 3e-9
-T_STOP = 12e-9
+# one read: idle precharge, a CLK rise, the SAE pulse over by t_stop at the slowest rail. The
+# operating point is the idle state (every saved net flat from 50 ps at ss_cold and each rail),
+# so 1 ns of idle is enough; SAE ends 3.2 ns after CLK at ss_cold 0.2 V below its rail, the
+# slowest read, so 5 ns after CLK leaves 1.8 ns to spare
+T_CLK = 1e-9
+T_STOP = 6e-9
 T_MAX = 20e-12
 # the wordlines' edges are kept from 150 ps before RWL's rise to 450 ps after it, in 5 ps steps
 SHAPE_T = [round(k * 5e-12, 15) for k in range(-30, 91)]
@@ -125,22 +128,46 @@ class Design:
         return found[0]
 
     def precharge(self):
-        found = [d for d in self.sense.devices if d.gate.lower() == "pdb" and d.touches("DL0")]
-        if len(found) != 1:
-            raise ParamsError(f"aarom_sense: {len(found)} precharge devices on DL0, 1 expected")
-        return found[0]
+        """Every data line's precharge PMOS (gate PDB), one a line and all of one size, and the
+        devices that precharge RDL in the control, each that size too."""
+        found = []
+        for bit in range(program.BITS):
+            on = [d for d in self.sense.devices if d.gate.lower() == "pdb" and d.touches(f"DL{bit}")]
+            if len(on) != 1:
+                raise ParamsError(f"aarom_sense: {len(on)} precharge devices on DL{bit}, 1 expected")
+            found += on
+        sizes = {d.size() for d in found}
+        if len(sizes) != 1:
+            raise ParamsError("aarom_sense: data-line precharge devices of more than one size")
+        replica = [d for d in self.ctrl.devices if d.gate.lower() == "pdb" and d.touches("RDL")]
+        if not replica or {d.size() for d in replica} != sizes:
+            raise ParamsError(f"aarom_ctrl: {len(replica)} RDL precharge devices, each of the data lines' size expected")
+        return found[0], len(replica)
 
-    def sense_inverter(self):
-        """Bit 0's clocked inverter: its input devices, the enables beside them, the output."""
-        inputs = [d for d in self.sense.devices if d.gate.lower() == "dl0"]
+    def bitline_precharge(self):
+        """The bitlines' precharge PMOS of the extraction (gate PCBk), all of one size, and the
+        number of RBL's (gate PCBR), each that size too."""
+        found = [d for d in self.core.devices if re.match(r"pcb\d+$", d.gate, re.I)
+                 and any(BITLINE.match(e) for e in d.channel)]
+        if not found or len({d.size() for d in found}) != 1:
+            raise ParamsError("extracted core: no bitline precharge device, or devices of more than one size")
+        replica = [d for d in self.core.devices if d.gate.lower() == "pcbr" and d.touches(self.net("RBL"))]
+        if not replica or any(not all(math.isclose(a, b, rel_tol=1e-6) for a, b in zip(d.size(), found[0].size()))
+                              for d in replica):
+            raise ParamsError(f"extracted core: {len(replica)} RBL precharge devices, each of the bitlines' size expected")
+        return found[0], len(replica)
+
+    def sense_inverter(self, bit=0):
+        """Bit's clocked inverter: its input devices, the enables beside them, the output."""
+        inputs = [d for d in self.sense.devices if d.gate.lower() == f"dl{bit}"]
         kinds = sorted(d.model.lower() for d in inputs)
         if kinds != ["sg13_lv_nmos", "sg13_lv_pmos"]:
-            raise ParamsError(f"aarom_sense: DL0 drives {kinds}, one NMOS and one PMOS expected")
+            raise ParamsError(f"aarom_sense: DL{bit} drives {kinds}, one NMOS and one PMOS expected")
         inner = {e.lower() for d in inputs for e in d.channel} - {"vdd", "vss"}
         enables = [d for d in self.sense.devices if d not in inputs and any(e.lower() in inner for e in d.channel)]
         outputs = {e.lower() for d in enables for e in d.channel} - inner
         if len(enables) != 2 or len(outputs) != 1:
-            raise ParamsError("aarom_sense: bit 0's inverter is not an input pair with two enables and one output")
+            raise ParamsError(f"aarom_sense: bit {bit}'s inverter is not an input pair with two enables and one output")
         return inputs, enables, outputs.pop()
 
     def holds(self, net):
@@ -220,17 +247,13 @@ def devices_inc(design, source):
     """The copies that cell, mux, precharge and trip decks instantiate."""
     cell, _ = design.cell()
     mux = design.mux()
-    pre = design.precharge()
-    inputs, enables, out = design.sense_inverter()
+    pre, _ = design.precharge()
+    blpre, _ = design.bitline_precharge()
 
     def ends(device, inner):
         return ["d" if BITLINE.match(device.nets[0]) or device.nets[0].lower() == inner else "s", "g",
                 "d" if BITLINE.match(device.nets[2]) or device.nets[2].lower() == inner else "s", "b"]
 
-    mapping = {"sae": "sae", "saeb": "saeb", "vdd": "vdd", "vss": "vss", out: "out"}
-    inner = {e.lower() for d in inputs for e in d.channel} - {"vdd", "vss"}
-    for net in inner:
-        mapping[net] = "n_" + net
     lines = [f"* generated by benches/model/params.py from {source}: copies of device lines", ""]
     lines += [f"* data cell {cell.name} of the extraction, drain on its bitline",
               ".subckt cell d g s b", positional(cell, "x1", ends(cell, None)), ".ends", ""]
@@ -238,12 +261,33 @@ def devices_inc(design, source):
               ".subckt mux d g s b", positional(mux, "x1", ends(mux, None)), ".ends", ""]
     lines += [f"* data-line precharge {pre.name} of aarom_sense",
               ".subckt dlpre d g s b", positional(pre, "x1", ends(pre, "dl0")), ".ends", ""]
-    lines += ["* bit 0's clocked sense inverter of aarom_sense, the nmos input gate on gn, the pmos on gp",
-              ".subckt sinv gn gp out sae saeb vdd vss"]
-    for device in inputs + enables:
-        local = dict(mapping, dl0="gp" if device.model.lower() == "sg13_lv_pmos" else "gn")
-        lines.append(netlist.copy_line(device, f"x{device.name}", local))
-    lines += [".ends", ""]
+    lines += [f"* bitline precharge {blpre.name} of the extraction, drain on its bitline",
+              ".subckt blpre d g s b", positional(blpre, "x1", ends(blpre, None)), ".ends", ""]
+    for bit in range(program.BITS):
+        inputs, enables, out = design.sense_inverter(bit)
+        mapping = {"sae": "sae", "saeb": "saeb", "vdd": "vdd", "vss": "vss", out: "out"}
+        for net in {e.lower() for d in inputs for e in d.channel} - {"vdd", "vss"}:
+            mapping[net] = "n_" + net
+        lines += [f"* bit {bit}'s clocked sense inverter of aarom_sense, the nmos input gate on gn, the pmos on gp",
+                  f".subckt sinv{bit} gn gp out sae saeb vdd vss"]
+        for device in inputs + enables:
+            local = dict(mapping, **{f"dl{bit}": "gp" if device.model.lower() == "sg13_lv_pmos" else "gn"})
+            lines.append(netlist.copy_line(device, f"x{device.name}", local))
+        lines += [".ends", ""]
+    return "\n".join(lines) + "\n"
+
+
+def trips_inc():
+    """Each bit's inverter in copies for trip.sp: the nmos input's threshold raised by dvt (its
+    gate dvt below the input), and the pmos input's (its gate dvt above)."""
+    lines = ["* generated by benches/model/params.py: the sense inverters of every bit, shifted"]
+    for bit in range(program.BITS):
+        for n in range(len(DVT)):
+            lines += [f"vn{bit}_{n} gn{bit}_{n} in {{-dvt{n}}}", f"xn{bit}_{n} gn{bit}_{n} in on{bit}_{n} r 0 r 0 sinv{bit}",
+                      f"vp{bit}_{n} gp{bit}_{n} in {{dvt{n}}}", f"xp{bit}_{n} in gp{bit}_{n} op{bit}_{n} r 0 r 0 sinv{bit}"]
+    saves = ["v(r)", "v(in)"] + [f"v({kind}{bit}_{n})" for bit in range(program.BITS) for n in range(len(DVT))
+                                  for kind in ("on", "op")]
+    lines.append(".save " + " ".join(saves))
     return "\n".join(lines) + "\n"
 
 
@@ -548,31 +592,44 @@ def mux_tables(folder, gates, v):
 
 
 def precharge_tables(folder, rail_list, v):
-    result = []
+    """The data line's precharge off and on, and the bitline's on, each [rail][v], positive into the line."""
+    off, on, bitline_on = [], [], []
     for k, rail in enumerate(rail_list):
         data = waves.table(folder / f"precharge_{k}.txt")
         on_grid(data["v(dl)"], v, f"precharge rail {k}")
         constant(data["v(r)"], rail, f"precharge rail {k}")
-        result.append([sig(x) for x in data["i(va)"]])
-    return result
+        off.append([sig(x) for x in data["i(va)"]])
+        on.append([sig(x) for x in data["i(vaon)"]])
+        bitline_on.append([sig(x) for x in data["i(vablon)"]])
+        # on, each drives its line towards the rail: into it below, out of it above
+        for name, row in (("data line", on[-1]), ("bitline", bitline_on[-1])):
+            if not (row[0] > 0 and row[-1] < 0):
+                raise ParamsError(f"precharge rail {k}: the {name}'s device on does not drive its line to the rail")
+    return off, on, bitline_on
 
 
-def trip_tables(folder, rail_list):
-    vn = [[None] * len(rail_list) for _ in DVT]
-    vp = [[None] * len(rail_list) for _ in DVT]
+def trip_tables(folder, rail_list, bits=None):
+    """Each bit's trip point against the rail, and with its NMOS or PMOS input shifted:
+    [{v[rail], vn[dvt][rail], vp[dvt][rail]}] a bit."""
+    bits = program.BITS if bits is None else bits
+    tables = [{"vn": [[None] * len(rail_list) for _ in DVT], "vp": [[None] * len(rail_list) for _ in DVT]}
+              for _ in range(bits)]
     for k, rail in enumerate(rail_list):
         data = waves.table(folder / f"trip_{k}.txt")
-        constant(data["v(r)"], rail, f"trip rail {k}")
-        sweep = data["v(in)"]
+        constant(data["r"], rail, f"trip rail {k}")
+        sweep = data["in"]
         if abs(sweep[0]) > 1e-9 or abs(sweep[-1] - rail) > 1e-6:
             raise ParamsError(f"trip rail {k}: the sweep does not run from 0 to the rail")
-        for n in range(len(DVT)):
-            vn[n][k] = sig(waves.trip_point(sweep, data[f"v(on{n})"]))
-            vp[n][k] = sig(waves.trip_point(sweep, data[f"v(op{n})"]))
+        for bit, table in enumerate(tables):
+            for n in range(len(DVT)):
+                table["vn"][n][k] = sig(waves.trip_point(sweep, data[f"on{bit}_{n}"]))
+                table["vp"][n][k] = sig(waves.trip_point(sweep, data[f"op{bit}_{n}"]))
     zero = DVT.index(0.0)
-    if any(abs(a - b) > 1e-4 for a, b in zip(vn[zero], vp[zero])):
-        raise ParamsError("trip: the two unshifted copies disagree")
-    return vn[zero], vn, vp
+    for bit, table in enumerate(tables):
+        if any(abs(a - b) > 1e-4 for a, b in zip(table["vn"][zero], table["vp"][zero])):
+            raise ParamsError(f"trip: bit {bit}'s two unshifted copies disagree")
+        table["v"] = table["vn"][zero]
+    return tables
 
 
 def caps_tables(folder, items, v):
@@ -594,16 +651,25 @@ def caps_tables(folder, items, v):
     return result, tops
 
 
+# a share is the real part; a leaky device on the node adds an imaginary part through the feed.
+# The largest seen on the core with the holds, coupling.sp at each corner: 5.8e-3 (DL3 at ff_hot,
+# of a share of 0.214), 1.9e-3 at sf_hot, 1.2e-4 at ss_cold, 1.1e-4 at fs_cold, 4.6e-5 at tt;
+# the bound sits a fifth above the largest (docs/notes/model-coupling-bound.md)
+IMAG_BOUND = 0.007
+
+
+def leaky(real, imag):
+    """Whether the imaginary part of a share passes what the runs have shown."""
+    return abs(imag) > IMAG_BOUND
+
+
 def coupling_table(folder, items):
-    # a share is the real part; a leaky device on the node adds an imaginary part through the
-    # feed, allowed up to 0.01 or a tenth of the share (DL0 with a 10 um sense PMOS showed 0.015
-    # of 0.64; BL0's share to a wordline at ff_hot 0.0021 of 0.016)
     (names, rows), = waves.tables(folder / "coupling.txt")
     data = waves.complex_columns(folder / "coupling.txt", names, rows)
     result = {}
     for item in items:
         real, imag = data[f"m_{item.tag}"][0]
-        if not 0 <= real <= 1 or abs(imag) > max(0.01, 0.1 * real):
+        if not 0 <= real <= 1 or leaky(real, imag):
             raise ParamsError(f"coupling: {item.name} moves {real:.4g} {imag:+.4g}j of the supply")
         result[item.name] = sig(real)
     # the shares of each bitline to its precharge gate (pcb) and to a contacted cell's wordline (wl)
@@ -613,7 +679,7 @@ def coupling_table(folder, items):
             if column not in data:
                 continue
             real, imag = data[column][0]
-            if not 0 <= real <= 1 or abs(imag) > max(0.01, 0.1 * real):
+            if not 0 <= real <= 1 or leaky(real, imag):
                 raise ParamsError(f"coupling: {item.name} moves {real:.4g} {imag:+.4g}j of {key.upper()}")
             result.setdefault(key, {})[item.name] = sig(real)
     return result
@@ -719,8 +785,9 @@ def measure(out_dir):
         jobs[f"y_{k}"] = read_job(rail, zeros_select, zeros_row)
     jobs["caps"] = ("caps.sp", dict(files, **{"caps.inc": caps_inc(design, source)}))
     jobs["coupling"] = ("coupling.sp", dict(files, **{"coupling.inc": coupling_inc(design, source)}))
-    for name in ("mux", "cell", "trip", "precharge"):
+    for name in ("mux", "cell", "precharge"):
         jobs[name] = (f"{name}.sp", files)
+    jobs["trip"] = ("trip.sp", dict(files, **{"trips.inc": trips_inc()}))
 
     seconds = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
@@ -736,14 +803,21 @@ def measure(out_dir):
 
     cell, cell_size = design.cell()
     mux = design.mux()
-    pre = design.precharge()
+    pre, n_pre_rdl = design.precharge()
+    blpre, n_pre_rbl = design.bitline_precharge()
     inputs, _, _ = design.sense_inverter()
     n_input = next(d for d in inputs if d.model.lower() == "sg13_lv_nmos")
     p_input = next(d for d in inputs if d.model.lower() == "sg13_lv_pmos")
+    for bit in range(1, program.BITS):
+        # one mismatch coefficient for every bit's inputs: their sizes must be bit 0's
+        others, _, _ = design.sense_inverter(bit)
+        if sorted((d.model.lower(), d.size()) for d in others) != sorted((d.model.lower(), d.size()) for d in inputs):
+            raise ParamsError(f"aarom_sense: bit {bit}'s sense inverter inputs are not bit 0's sizes")
     nmos_mm, pmos_mm = vt_coefficient(models, "nmos"), vt_coefficient(models, "pmos")
 
     current, off = cell_tables(out / "cell", v)
-    trip_v, trip_n, trip_p = trip_tables(out / "trip", rail_list)
+    trip_bits = trip_tables(out / "trip", rail_list)
+    trip_v, trip_n, trip_p = trip_bits[0]["v"], trip_bits[0]["vn"], trip_bits[0]["vp"]
     caps, tops = caps_tables(out / "caps", caps_items, v)
     coupling = coupling_table(out / "coupling", items)
     shares = {"pcb": coupling.pop("pcb", {}), "wl": coupling.pop("wl", {})}
@@ -763,13 +837,16 @@ def measure(out_dir):
                         # extracted capacitance to each other bitline: a neighbour that falls pulls this one down
                         "c_bitlines": {f"BL{other}": sig(design.core.coupling(net, other_net))
                                        for other, other_net in nets.items()
-                                       if other != index and design.core.coupling(net, other_net) > 0}})
+                                       if other != index and design.core.coupling(net, other_net) > 0},
+                        # and to the replica's bitline and data line, which fall in every read
+                        "c_replica": {name: sig(design.core.coupling(net, design.net(name))) for name in ("RBL", "RDL")}})
     rbl, rdl = design.net("RBL"), design.net("RDL")
     on_rbl = [d for d in design.core.devices if d.touches(rbl)]
     replica = {
         "n_cells": len([d for d in on_rbl if d.gate.lower() == "rwl"]),
         "n_load": len([d for d in on_rbl if d.gate.lower() == "vss" and d.model.lower() == "sg13_lv_nmos"]),
         "n_mux": len([d for d in on_rbl if d.touches(rdl)]),
+        "n_pre_rbl": n_pre_rbl, "n_pre_rdl": n_pre_rdl,
         "c_wire_rbl": sig(design.core.wire(rbl)),
         "c_rbl": caps["rbl"], "c_rdl": caps["rdl"],
         "about": "c_rbl as bitline.c (replica cells' gates at 0, PCBR at the rail, the replica mux on), "
@@ -786,8 +863,9 @@ def measure(out_dir):
                 dataline[item.name]["c_bitlines"] = {
                     f"BL{index}": sig(design.core.coupling(line_net, net)) for index, net in nets.items()
                     if design.core.coupling(line_net, net) > 0}
-                # and to the replica data line, which falls before SAE
+                # and to the replica's data line and bitline, which fall before SAE
                 dataline[item.name]["c_rdl"] = sig(design.core.coupling(line_net, rdl))
+                dataline[item.name]["c_rbl"] = sig(design.core.coupling(line_net, rbl))
     # the stored 1 that the model reads: the bitline of most contacted cells that still holds a 1
     holding = [line for line in bitline if line["n_contacted"] < program.ROWS]
     if not holding:
@@ -816,11 +894,12 @@ def measure(out_dir):
                 "i": mux_tables(out / "mux", gates, v), "sign": "bitline to data line",
                 "about": "copy of the extracted mux line, bulk at 0; i[gate][vb][vd], positive from the "
                           "bitline into the data line"},
-        "precharge": {"w": pre.size()[0], "l": pre.size()[1], "device": pre.line,
-                      "i_off": precharge_tables(out / "precharge", rail_list, v),
-                      "sign": "positive into the data line",
-                      "about": "data-line precharge of aarom_sense, gate, source and bulk at the rail, "
-                               "drain at v; i_off[rail][v]"},
+        "precharge": dict(zip(("i_off", "i_on", "bitline_on"), precharge_tables(out / "precharge", rail_list, v)),
+                          w=pre.size()[0], l=pre.size()[1], device=pre.line, bitline_device=blpre.line,
+                          sign="positive into the line",
+                          about="data-line precharge of aarom_sense, source and bulk at the rail, drain at v, gate "
+                                "at the rail (i_off[rail][v]) and at VSS (i_on[rail][v]); the extraction's bitline "
+                                "precharge, gate at VSS (bitline_on[rail][v])"),
         "bitline": bitline,
         "dataline": dataline,
         "coupling": {"dl": sig(sum(coupling[k] for k in data_lines) / len(data_lines)),
@@ -832,12 +911,13 @@ def measure(out_dir):
                               "the selected Y move with the supply, VSS, WL, RWL, SAEB and the other Ys stay, other "
                               "bitlines and data lines stay at the rail. dl: the mean of DL0 to DL3; bl: the mean of "
                               f"the lone-1 bitlines ({', '.join(lone)}); nets: each net's own"},
-        "trip": {"v": trip_v, "vn": trip_n, "vp": trip_p,
+        "trip": {"v": trip_v, "vn": trip_n, "vp": trip_p, "bits": trip_bits,
                  "sigma_n": sig(sigma_vt(nmos_mm, n_input.size())),
                  "sigma_p": sig(sigma_vt(pmos_mm, p_input.size())),
-                 "about": "input where the output equals the input, on a copy of bit 0's clocked inverter "
-                          "(SAE at the rail, SAEB at 0); vn[dvt][rail] with the NMOS input shifted, "
-                          "vp[dvt][rail] with the PMOS input shifted"},
+                 "about": "input where the output equals the input, on copies of each bit's clocked inverter "
+                          "(SAE at the rail, SAEB at 0): bits[k] bit k's, v, vn and vp bit 0's (the detector's, "
+                          "a copy of it); vn[dvt][rail] with the NMOS input shifted, vp[dvt][rail] with the PMOS "
+                          "input shifted"},
         "sae": dict(sae_tables([out / f"sae_{k}" for k in range(len(rail_list))], rail_list, word),
                     word=address, row=row,
                     y_word=zeros_address,
@@ -846,9 +926,9 @@ def measure(out_dir):
                     about="one read of the extracted core, control, row decoder and sense row with a kit buffer on "
                           "CLK, of the word with the most stored 1s (word, row), its column's Y high, at a static "
                           "rail: t_rwl CLK to RWL, t_sae RWL to SAE, t_pdb CLK to PDB, "
-                          "all rising at half the rail; width SAE at half the rail; kick the change of the data "
-                          "line that moves most, from SAE's rise through a tenth of the rail to its fall through "
-                          "half the rail, kick_lines[rail][bit] each line's; release_lines[rail][bit] each line's "
+                          "all rising at half the rail; width SAE at half the rail; kick the largest of the data "
+                          "lines' kicks, each line's least value while SAE is above half the rail less its value as "
+                          "SAE rises through a tenth of it, kick_lines[rail][bit] each line's; release_lines[rail][bit] each line's "
                           "change from the CLK rise to RWL's rise (the precharge's release); the sense latches start "
                           "from a 0, so each output flips at SAE; wl_shape[rail][k] and rwl_shape[rail][k] the chosen data wordline and RWL "
                           "as a fraction of the rail at shape_t[k] from RWL's rise; y_sag[rail][k] the selected Y less the rail "

@@ -131,8 +131,8 @@ def trip_point(sweep, output):
 def sense_timing(time, wave, rail):
     """Timing of one read from the port nets: CLK rise to RWL rise, RWL rise to SAE rise,
     CLK rise to PDB rise (all at half the rail), the SAE pulse width at half the rail, and each
-    data line's change from SAE's start (10 % of the rail) to the pulse's end (SAE falling
-    through half the rail), and from the CLK rise to RWL's rise (the precharge's release, before
+    data line's kick: its least value over the pulse (SAE above half the rail) less its value at
+    SAE's start (10 % of the rail); and its change from the CLK rise to RWL's rise (the precharge's release, before
     the replica's data line falls beside any of them)."""
     half, start = rail / 2, rail / 10
     clk = first_crossing(time, wave["clk"], half, True, time[0], "CLK")
@@ -148,7 +148,11 @@ def sense_timing(time, wave, rail):
         raise WaveError("SAE rises more than once after CLK")
     kicks, releases = {}, {}
     for net in sorted(n for n in wave if n.startswith("dl")):
-        kicks[net] = value_at(time, wave[net], sae_end) - value_at(time, wave[net], sae_start)
+        # the least over the sense window (SAE above half the rail), as benches/margin.py takes a
+        # stored 1 on the macro, less the line at SAE's start
+        inside = [v for t, v in zip(time, wave[net]) if sae < t < sae_end]
+        least = min([value_at(time, wave[net], sae), value_at(time, wave[net], sae_end)] + inside)
+        kicks[net] = least - value_at(time, wave[net], sae_start)
         releases[net] = value_at(time, wave[net], rwl) - value_at(time, wave[net], clk)
     return {
         "clk": clk,
