@@ -5,13 +5,15 @@ the ripple r(t) on each rail in antiphase (VDD = vdd + r, VSS = -r), the rail is
 
     rail(t) = vdd + 2 r(t)
 
-Precharge holds a bitline and its data line at the rail until PDB rises. As it ends, each
-steps up by its share of capacitance to its precharge gate times the rail (the data line's
-step measured at the port in a block run, the bitline's share in an ac block run); from then
-on, for the selected bitline BL and data line DL of one bit,
+Until PDB rises, the precharge devices drive a bitline and its data line from the rail with
+their on-current, I_pb(rail, BL) and I_pd(rail, DL) (gate at VSS, from a block run), integrated
+from before CLK's rise, so that a line lags a moving rail as the macro's does. As the precharge
+ends, each steps up by its share of capacitance to its precharge gate times the rail (the data
+line's step measured at the port in a block run, the bitline's share in an ac block run); for
+the selected bitline BL and data line DL of one bit,
 
     C_BL(BL) dBL/dt = 2 a_bl C_BL dr/dt - I_cell(WL, BL; dVt) - n_off I_off(BL) - I_mux(Y; BL, DL) + i_agg
-                      + c_WL dWL/dt
+                      + c_WL dWL/dt + [t < t_PDB] I_pb(rail, BL)
     C_DL(DL) dDL/dt = 2 a_dl C_DL dr/dt + I_mux(Y; BL, DL) - 3 I_mux(0; 0, DL) + I_pre(rail, DL)
                       + c_own (dBL/dt - 2 a_bl dr/dt) + i_agg,DL
 
@@ -21,11 +23,13 @@ the row decoder's edge measured in a block run and scaled by the rail; n_off the
 from bitline to data line with its gate on the selected Y(t), which sags below the rail as the
 bitlines and data lines fall under it (measured in a block run); 3 I_mux(0; 0, DL) the three
 unselected mux devices towards bitlines that sit discharged; I_pre the data-line precharge
-PMOS's off current; a the share of a node's capacitance to VDD; c_own the bitline's extracted
+PMOS's, on (I_pd) until PDB rises and off after; a the share of a node's capacitance to VDD; c_own the bitline's extracted
 capacitance to its own data line, through which a falling bitline pulls its data line before
 the mux conducts; c_WL the capacitance from a stored 0's wordline to its bitline (the cell's
-gate over its drain), which lifts the bitline as the wordline rises; and i_agg the current that bitlines falling in the same read couple in
-(c_ij dV_j/dt). A bitline of another column that no hold keeps at VSS may float: left at the
+gate over its drain), which lifts the bitline as the wordline rises; and i_agg the current that
+the lines falling in the same read couple in (c_ij dV_j/dt): the replica's bitline RBL and data
+line RDL in every read, through their extracted capacitance to each bitline and data line, and
+the bitlines of the same column in the other bits that hold a 0 in the row read. A bitline of another column that no hold keeps at VSS may float: left at the
 rail by the read before, it starts above it, lifted by c_ij/C_j of the rise of this bitline's
 precharge from 0 V, and falls if its cell in the row read holds a 0; one that floats low
 follows this bitline by c_ij/C_j, which leaves this bitline c_ij^2/C_j lighter. With the
@@ -42,11 +46,12 @@ data line by the kickback measured in that run. At sense, within SAE's pulse,
     margin_0 = min(trip - DL)   for a stored 0
     margin_1 = min(DL - trip)   for a stored 1
 
-with the trip point that of the enabled sense inverter at the rail of that instant.
-Mismatch shifts the selected cell's threshold and the sense inverter's NMOS and
-PMOS input devices' thresholds; the 4.5-sigma point is found at the shifted
-devices along the direction in which the margin falls fastest (first order),
-then evaluated there in full.
+with the trip point that of the bit's own enabled sense inverter at the rail of that instant.
+Mismatch shifts the selected cell's threshold and the sense inverter's NMOS and PMOS input
+devices' thresholds. The 4.5-sigma point of each bit and state is found along the direction
+in which the margin falls fastest: first at the still supply, then again at the worst ripple
+frequency and phase with the devices shifted, until the worst point stops moving; each device
+alone at 4.5 sigma is read too, and the least of every point read is kept.
 """
 import json
 import math

@@ -73,7 +73,7 @@ def test_the_rippled_deck_places_a_rising_edge_in_the_read_compared():
     body = body.replace(".save v(xdut.sae)", ".save v(xdut.rwl) v(xdut.sae)")
     body = body.replace("wrdata margin.txt v(xdut.sae)", "wrdata margin.txt v(xdut.rwl) v(xdut.sae)")
     deck = agreement.rippled(body)
-    assert ".param ripple=0.1" in deck and "benches/supplies.inc" not in deck
+    assert ".param ripple=0.1" in deck and "benches/supplies.inc" not in deck and ".dc vsweep" not in deck
     delay = float(deck.split(".param ripple_delay=")[1].split("n")[0])
     # read 17's CLK rises at 5 + 170 ns; an edge starts 0.1 ns later, a whole number of periods after the first
     edge = agreement.stimulus.START_NS + 17 * agreement.stimulus.PERIOD_NS + 0.1

@@ -70,7 +70,8 @@ def ripple_delay_ns():
 
 def rippled(body):
     """The margin deck's body under the ripple: supplies.inc inlined with its edge placed, VDD
-    and VSS saved, steps of 0.2 ns at most over the supplies' edges (as benches/ripple.sp)."""
+    and VSS saved, and no DC trip sweep; the deck's own step control (the supplies' edges are
+    breakpoints of their sources)."""
     supplies = (ROOT / "benches/supplies.inc").read_text()
     supplies, delays = re.subn(r"(?m)^\.param ripple_delay=\S+ ripple_period=(\S+)$",
                                lambda m: f".param ripple_delay={ripple_delay_ns():.4f}n ripple_period={m.group(1)}",
@@ -80,10 +81,12 @@ def rippled(body):
         raise readpath.ModelError("benches/supplies.inc: no ripple_delay and ripple_period of 43.478n to set")
     body, includes = re.subn(r"(?m)^\.include \S*benches/supplies\.inc$", lambda m: supplies, body)
     body, levels = re.subn(r"(?m)^\.param ripple=0$", f".param ripple={RIPPLE}", body)
-    body, steps = re.subn(r"(?m)^\.tran 100p \{t_stop\} 0 1n$", ".tran 100p {t_stop} 0 0.2n", body)
+    # the trip points come from the block run at the rail of each instant: no DC sweep here
+    body, sweeps = re.subn(r"(?m)^\.dc vsweep .*$", "", body)
+    body, plots = re.subn(r"(?m)^setplot dc1\nwrdata trip\.txt .*\n\+ .*$", "", body)
     body, saves = re.subn(r"(?m)^\.save v\(xdut\.rwl\)", ".save v(vdd) v(vss) v(xdut.rwl)", body)
     body, writes = re.subn(r"(?m)^wrdata margin\.txt v\(xdut\.rwl\)", "wrdata margin.txt v(vdd) v(vss) v(xdut.rwl)", body)
-    if (includes, levels, steps, saves, writes) != (1, 1, 1, 1, 1):
+    if (includes, levels, sweeps, plots, saves, writes) != (1, 1, 1, 1, 1, 1):
         raise readpath.ModelError("benches/margin.sp: no supplies include, ripple=0, .tran or saves to set the ripple in")
     return body
 
@@ -165,8 +168,10 @@ def level_instants(time, line, start, stop, vdd, what):
 def figures_of(time, lines, gap, values, rises, windows, vdd):
     """Per bit and state: the worst margin at SAE over the reads, and the gap to the trip point
     at each instant (s after RWL's rise) where the middle stored 0's line crosses LEVELS of the
-    rail. values: (margin, read, address, bit, state) of every read; gap(bit, state, read, t)
-    the margin of that read at time t. A bit with no stored 0 or no stored 1 is an error."""
+    rail (vdd, or vdd(read) the rail of that read). values: (margin, read, address, bit, state)
+    of every read; gap(bit, state, read, t) the margin of that read at time t. A bit with no
+    stored 0 or no stored 1 is an error."""
+    rail_of = vdd if callable(vdd) else (lambda read: vdd)
     figures = {}
     for bit in range(BITS):
         for state in (0, 1):
@@ -179,7 +184,7 @@ def figures_of(time, lines, gap, values, rises, windows, vdd):
         zero_reads = [read for value, read, address, b, s in values if b == bit and s == 0]
         middle = zero_reads[len(zero_reads) // 2]
         figures[(bit, 0)]["swing_read"] = middle
-        instants = level_instants(time, lines[bit], rises[middle], windows[middle][0], vdd,
+        instants = level_instants(time, lines[bit], rises[middle], windows[middle][0], rail_of(middle),
                                   f"bit {bit}, read {middle}")
         for state in (0, 1):
             read = middle if state == 0 else figures[(bit, 1)]["read"]
@@ -220,7 +225,10 @@ def rippled_figures(folder, vdd, contents, params):
     trips = [params.trip_point(rail, 0.0, 0.0, bit) for bit in range(BITS)]
     words = stimulus.margin_sequence()
     windows = macro_margin.sense_windows(list(time), list(np.asarray(wave[macro_margin.SAE]) - vss), vdd)
-    rises = waveform.crossings(list(time), list(np.asarray(wave[RWL]) - vss), vdd / 2, rising=True)
+    # RWL's rise through half the rail of its instant, as the block runs time it and the model
+    # starts its wordline's edge: at the nominal half, a read at a rail 0.2 V away would be
+    # timed about 11 ps off, some 50 to 75 mV across a stored 0's fall
+    rises = waveform.crossings(list(time), list(np.asarray(wave[RWL]) - vss - rail / 2), 0.0, rising=True)
     if len(rises) != len(words) or len(windows) != len(words):
         raise waveform.WaveformError(f"{len(rises)} RWL rises and {len(windows)} SAE pulses, "
                                      f"the sequence has {len(words)} reads")
@@ -237,8 +245,10 @@ def rippled_figures(folder, vdd, contents, params):
     def gap(bit, state, read, t):
         value = float(np.interp(t, time, lines[bit] - trips[bit]))
         return -value if state == 0 else value
-    figures = figures_of(list(time), [list(line) for line in lines], gap, values, rises, windows, vdd)
-    return figures, rises, [float(np.interp(t, time, rail)) for t in rises]
+    # a read's levels are fractions of the rail at its RWL's rise
+    rails = [float(np.interp(t, time, rail)) for t in rises]
+    figures = figures_of(list(time), [list(line) for line in lines], gap, values, rises, windows, lambda k: rails[k])
+    return figures, rises, rails
 
 
 def aggressors(words, contents, k, bit):
