@@ -194,6 +194,12 @@ class Params:
         self.trip_p_bits = Grid([index, self.dvt, self.rails], [row["vp"] for row in rows], "trip.bits.vp")
         self.sigma_n = float(_get(data, "trip.sigma_n"))
         self.sigma_p = float(_get(data, "trip.sigma_p"))
+        # each bit's input devices' own sigma (bit 0's where a table gives none)
+        self.sigma_n_bits = np.array([float(row.get("sigma_n", self.sigma_n)) for row in rows])
+        self.sigma_p_bits = np.array([float(row.get("sigma_p", self.sigma_p)) for row in rows])
+        for value in np.concatenate((self.sigma_n_bits, self.sigma_p_bits)):
+            if not math.isfinite(value) or value < 0:
+                raise ModelError(f"params: a sense input's sigma of {value}")
         self.t_rwl = Grid([self.rails], _get(data, "sae.t_rwl"), "sae.t_rwl")
         self.t_sae = Grid([self.rails], _get(data, "sae.t_sae"), "sae.t_sae")
         self.t_pdb = Grid([self.rails], _get(data, "sae.t_pdb"), "sae.t_pdb")
@@ -240,9 +246,10 @@ class Params:
         """Bit's sense inverter's trip point at the rail, with its input devices' thresholds
         shifted by x sigma each."""
         bit = np.asarray(bit, dtype=float)
+        index = np.asarray(bit, dtype=int)
         base = self.trip_bits(bit, rail)
-        return (base + self.trip_n_bits(bit, x_n * self.sigma_n, rail) - base
-                + self.trip_p_bits(bit, x_p * self.sigma_p, rail) - base)
+        return (base + self.trip_n_bits(bit, x_n * self.sigma_n_bits[index], rail) - base
+                + self.trip_p_bits(bit, x_p * self.sigma_p_bits[index], rail) - base)
 
     def _logic_delays(self):
         """What SAE takes after the replica's crossing, at each static rail (block run less model)."""
@@ -695,7 +702,12 @@ def read_many(params, cases, which, ripple, x=None, sense_times=None):
     if x is None:
         x = np.zeros((3, width))
     x = np.asarray(x, dtype=float) * np.ones((3, width))
-    crossing = replica_crossing(params, ripple, ripple.phase)
+    # the replica depends on the ripple alone: run it once for each frequency and phase in the batch
+    pairs = np.stack([ripple.frequencies(), ripple.phase], axis=1)
+    _, first, inverse = np.unique(pairs, axis=0, return_index=True, return_inverse=True)
+    inverse = np.asarray(inverse).reshape(-1)
+    distinct = ripple.take(first)
+    crossing = replica_crossing(params, distinct, distinct.phase)[inverse]
     t_sae = crossing + params.t_logic(rail_at(params, ripple, crossing))
     width_sae = params.width(rail_at(params, ripple, t_sae))
     t_wl = params.t_rwl(rail_at(params, ripple, 0.0))
@@ -703,7 +715,8 @@ def read_many(params, cases, which, ripple, x=None, sense_times=None):
     if sense_times is not None:
         t_end = max(t_end, float(np.max(t_wl)) + max(sense_times))
     t_end += 4 * STEP
-    times, rdl, rbl, _ = replica_wave(params, ripple, t_end)
+    times, rdl, rbl, _ = replica_wave(params, distinct, t_end)
+    rdl, rbl = rdl[:, inverse], rbl[:, inverse]
     currents = _coupled_currents(params, cases, which, ripple, t_end, rdl, rbl, times)
     result = _lines(params, cases, which, ripple, t_end, x, kick_at=t_sae, currents=currents)
     times, dl = result["times"], result["dl"]

@@ -321,6 +321,11 @@ def test_each_bit_is_sensed_by_its_own_inverter():
     assert params.trip_point(VDD, 0.0, 0.0, 2) == pytest.approx(0.7)
     assert params.trip_point(VDD, 0.0, 0.0, 1) == pytest.approx(TRIP)
     assert params.trip_point(VDD, 1.0, 0.0, 2) == pytest.approx(0.7 + 0.4 * 0.02)
+    # with its own input devices' sigma, a shift in sigma moves its trip point by its own
+    data["trip"]["bits"][2]["sigma_n"] = 0.04
+    assert Params(data).trip_point(VDD, 1.0, 0.0, 2) == pytest.approx(0.7 + 0.4 * 0.04)
+    assert Params(data).trip_point(VDD, 1.0, 0.0, 1) == pytest.approx(TRIP + 0.4 * 0.02)
+    del data["trip"]["bits"][2]["sigma_n"]
     # bit 2's stored 1 is read against its own, higher trip point
     data["bitline"].append({"name": "BL9", "bit": 2, "column": 1, "n_contacted": 15, "c": [C_BL] * 71})
     params = Params(data)

@@ -808,15 +808,16 @@ def measure(out_dir):
     inputs, _, _ = design.sense_inverter()
     n_input = next(d for d in inputs if d.model.lower() == "sg13_lv_nmos")
     p_input = next(d for d in inputs if d.model.lower() == "sg13_lv_pmos")
-    for bit in range(1, program.BITS):
-        # one mismatch coefficient for every bit's inputs: their sizes must be bit 0's
-        others, _, _ = design.sense_inverter(bit)
-        if sorted((d.model.lower(), d.size()) for d in others) != sorted((d.model.lower(), d.size()) for d in inputs):
-            raise ParamsError(f"aarom_sense: bit {bit}'s sense inverter inputs are not bit 0's sizes")
     nmos_mm, pmos_mm = vt_coefficient(models, "nmos"), vt_coefficient(models, "pmos")
+    # each bit's input devices' threshold sigma, from their own sizes
+    sigmas = []
+    for bit in range(program.BITS):
+        own, _, _ = design.sense_inverter(bit)
+        sigmas.append({"sigma_n": sig(sigma_vt(nmos_mm, next(d for d in own if d.model.lower() == "sg13_lv_nmos").size())),
+                       "sigma_p": sig(sigma_vt(pmos_mm, next(d for d in own if d.model.lower() == "sg13_lv_pmos").size()))})
 
     current, off = cell_tables(out / "cell", v)
-    trip_bits = trip_tables(out / "trip", rail_list)
+    trip_bits = [dict(table, **sigma) for table, sigma in zip(trip_tables(out / "trip", rail_list), sigmas)]
     trip_v, trip_n, trip_p = trip_bits[0]["v"], trip_bits[0]["vn"], trip_bits[0]["vp"]
     caps, tops = caps_tables(out / "caps", caps_items, v)
     coupling = coupling_table(out / "coupling", items)
@@ -915,7 +916,7 @@ def measure(out_dir):
                  "sigma_n": sig(sigma_vt(nmos_mm, n_input.size())),
                  "sigma_p": sig(sigma_vt(pmos_mm, p_input.size())),
                  "about": "input where the output equals the input, on copies of each bit's clocked inverter "
-                          "(SAE at the rail, SAEB at 0): bits[k] bit k's, v, vn and vp bit 0's (the detector's, "
+                          "(SAE at the rail, SAEB at 0): bits[k] bit k's, with its input devices' sigma_n and sigma_p, v, vn and vp bit 0's (the detector's, "
                           "a copy of it); vn[dvt][rail] with the NMOS input shifted, vp[dvt][rail] with the PMOS "
                           "input shifted"},
         "sae": dict(sae_tables([out / f"sae_{k}" for k in range(len(rail_list))], rail_list, word),
