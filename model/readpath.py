@@ -707,7 +707,8 @@ def read_many(params, cases, which, ripple, x=None, sense_times=None):
     _, first, inverse = np.unique(pairs, axis=0, return_index=True, return_inverse=True)
     inverse = np.asarray(inverse).reshape(-1)
     distinct = ripple.take(first)
-    crossing = replica_crossing(params, distinct, distinct.phase)[inverse]
+    crossed = replica_crossing(params, distinct, distinct.phase)
+    crossing = crossed[inverse]
     t_sae = crossing + params.t_logic(rail_at(params, ripple, crossing))
     width_sae = params.width(rail_at(params, ripple, t_sae))
     t_wl = params.t_rwl(rail_at(params, ripple, 0.0))
@@ -937,22 +938,26 @@ def sweep(params, freqs=None, phases_of=phases_for, worst_frequencies=2, iterati
             if moved:
                 still_moving.append(k)
         moving = still_moving
-    # each device alone at 4.5 sigma, with the sign that lowers the margin at the worst point
+    # each device alone at 4.5 sigma, with the sign that lowers the margin at the worst point,
+    # over the phases of the worst frequency
     ats = [found[k]["best_at"] for k in range(count)]
     x = np.array([SIGMAS * found[k]["best_unit"] for k in range(count)]).T
     gradients = _gradients(params, runs, ripple.take(ats), x)
+    span_of = np.concatenate([np.full(last - first, n) for n, (first, last) in enumerate(spans)])
+    for entry in found:
+        entry["worst_frequency"] = np.arange(*spans[span_of[entry["best_at"]]])
     axes, picks, owners = [], [], []
     for k in range(count):
         for axis in range(3):
             shift = np.zeros(3)
             shift[axis] = -SIGMAS if gradients[k][axis] > 0 else SIGMAS
             axes.append(shift)
-            picks.append(found[k]["near"])
+            picks.append(found[k]["worst_frequency"])
             owners.append(k)
     margins = _evaluate(params, [runs[k] for k in owners], ripple, picks, axes)
     for k, shift, values in zip(owners, axes, margins):
         value, (j,) = worst(values)
-        at = int(found[k]["near"][j])
+        at = int(found[k]["worst_frequency"][j])
         found[k]["points"].append((value, "one device alone", (shift / SIGMAS).tolist(), at))
         if value < found[k]["margin"]:
             found[k].update(margin=value, best_unit=shift / SIGMAS, best_at=at)
