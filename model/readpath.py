@@ -366,6 +366,12 @@ def _pair(params, ripple, t_hold, t_wl, t_end, cells, x_cell, n_off, n_mux, c_bl
     any_cells = bool(np.any(cells))
     lifted = gate is not None and bool(np.any(c_wl))
     pre_bl, pre_dl = pre
+    # the spans over which a term can act in any column: the precharge until the last PDB rise,
+    # the off precharge from the first, the sensing load from the first SAE
+    hold_last, hold_first = float(np.max(t_hold)), float(np.min(t_hold))
+    sensing_from = float(np.min(kick_at)) if kick_at is not None else math.inf
+    # the unselected mux devices, gate and bitline at VSS, against the data line alone
+    mux_idle = params.mux.values[0, 0, :]
 
     def slope(t, bl, dl):
         rail = rail_at(params, ripple, t, offset)
@@ -380,19 +386,24 @@ def _pair(params, ripple, t_hold, t_wl, t_end, cells, x_cell, n_off, n_mux, c_bl
             i_cell = np.where(on, i_cell, cells * i_off)
         i_mux = n_mux * params.mux(rail if y_gate is None else y_gate(t), bl, dl)
         i_bl = -i_cell - n_off * i_off - i_mux
-        if bl_start is None:
+        if bl_start is None and t < hold_last:
             i_bl = i_bl + np.where(held, pre_bl * params.pre_bl_on(rail, bl), 0.0)
         if lifted:
             i_bl = i_bl + c_wl * (gate(t + STEP / 2) - gate(t - STEP / 2)) / STEP
         if aggressor is not None:
             i_bl = i_bl + aggressor(t)
-        i_dl = i_mux + np.where(held, pre_dl * params.pre_on(rail, dl), params.pre_off(rail, dl))
+        if t < hold_first:
+            i_dl = i_mux + pre_dl * params.pre_on(rail, dl)
+        elif t >= hold_last:
+            i_dl = i_mux + params.pre_off(rail, dl)
+        else:
+            i_dl = i_mux + np.where(held, pre_dl * params.pre_on(rail, dl), params.pre_off(rail, dl))
         if unselected:
-            i_dl = i_dl + unselected * params.mux(0.0, 0.0, dl)
+            i_dl = i_dl + unselected * np.interp(dl, params.v, mux_idle)
         if aggressor_dl is not None:
             i_dl = i_dl + aggressor_dl(t)
         c = c_dl(dl)
-        if c_dl_sensing is not None and kick_at is not None:
+        if c_dl_sensing is not None and t >= sensing_from:
             c = np.where(t >= kick_at, c_dl_sensing(dl), c)
         s_bl = 2 * a_bl * dr + i_bl / c_bl(bl)
         s_dl = 2 * a_dl * dr + (i_dl + c_own * (s_bl - 2 * a_bl * dr)) / c
