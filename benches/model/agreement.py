@@ -363,6 +363,18 @@ def report(rows, rippled_rows):
     print(f"margin_error_mv = {worst * 1e3:.2f}")
 
 
+def commit():
+    """The commit of the code that runs, with a mark when the worktree differs from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "model", "benches"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise ValueError(f"git: {error}") from None
+    return head + (" with changes not committed" if dirty else "")
+
+
 def record(path, folder, full, rippled_rows, optimistic):
     """The agreement of the model, still and under ripple, and of the model without junction
     capacitance, as a markdown record."""
@@ -375,17 +387,19 @@ def record(path, folder, full, rippled_rows, optimistic):
              f"ripple, the macro runs the same sequence with {RIPPLE * 1e3:.0f} mV on each rail in antiphase at 23 MHz, "
              f"a rising edge starting {RIPPLE_AFTER_NS:.1f} ns past the CLK rise of read {RIPPLE_READ}, and the model "
              "reads each read at its own phase; every line and trip point is taken from VSS, each bit's trip point at "
-             "the rail of the instant from the block run.", ""]
+             f"the rail of the instant from the block run. The code was that of commit {commit()}.", ""]
+    worst = []
     for title, rows in (("The model", full), ("The model under ripple", rippled_rows),
                         ("The model with its bitlines and data lines as wires alone "
-                         "(no junction or gate capacitance)", optimistic)):
+                         "(no junction or gate capacitance), still", optimistic)):
         sae, swing = errors(rows)
         lines += [f"## {title}", "", "| bit | state | instant | macro | model | error |", "|---|---|---|---|---|---|"]
         lines += [f"| {bit} | {state} | {at} | {macro * 1e3:.1f} | {model * 1e3:.1f} | {(model - macro) * 1e3:+.1f} |"
                   for bit, state, at, macro, model in rows]
-        lines += ["", f"Largest error at SAE {sae * 1e3:.1f} mV, across the swing {swing * 1e3:.1f} mV: "
-                      f"{max(sae, swing) * 1e3:.1f} mV (model_agreement: the worse of still and under ripple, "
-                      "at most 30).", ""]
+        lines += ["", f"Largest error at SAE {sae * 1e3:.1f} mV, across the swing {swing * 1e3:.1f} mV.", ""]
+        worst.append(max(sae, swing))
+    lines += [f"model_agreement, the worse of the model still and under ripple: {max(worst[:2]) * 1e3:.1f} mV "
+              "(at most 30).", ""]
     pathlib.Path(path).write_text("\n".join(lines))
 
 

@@ -1,12 +1,13 @@
-# The read-path model against the macro: three attempts
+# The read-path model against the macro: four attempts
 
-The row model_agreement asks the model (`model/readpath.py` on the block runs of `benches/model/params.py`) to agree with the macro on the extracted core within 30 mV at tt. `benches/model/agreement.py` compares both states' margins at SAE and, where a stored 0's data line crosses 0.9, 0.7, 0.5 and 0.3 of the rail, across its swing (`signoff sim signoff/aarom.toml agreement --corner tt`, recorded in `docs/records/agreement.md` by `make agreement`). At those instants the line falls at about 9 V/ns, so 30 mV is about 3 ps of timing.
+The row model_agreement asks the model (`model/readpath.py` on the block runs of `benches/model/params.py`) to agree with the macro on the extracted core within 30 mV at tt. `benches/model/agreement.py` compares both states' margins at SAE and, where a stored 0's data line crosses 0.9, 0.7, 0.5 and 0.3 of the rail, across its swing (`signoff sim signoff/aarom.toml agreement --corner tt`, recorded in `docs/records/agreement.md` by `make agreement`). At those instants the line falls at about 9 V/ns, so 30 mV is about 3 ps of timing. It also runs the same sequence on the macro under the specification's ripple and compares the model at each read's phase; model_agreement is the worse of the two. A level that a data line never crosses before SAE, or a bit with no read of a state, fails the bench.
 
 | attempt | what changed | largest error | run |
 |---|---|---|---|
 | 1 | the model as first built: the cell on as a step at RWL's rise, then the bitline coupling of the column read before | 204.5 mV (swing), 56.2 mV (SAE) | CI run of the model's first landing |
 | 2 | the data wordline's edge from a block run with the row decoder; the macro's fall resolved; a bitline's coupling to its own data line and to the bitlines that fall with it; a floating neighbour lifted above the rail and followers | 32.8 mV (swing), 13.0 mV (SAE) | `signoff sim ... agreement --corner tt`, on the core with the holds (below) |
 | 3 | the bitline's step as its precharge ends and its lift as its wordline rises | 13.0 mV (SAE), 12.1 mV (swing): met; 13.9 mV in CI (commit b89f120) | the same, on the same core |
+| 4 | the margin sequence also reads words 3 and 59 (column 3 after column 0); the model reads each bit with its own sense inverter, the replica's bitline and data line falling beside every line, the precharge devices' on-current; the comparison under ripple | still: 37.1 mV at SAE (bit 1's stored 1 in word 3), 23.0 mV across the swing: missed; under ripple: 13.9 mV at SAE, 21.9 mV across the swing | `make agreement` (below) |
 
 ## Attempt 2: what the macro does that the model did not
 
@@ -26,3 +27,11 @@ With the holds the macro's bitline was seen to start 12 to 22 mV above the rail,
 ## The comparison can fail an optimistic model
 
 The same macro run against the model with its bitlines and data lines as wires alone (no junction or gate capacitance, `--no-junctions`) gives 902.1 mV across the swing, while at SAE a stored 0 agrees within a few mV: the instants across the swing are what make the comparison able to fail such a model (`docs/records/agreement.md`).
+
+## Attempt 4: the read after a column change
+
+The margin sequence now reads word 3 (column 3, row 0) right after sixteen reads of column 0, and word 59 after it. The first code of this attempt gave 37.11 mV on the run of the sequence's commit. The attempt's own `make agreement` gave 37.14 mV at SAE: the macro's stored 1 on bit 1 in word 3 holds 506.0 mV, the model 543.2 mV. On bit 3 in the same read the macro holds 485.8 mV and the model 510.9 mV, 25.1 mV apart. At 23.0 mV, the swing is within the limit. Bits 0 and 2 are read in word 29 and stay 13.2 to 13.3 mV apart. That one-signed error comes with every stored 1. Taking the kick as the least value over the window did not move it: the block run's line falls through the whole window.
+
+The cause is the column read before. BL7 (bit 1, column 3) runs beside BL8 (bit 2, column 0), with 2.55 fF between them in the extraction. Column 0 holds a 0 in every row, so its bitlines were discharged in read 15. In the model every column-0 bitline is held at VSS while column 3 is read, so none moves. In the macro the holds turn on with Y3, and column 0 stays selected until the column decoder follows the new address. A model read of BL7 with column 0's bitlines floating from the rail and falling with their cells was also run: 452.6 mV, against 543.2 mV held. That is `readpath.read` at tt on this run's block runs, by hand. The macro's 506.0 mV lies between the two. So the old column's bitlines move at the start of the new read, but less than a floating line would. The model has no figure yet for how far they rise and when the hold takes them. Giving it one needs a block run of a column change: CLK, the column decoder, PCB0 and PCB3, Y0 and Y3, and the holds. That is not done.
+
+Under ripple the supplies' first rising edge is placed so that an edge starts 0.1 ns after read 17's CLK rise, after PDB's rise and before SAE. Each read's model runs at its own phase of the 23 MHz ripple. Its CLK rise is taken from the macro's RWL rise less the block run's t_rwl. Every line and trip point is taken from VSS, each bit's trip point at the rail of its instant, from the block run. The macro run has no DC sweep, since it sits at a moving rail. RWL's rise is timed at half the rail of its instant. Timed at the nominal half instead, a read at a rail 0.2 V off was timed about 11 ps off, and the first comparison missed by 75.5 mV across the swing. Under ripple the model agrees within 13.9 mV at SAE and 21.9 mV across the swing.
