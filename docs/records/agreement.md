@@ -1,6 +1,6 @@
 # The model against the extracted macro
 
-Written by `benches/model/agreement.py --compare-only build/signoff/aarom.sim.agreement/spec/agreement/tt --record docs/records/agreement.md` from the agreement run of `signoff sim signoff/aarom.toml agreement --corner tt` (`make agreement`): the macro on the extracted core through the margin sequence, no mismatch, and the model on the block runs of the same run. Margins in mV; a stored 0's earlier instants are where the macro's data line crosses 0.9, 0.7, 0.5 and 0.3 of the rail, counted from RWL's rise, and a stored 1 is compared at the same instants. Under ripple, the macro runs the same sequence with 100 mV on each rail in antiphase at 23 MHz, a rising edge starting 0.1 ns past the CLK rise of read 17, and the model reads each read at its own phase; every line and trip point is taken from VSS, each bit's trip point at the rail of the instant from the block run.
+Written by `benches/model/agreement.py --compare-only build/signoff/aarom.sim.agreement/spec/agreement/tt --record docs/records/agreement.md` from the agreement run of `signoff sim signoff/aarom.toml agreement --corner tt` (`make agreement`): the macro on the extracted core through the margin sequence, no mismatch, and the model on the block runs of the same run. Margins in mV; a stored 0's earlier instants are where the macro's data line crosses 0.9, 0.7, 0.5 and 0.3 of the rail, counted from RWL's rise, and a stored 1 is compared at the same instants. Under ripple, the macro runs the same sequence with 100 mV on each rail in antiphase at 23 MHz, a rising edge starting 0.1 ns past the CLK rise of read 17, and the model reads each read at its own phase; every line and trip point is taken from VSS, each bit's trip point at the rail of the instant from the block run. The code was that of commit e56e951.
 
 ## The model
 
@@ -47,7 +47,7 @@ Written by `benches/model/agreement.py --compare-only build/signoff/aarom.sim.ag
 | 3 | 1 | RWL + 187 ps | 586.4 | 598.8 | +12.4 |
 | 3 | 1 | RWL + 215 ps | 576.8 | 591.3 | +14.4 |
 
-Largest error at SAE 37.1 mV, across the swing 23.0 mV: 37.1 mV (model_agreement: the worse of still and under ripple, at most 30).
+Largest error at SAE 37.1 mV, across the swing 23.0 mV.
 
 ## The model under ripple
 
@@ -94,9 +94,9 @@ Largest error at SAE 37.1 mV, across the swing 23.0 mV: 37.1 mV (model_agreement
 | 3 | 1 | RWL + 296 ps | 425.6 | 437.3 | +11.7 |
 | 3 | 1 | RWL + 337 ps | 420.9 | 430.6 | +9.8 |
 
-Largest error at SAE 13.8 mV, across the swing 21.9 mV: 21.9 mV (model_agreement: the worse of still and under ripple, at most 30).
+Largest error at SAE 13.8 mV, across the swing 21.9 mV.
 
-## The model with its bitlines and data lines as wires alone (no junction or gate capacitance)
+## The model with its bitlines and data lines as wires alone (no junction or gate capacitance), still
 
 | bit | state | instant | macro | model | error |
 |---|---|---|---|---|---|
@@ -141,4 +141,6 @@ Largest error at SAE 13.8 mV, across the swing 21.9 mV: 21.9 mV (model_agreement
 | 3 | 1 | RWL + 187 ps | 586.4 | 588.7 | +2.3 |
 | 3 | 1 | RWL + 215 ps | 576.8 | 572.7 | -4.2 |
 
-Largest error at SAE 46.0 mV, across the swing 897.2 mV: 897.2 mV (model_agreement: the worse of still and under ripple, at most 30).
+Largest error at SAE 46.0 mV, across the swing 897.2 mV.
+
+model_agreement, the worse of the model still and under ripple: 37.1 mV (at most 30).
