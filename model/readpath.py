@@ -169,6 +169,9 @@ class Params:
         # each data line's extracted capacitance to the replica's data line and bitline, which fall in every read
         self.dataline_rdl = {name: float(entry.get("c_rdl", 0.0)) for name, entry in _get(data, "dataline").items()}
         self.dataline_rbl = {name: float(entry.get("c_rbl", 0.0)) for name, entry in _get(data, "dataline").items()}
+        # and to the other bits' data lines, which fall beside it when their bits hold a 0
+        self.dataline_dl = {name: {other: float(c) for other, c in entry.get("c_datalines", {}).items()}
+                            for name, entry in _get(data, "dataline").items()}
         nets = _get(data, "coupling").get("nets", {})
         self.coupling = {name: float(value) for name, value in nets.items()}
         # each bitline's share of its capacitance to its precharge gate and to a contacted cell's wordline
@@ -532,6 +535,15 @@ def coupling_to(params, bitline, other):
     return line["c_bitlines"].get(other, 0.0), to_dl.get(other, 0.0)
 
 
+def dataline_to(params, bitline, other):
+    """Extracted capacitance from the data line of another bitline's bit to this bitline's data
+    line: a bitline of the same column in another bit feeds its own data line, which falls with it."""
+    mine, theirs = params.bitlines[bitline]["bit"], params.bitlines[other]["bit"]
+    if mine == theirs:
+        return 0.0
+    return params.dataline_dl.get(f"DL{mine}", {}).get(f"DL{theirs}", 0.0)
+
+
 def worst_neighbours(params, bitline):
     """The bitlines of the other column that couples most to this bitline and its data line."""
     line = params.bitlines[bitline]
@@ -552,9 +564,9 @@ def worst_neighbours(params, bitline):
 
 def moving_neighbours(params, bitline):
     """Every bitline that can fall while this one is read, and couples to it or to its data line
-    by more than COUPLED: those of its own column in the other bits (selected with it, each
-    falling when it holds a 0 in the row read) and those of other columns that no hold keeps at
-    VSS. The replica's bitline and data line fall in every read, and are always taken."""
+    by more than COUPLED, or whose data line couples to its data line at all: those of its own
+    column in the other bits (selected with it, each falling with its data line when it holds a
+    0 in the row read) and those of other columns that no hold keeps at VSS. The replica's bitline and data line fall in every read, and are always taken."""
     line = params.bitlines[bitline]
     found = []
     for name, other in params.bitlines.items():
@@ -563,6 +575,10 @@ def moving_neighbours(params, bitline):
         if other["column"] != line["column"] and held(params, name, line["column"]):
             continue
         if sum(coupling_to(params, bitline, name)) > COUPLED:
+            found.append(name)
+        elif other["column"] == line["column"] and dataline_to(params, bitline, name) > 0:
+            # a data line is a few fF: a neighbouring bit's, falling rail to rail through a
+            # fraction of a fF, moves it by tens of mV
             found.append(name)
     if any(params.bitlines[name]["column"] != line["column"] for name in found):
         # an unheld column: only the column read before can be left at the rail
@@ -680,11 +696,13 @@ def _coupled_currents(params, cases, which, ripple, t_end, rdl, rbl, times):
         columns = np.array([j for j, _ in selected])
         swing = _lines(params, runs, [names.index(name) for _, name in selected], ripple.take(columns), t_end)
         slope = _slopes(swing["times"], swing["bl"])
+        # each such bitline's own data line falls with it, through its selected mux
+        slope_dl = _slopes(swing["times"], swing["dl"])
         rows = min(len(slope), len(times))
         for m, (j, name) in enumerate(selected):
             c_bl, c_dl = coupling_to(params, cases[which[j]].bitline, name)
             into_bl[:rows, j] += c_bl * slope[:rows, m]
-            into_dl[:rows, j] += c_dl * slope[:rows, m]
+            into_dl[:rows, j] += c_dl * slope[:rows, m] + dataline_to(params, cases[which[j]].bitline, name) * slope_dl[:rows, m]
     for j, name in unselected:
         # an unselected bitline that no hold keeps: left at the rail by the read before, and
         # lifted as this bitline precharged from 0 V

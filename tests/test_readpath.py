@@ -395,3 +395,26 @@ def test_the_direction_is_taken_again_where_the_ripple_is_worst():
     still = readpath.margin_4p5sigma(params, 0, Ripple(readpath.AMPLITUDE, 10e6, np.arange(8) / 8), unit, "BL0")
     assert found["margin"] < float(np.min(still)) - 0.01
     assert found["points"][0][1] == "direction at the still supply"
+
+
+def test_a_neighbouring_bits_data_line_falling_pulls_a_stored_ones_data_line_down():
+    # BL5 (bit 1, column 1) holds a 0 in the row read beside BL1's stored 1 (bit 0, column 1):
+    # their bitlines do not couple, but DL1 falls through 1.5 fF beside DL0; the mux here is a
+    # plain conductance, so DL0 and BL1 fall together by 1.5 fF of 15 fF of DL1's 1.2 V swing
+    data = simple()
+    data["bitline"].append({"name": "BL5", "bit": 1, "column": 1, "n_contacted": 16, "c": [C_BL] * len(data["v"])})
+    data["dataline"]["DL0"]["c_datalines"] = {"DL1": 1.5e-15}
+    params = Params(data)
+    alone = readpath.read(params, "BL1", 1, STILL, aggressors=[])
+    pulled = readpath.read(params, "BL1", 1, STILL, aggressors=["BL5"])
+    drop = alone["dl"][-1][0] - pulled["dl"][-1][0]
+    assert drop == pytest.approx(1.5e-15 / (C_BL + C_DL) * VDD, rel=0.1)
+    # the sweep takes it as a moving neighbour, and a bitline of the same bit has no such path
+    assert "BL5" in readpath.moving_neighbours(params, "BL1")
+    assert readpath.dataline_to(params, "BL1", "BL0") == 0.0
+    # without the data lines' coupling nothing moves
+    data["dataline"]["DL0"]["c_datalines"] = {}
+    params = Params(data)
+    assert "BL5" not in readpath.moving_neighbours(params, "BL1")
+    quiet = readpath.read(params, "BL1", 1, STILL, aggressors=["BL5"])
+    assert quiet["dl"][-1][0] == pytest.approx(alone["dl"][-1][0], abs=1e-4)

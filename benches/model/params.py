@@ -867,6 +867,11 @@ def measure(out_dir):
                 # and to the replica's data line and bitline, which fall before SAE
                 dataline[item.name]["c_rdl"] = sig(design.core.coupling(line_net, rdl))
                 dataline[item.name]["c_rbl"] = sig(design.core.coupling(line_net, rbl))
+                # and to the other bits' data lines: a stored 0's falls beside a stored 1's in the same read
+                dataline[item.name]["c_datalines"] = {
+                    other.name: sig(design.core.coupling(line_net, design.net(other.name))) for other in items
+                    if other.top is not None and other.name not in (item.name, "RDL")
+                    and design.core.coupling(line_net, design.net(other.name)) > 0}
     # the stored 1 that the model reads: the bitline of most contacted cells that still holds a 1
     holding = [line for line in bitline if line["n_contacted"] < program.ROWS]
     if not holding:

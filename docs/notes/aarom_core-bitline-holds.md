@@ -27,9 +27,9 @@ Every figure below comes from the extracted core, with the macro's other blocks 
 | margin_1, sf_hot, least of 10 samples | 314.2 mV | 402.3 mV | `signoff sim signoff/aarom.toml margin --corner sf_hot` |
 | margin_0, sf_hot, least of 10 samples | | 558.5 mV | same |
 
-margin_0 at fs_cold, where the last clean-clone run found its least (510.9 mV), was run only for its first two samples, 516.8 and 523.9 mV (`signoff sim signoff/aarom.toml margin --corner fs_cold`, stopped by hand after two of ten).
+margin_0 at fs_cold, where the last clean-clone run found its least (510.9 mV), was run only for its first two samples, 516.8 and 523.9 mV (`signoff sim signoff/aarom.toml margin --corner fs_cold`, stopped after two of ten).
 
-The bitlines are longer by the two row pairs (3.06 um), so their coupling to each other grew. An unselected neighbour is now held, though, so that coupling is a fixed load and no longer injects charge. In `benches/blocks/aarom_core_read.sp` at tt on the extracted core, run by hand with its waveforms written out, an unselected bitline stayed between -50 and +13 mV from 0.3 ns after its neighbour's Y rose. The bitline read in the cycle before fell from 1.20 V to below 50 mV within 0.21 ns of the new Y rising, before the wordline. The read's own bitline peaked at 1.223 V. All 12 reads were right, with margin0 624.8 mV and margin1 488.2 mV at tt on that deck, without mismatch.
+The bitlines are longer by the two row pairs (3.06 um), so their coupling to each other grew. An unselected neighbour is now held, though, so that coupling is a fixed load and no longer injects charge. In `benches/blocks/aarom_core_read.sp` at tt on the extracted core, run outside signoff with its waveforms written out, an unselected bitline stayed between -50 and +13 mV from 0.3 ns after its neighbour's Y rose. The bitline read in the cycle before fell from 1.20 V to below 50 mV within 0.21 ns of the new Y rising, before the wordline. The read's own bitline peaked at 1.223 V. All 12 reads were right, with margin0 624.8 mV and margin1 488.2 mV at tt on that deck, without mismatch.
 
 `signoff sim signoff/aarom.toml access --corner ss_cold` on the new core stopped at 116.07 ns with 'timestep too small' on node vdd, 1.07 ns after the CLK rise of read 12, the replica-discharge point where `docs/notes/benches-timestep.md` records the same stop; readall at ss_cold and sf_hot, energy at ss_cold and two runs of `make timing` stopped the same way. Every deck now holds the step control to trtol 1 (`benches/options.inc`; `docs/notes/benches-timestep.md`, "With the bitline holds").
 

@@ -22,7 +22,7 @@ Each change let the one or two stalled runs it was tried on go through, and then
 
 ## Cause: a supply node with no capacitance of its own
 
-With the drawn core extracted, the 50 margin runs of a whole run (`signoff sim signoff/aarom.toml margin`, seeds 1 to 10 at each corner) lost one, ss_cold sample 8, at 146.09 ns, 1.09 ns after read 14's CLK rise, again on node vdd. That deck was rerun by hand with every node saved. Over the replica's discharge the step had grown to 90 to 124 ps, so RDL fell from 1.05 V to 0.65 V and then to 0.17 V in two accepted steps, and at the last accepted point the detector output had just started to rise (0.43 V). The next point puts the detector, the SAE driver, the four sense inverters and their latches in transition at once. Their current all flows through the 1 ohm feed into VDD, and VDD had no capacitance of its own: only device terminals, whose other ends move too. Its value in each Newton iteration depended on every switching device's current, the iterations did not settle, and cutting the step did not help, since a shorter step adds nothing that holds a node with no capacitor on it. ngspice stopped at a step of 1.25e-21 s. The earlier stalls (ss_cold sample 1 at 136.15 ns, sample 7 at 181.6 ns on the schematic core) came at the same point of a read.
+With the drawn core extracted, the 50 margin runs of a whole run (`signoff sim signoff/aarom.toml margin`, seeds 1 to 10 at each corner) lost one, ss_cold sample 8, at 146.09 ns, 1.09 ns after read 14's CLK rise, again on node vdd. That deck was rerun with ngspice outside signoff, with every node saved. Over the replica's discharge the step had grown to 90 to 124 ps, so RDL fell from 1.05 V to 0.65 V and then to 0.17 V in two accepted steps, and at the last accepted point the detector output had just started to rise (0.43 V). The next point puts the detector, the SAE driver, the four sense inverters and their latches in transition at once. Their current all flows through the 1 ohm feed into VDD, and VDD had no capacitance of its own: only device terminals, whose other ends move too. Its value in each Newton iteration depended on every switching device's current, the iterations did not settle, and cutting the step did not help, since a shorter step adds nothing that holds a node with no capacitor on it. ngspice stopped at a step of 1.25e-21 s. The earlier stalls (ss_cold sample 1 at 136.15 ns, sample 7 at 181.6 ns on the schematic core) came at the same point of a read.
 
 Runs of the stalled deck with ngspice outside signoff, all with the same seed (run times are rough, since other runs shared the machine):
 
@@ -64,7 +64,7 @@ Both stalled decks were rerun with ngspice outside signoff, with every node save
 - Ripple at ss_cold: RWL had risen at 786.1 ns, inside the ripple's rising edge (VDD went from 0.98 to 1.08 V over the last 0.5 ns). The steps had grown to 109, 137 and 142 ps over the replica's discharge, so RDL fell from 0.95 to 0.68 and then to 0.17 V in two accepted steps, the four data lines from 0.73 to 0.05 V, and the detector's output had just begun to rise (0.04 to 0.61 V). The next step puts the detector, the SAE driver and the four sense inverters in transition at once, as in the margin stall, but on a VDD that is moving.
 - Powerup at ss_cold: the 10 us ramp is taken in steps of 1 ns (its maximum). At 7.37 us, with VDD at 0.796 V, the row predecoder outputs were switching (one went from 0.09 to 0.24 V in one step) while the address latch outputs still moved towards their levels. The node named, the bench's clock buffer's inner node, sits near 0 V, where the convergence test is tightest (1 uV).
 
-In both, one Newton solve failed on a long step; what needs explaining is why none of the 13 shorter retries, down to 1e-21 s, converged. ngspice's published source explains it (read, not traced in a debugger; the build here is ngspice 45): after a failed solve it cuts the step by 8 and starts the next solve from the failed solve's last iterate. Its built-in devices, the plain capacitor among them, take their first-iteration state from the last accepted point (its predictor mode), but the kit's MOSFETs are OSDI (PSP 103) devices, which ngspice evaluates at the previous iterate in every mode. So each retry starts where the failed one ended, and a shorter step does not bring it back. The hand runs agree: 40 Newton iterations a step instead of 10 stop at the same instant in both decks, and an ideal capacitor on VDD (a built-in device) let the ripple deck through.
+In both, one Newton solve failed on a long step; what needs explaining is why none of the 13 shorter retries, down to 1e-21 s, converged. ngspice's published source explains it (read, not traced in a debugger; the build here is ngspice 45): after a failed solve it cuts the step by 8 and starts the next solve from the failed solve's last iterate. Its built-in devices, the plain capacitor among them, take their first-iteration state from the last accepted point (its predictor mode), but the kit's MOSFETs are OSDI (PSP 103) devices, which ngspice evaluates at the previous iterate in every mode. So each retry starts where the failed one ended, and a shorter step does not bring it back. Those runs outside signoff agree: 40 Newton iterations a step instead of 10 stop at the same instant in both decks, and an ideal capacitor on VDD (a built-in device) let the ripple deck through.
 
 Runs of the stalled decks with ngspice outside signoff (rough times, other runs shared the machine):
 
@@ -82,4 +82,4 @@ The proof is `make phases` (`benches/phases.py`, recorded in `docs/records/phase
 
 ## With the bitline holds
 
-Once the core held its unselected columns at VSS (`docs/notes/aarom_core-bitline-holds.md`), the read decks stopped again in the same way: `access` at ss_cold at 116.07 ns, `readall` at ss_cold (395.8 ns) and sf_hot (96.07 ns) in a whole run, `energy` at ss_cold, and `make timing`'s least-CLK-low run at ss_cold and least-CLK-high run at ff_hot, each on node vdd about 1 ns after a CLK rise, where the replica discharges and the sense fires. The readall deck at tt was timed by hand: with two threads, 6.4 CPU minutes as it was and 11.1 with trtol 1 (1.7 times); with one thread, 240 s as it was, 350 s with trtol 3 and 380 s with a timepoint forced every 50 ps from 0.4 to 1.6 ns after each CLK rise, those two while other runs shared the machine. trtol 3 and the forced timepoints each ran the stalled ss_cold and sf_hot decks through; trtol 1 on the stalled ss_cold deck was stopped by hand before its end, so the whole run is its proof. trtol 1, the mend the ripple and powerup decks already held, now stands in `benches/options.inc`, so every deck that includes it holds it: it acts where the steps are long while the circuit switches, which is the cause, where the other settings only move the numerical path. It costs CI time, counted per bench in the README.
+Once the core held its unselected columns at VSS (`docs/notes/aarom_core-bitline-holds.md`), the read decks stopped again in the same way: `access` at ss_cold at 116.07 ns, `readall` at ss_cold (395.8 ns) and sf_hot (96.07 ns) in a whole run, `energy` at ss_cold, and `make timing`'s least-CLK-low run at ss_cold and least-CLK-high run at ff_hot, each on node vdd about 1 ns after a CLK rise, where the replica discharges and the sense fires. The readall deck at tt was timed outside signoff: with two threads, 6.4 CPU minutes as it was and 11.1 with trtol 1 (1.7 times); with one thread, 240 s as it was, 350 s with trtol 3 and 380 s with a timepoint forced every 50 ps from 0.4 to 1.6 ns after each CLK rise, those two while other runs shared the machine. trtol 3 and the forced timepoints each ran the stalled ss_cold and sf_hot decks through; trtol 1 on the stalled ss_cold deck was stopped before its end, so the whole run is its proof. trtol 1, the mend the ripple and powerup decks already held, now stands in `benches/options.inc`, so every deck that includes it holds it: it acts where the steps are long while the circuit switches, which is the cause, where the other settings only move the numerical path. It costs CI time, counted per bench in the README.

@@ -32,6 +32,6 @@ The same macro run against the model with its bitlines and data lines as wires a
 
 The margin sequence now reads word 3 (column 3, row 0) right after sixteen reads of column 0, and word 59 after it. The first code of this attempt gave 37.11 mV on the run of the sequence's commit. The attempt's own `make agreement` gave 37.14 mV at SAE: the macro's stored 1 on bit 1 in word 3 holds 506.0 mV, the model 543.2 mV. On bit 3 in the same read the macro holds 485.8 mV and the model 510.9 mV, 25.1 mV apart. At 23.0 mV, the swing is within the limit. Bits 0 and 2 are read in word 29 and stay 13.2 to 13.3 mV apart. That one-signed error comes with every stored 1. Taking the kick as the least value over the window did not move it: the block run's line falls through the whole window.
 
-The cause is the column read before. BL7 (bit 1, column 3) runs beside BL8 (bit 2, column 0), with 2.55 fF between them in the extraction. Column 0 holds a 0 in every row, so its bitlines were discharged in read 15. In the model every column-0 bitline is held at VSS while column 3 is read, so none moves. In the macro the holds turn on with Y3, and column 0 stays selected until the column decoder follows the new address. A model read of BL7 with column 0's bitlines floating from the rail and falling with their cells was also run: 452.6 mV, against 543.2 mV held. That is `readpath.read` at tt on this run's block runs, by hand. The macro's 506.0 mV lies between the two. So the old column's bitlines move at the start of the new read, but less than a floating line would. The model has no figure yet for how far they rise and when the hold takes them. Giving it one needs a block run of a column change: CLK, the column decoder, PCB0 and PCB3, Y0 and Y3, and the holds. That is not done.
+The cause is the column read before. BL7 (bit 1, column 3) runs beside BL8 (bit 2, column 0), with 2.55 fF between them in the extraction. Column 0 holds a 0 in every row, so its bitlines were discharged in read 15. In the model every column-0 bitline is held at VSS while column 3 is read, so none moves. In the macro the holds turn on with Y3, and column 0 stays selected until the column decoder follows the new address. A model read of BL7 with column 0's bitlines floating from the rail and falling with their cells was also run: 452.6 mV, against 543.2 mV held. That is a call of `readpath.read` at tt on this run's block runs, outside the bench. The macro's 506.0 mV lies between the two. So the old column's bitlines move at the start of the new read, but less than a floating line would. The model has no figure yet for how far they rise and when the hold takes them. Giving it one needs a block run of a column change: CLK, the column decoder, PCB0 and PCB3, Y0 and Y3, and the holds. That is not done.
 
 Under ripple the supplies' first rising edge is placed so that an edge starts 0.1 ns after read 17's CLK rise, after PDB's rise and before SAE. Each read's model runs at its own phase of the 23 MHz ripple. Its CLK rise is taken from the macro's RWL rise less the block run's t_rwl. Every line and trip point is taken from VSS, each bit's trip point at the rail of its instant, from the block run. The macro run has no DC sweep, since it sits at a moving rail. RWL's rise is timed at half the rail of its instant. Timed at the nominal half instead, a read at a rail 0.2 V off was timed about 11 ps off, and the first comparison missed by 75.5 mV across the swing. Under ripple the model agrees within 13.9 mV at SAE and 21.9 mV across the swing.

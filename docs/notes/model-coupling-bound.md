@@ -8,7 +8,7 @@ The check allowed 0.01 or a tenth of the share, which was five times past what h
 
 ## What the runs show on the core with the holds
 
-`coupling.sp` as the model bench builds it, on the extraction of the core with the bitline holds: at tt and ss_cold in `signoff sim signoff/aarom.toml model --corner tt` and `--corner ss_cold`; at ff_hot, sf_hot and fs_cold the same deck and include rerun by hand with the tt run's files and the corner's MOS library, temperature and supply in its header (the extraction is the same at every corner).
+`coupling.sp` as the model bench builds it, on the extraction of the core with the bitline holds: at tt and ss_cold in `signoff sim signoff/aarom.toml model --corner tt` and `--corner ss_cold`; at ff_hot, sf_hot and fs_cold the same deck and include rerun with ngspice outside signoff, with the tt run's files and the corner's MOS library, temperature and supply in its header (the extraction is the same at every corner).
 
 | corner | largest imaginary part | net | its share | largest part over share |
 |---|---|---|---|---|
