@@ -32,6 +32,12 @@ The same macro run against the model with its bitlines and data lines as wires a
 
 The margin sequence now reads word 3 (column 3, row 0) right after sixteen reads of column 0, and word 59 after it. The first code of this attempt gave 37.11 mV on the run of the sequence's commit. The attempt's own `make agreement` gave 37.14 mV at SAE: the macro's stored 1 on bit 1 in word 3 holds 506.0 mV, the model 543.2 mV. On bit 3 in the same read the macro holds 485.8 mV and the model 510.9 mV, 25.1 mV apart. At 23.0 mV, the swing is within the limit. Bits 0 and 2 are read in word 29 and stay 13.2 to 13.3 mV apart. That one-signed error comes with every stored 1. Taking the kick as the least value over the window did not move it: the block run's line falls through the whole window.
 
-The cause is the column read before. BL7 (bit 1, column 3) runs beside BL8 (bit 2, column 0), with 2.55 fF between them in the extraction. Column 0 holds a 0 in every row, so its bitlines were discharged in read 15. In the model every column-0 bitline is held at VSS while column 3 is read, so none moves. In the macro the holds turn on with Y3, and column 0 stays selected until the column decoder follows the new address. A model read of BL7 with column 0's bitlines floating from the rail and falling with their cells was also run: 452.6 mV, against 543.2 mV held. That is a call of `readpath.read` at tt on this run's block runs, outside the bench. The macro's 506.0 mV lies between the two. So the old column's bitlines move at the start of the new read, but less than a floating line would. The model has no figure yet for how far they rise and when the hold takes them. Giving it one needs a block run of a column change: CLK, the column decoder, PCB0 and PCB3, Y0 and Y3, and the holds. That is not done.
+Under ripple the supplies' first rising edge is placed so that an edge starts 0.1 ns after read 17's CLK rise, after PDB's rise and before SAE. Each read's model runs at its own phase of the 23 MHz ripple. Its CLK rise is taken from the macro's RWL rise less the block run's t_rwl. Every line and trip point is taken from VSS, each bit's trip point at the rail of its instant, from the block run. The macro run has no DC sweep, since it sits at a moving rail. RWL's rise is timed at half the rail of its instant. Timed at the nominal half instead, a read at a rail 0.2 V off was timed about 11 ps off, and the first comparison missed by 75.5 mV across the swing. In this attempt's run, under ripple the model agreed within 13.9 mV at SAE and 21.9 mV across the swing.
 
-Under ripple the supplies' first rising edge is placed so that an edge starts 0.1 ns after read 17's CLK rise, after PDB's rise and before SAE. Each read's model runs at its own phase of the 23 MHz ripple. Its CLK rise is taken from the macro's RWL rise less the block run's t_rwl. Every line and trip point is taken from VSS, each bit's trip point at the rail of its instant, from the block run. The macro run has no DC sweep, since it sits at a moving rail. RWL's rise is timed at half the rail of its instant. Timed at the nominal half instead, a read at a rail 0.2 V off was timed about 11 ps off, and the first comparison missed by 75.5 mV across the swing. Under ripple the model agrees within 13.9 mV at SAE and 21.9 mV across the swing.
+The first reading of the cause was the column read before: BL7 (bit 1, column 3) runs beside BL8 (bit 2, column 0) with 2.55 fF between them, and the model holds column 0's bitlines at VSS through the read of column 3. A model read of BL7 with column 0's bitlines floating from the rail gave 452.6 mV (a call of `readpath.read` at tt on this run's block runs, outside the bench). A run of the margin deck at tt with BL7, BL8, DL0 to DL2, SAE, Y0, Y3, PCB0, PCB3, PDB and Q1 saved (a copy of `benches/margin.sp` through `benches/blocks/run.py --core extracted`, on commit 2f32ce8) showed otherwise: the old column moves at the column change, as the address latches open (BL8 up to 0.83 V at 160.6 ns, 0.4 ns after CLK's fall, and back to 0 V by 161.0 ns, while BL7 precharges), but through the read of word 3 from 165 ns BL8 stays within 8 mV of 0 V. DL1 in that read and in the read of word 59 after it are the same until SAE (1.238 V as the precharge ends, 1.2165 and 1.2150 V at SAE's rise), and differ only within SAE's pulse (least 1.1425 V as Q1 flips from 0 to 1, against 1.1799 V when it stays). So the column change is not the cause.
+
+## Attempt 5: the data lines of the other bits
+
+What the model lacked was the coupling between data lines. In word 3 (A) bits 0 and 2 hold 0s, so DL0 and DL2 fall rail to rail beside DL1, and DL2 beside DL3; in word 29 (F) none falls, which is why bits 0 and 2 agreed there. The extraction puts 0.057 fF between each pair of neighbouring data lines, below the 0.1 fF under which the model left a neighbour out, but a data line carries only a few fF, so two neighbours falling 1.2 V move it by about 20 mV, the size of the macro's fall of DL1 before SAE. The block runs now give each data line's extracted capacitance to the other bits' data lines (`c_datalines` in params.json, from `benches/model/params.py`), and a bitline of the read's own column in another bit, falling as a stored 0 of its own read, drives its data line's fall into the read's data line through that capacitance (`readpath.dataline_to`). The model's sweep takes every such bitline as an aggressor of a stored 1 whenever its data line couples at all. `tests/test_readpath.py` has the capacitive divider with a known answer.
+
+`signoff sim signoff/aarom.toml agreement --corner tt` on this code (commit f0d2b55, the core with the shield): still 13.08 mV at SAE and 14.34 mV across the swing, under ripple 22.02 mV at SAE and 12.97 mV across the swing, so model_agreement is 22.02 mV. On the same core before this change it was 36.7 mV (still; 21.8 mV under ripple).
