@@ -29,7 +29,8 @@ the mux conducts; c_WL the capacitance from a stored 0's wordline to its bitline
 gate over its drain), which lifts the bitline as the wordline rises; and i_agg the current that
 the lines falling in the same read couple in (c_ij dV_j/dt): the replica's bitline RBL and data
 line RDL in every read, through their extracted capacitance to each bitline and data line, and
-the bitlines of the same column in the other bits that hold a 0 in the row read. A bitline of another column that no hold keeps at VSS may float: left at the
+the bitlines of the same column in the other bits that hold a 0 in the row read, with their data
+lines, which fall behind them beside this one's. A bitline of another column that no hold keeps at VSS may float: left at the
 rail by the read before, it starts above it, lifted by c_ij/C_j of the rise of this bitline's
 precharge from 0 V, and falls if its cell in the row read holds a 0; one that floats low
 follows this bitline by c_ij/C_j, which leaves this bitline c_ij^2/C_j lighter. With the
@@ -64,6 +65,7 @@ EDGE = 1e-9         # the ripple's square-wave edges
 AMPLITUDE = 0.1     # ripple peak on each rail
 SIGMAS = 4.5
 COUPLED = 0.1e-15   # bitline-to-bitline capacitance below which a neighbour is left out
+COUPLED_DL = 0.02e-15  # the same for a data line: 0.3 % of its 6 fF, 4 mV of a full swing beside it
 PRECHARGED = 0.3e-9  # the lines are integrated from this long before CLK's rise: three time
                      # constants of a precharge device into its line, so that a rail edge under
                      # way at the CLK rise leaves its lag
@@ -166,12 +168,22 @@ class Params:
                                   for name, entry in _get(data, "dataline").items()}
         self.datalines_idle = {name: Grid([self.v], entry.get("c_idle", entry["c"]), f"dataline {name} c_idle")
                                for name, entry in _get(data, "dataline").items()}
+        # each data line's extracted capacitance to the other data lines, which fall beside it when their
+        # bits hold a 0 in the word read
+        self.dataline_datalines = {}
+        for name, entry in _get(data, "dataline").items():
+            table = entry.get("c_datalines", {})
+            if not isinstance(table, dict):
+                raise ModelError(f"params: dataline.{name}.c_datalines is not a table")
+            for other, c in table.items():
+                if other not in _get(data, "dataline") or other == name:
+                    raise ModelError(f"params: dataline.{name}.c_datalines names {other}, no other data line")
+                if not isinstance(c, (int, float)) or not math.isfinite(c) or c < 0:
+                    raise ModelError(f"params: dataline.{name}.c_datalines.{other} = {c!r}")
+            self.dataline_datalines[name] = {other: float(c) for other, c in table.items()}
         # each data line's extracted capacitance to the replica's data line and bitline, which fall in every read
         self.dataline_rdl = {name: float(entry.get("c_rdl", 0.0)) for name, entry in _get(data, "dataline").items()}
         self.dataline_rbl = {name: float(entry.get("c_rbl", 0.0)) for name, entry in _get(data, "dataline").items()}
-        # and to the other bits' data lines, which fall beside it when their bits hold a 0
-        self.dataline_dl = {name: {other: float(c) for other, c in entry.get("c_datalines", {}).items()}
-                            for name, entry in _get(data, "dataline").items()}
         nets = _get(data, "coupling").get("nets", {})
         self.coupling = {name: float(value) for name, value in nets.items()}
         # each bitline's share of its capacitance to its precharge gate and to a contacted cell's wordline
@@ -535,13 +547,16 @@ def coupling_to(params, bitline, other):
     return line["c_bitlines"].get(other, 0.0), to_dl.get(other, 0.0)
 
 
-def dataline_to(params, bitline, other):
-    """Extracted capacitance from the data line of another bitline's bit to this bitline's data
-    line: a bitline of the same column in another bit feeds its own data line, which falls with it."""
-    mine, theirs = params.bitlines[bitline]["bit"], params.bitlines[other]["bit"]
-    if mine == theirs:
-        return 0.0
-    return params.dataline_dl.get(f"DL{mine}", {}).get(f"DL{theirs}", 0.0)
+def dataline_coupling_to(params, bitline, other):
+    """Extracted capacitance from another bit's data line (that of the bitline `other`, selected with
+    this one) to this bitline and to its data line: the other data line falls when its bit holds
+    a 0 in the word read."""
+    line, far = params.bitlines[bitline], params.bitlines[other]
+    if far["bit"] == line["bit"]:
+        return 0.0, 0.0
+    mine, theirs = f"DL{line['bit']}", f"DL{far['bit']}"
+    return (params.dataline_coupling.get(theirs, {}).get(bitline, 0.0),
+            params.dataline_datalines.get(mine, {}).get(theirs, 0.0))
 
 
 def worst_neighbours(params, bitline):
@@ -564,9 +579,9 @@ def worst_neighbours(params, bitline):
 
 def moving_neighbours(params, bitline):
     """Every bitline that can fall while this one is read, and couples to it or to its data line
-    by more than COUPLED, or whose data line couples to its data line at all: those of its own
-    column in the other bits (selected with it, each falling with its data line when it holds a
-    0 in the row read) and those of other columns that no hold keeps at VSS. The replica's bitline and data line fall in every read, and are always taken."""
+    by more than COUPLED: those of its own column in the other bits (selected with it, each
+    falling when it holds a 0 in the row read) and those of other columns that no hold keeps at
+    VSS. The replica's bitline and data line fall in every read, and are always taken."""
     line = params.bitlines[bitline]
     found = []
     for name, other in params.bitlines.items():
@@ -576,9 +591,8 @@ def moving_neighbours(params, bitline):
             continue
         if sum(coupling_to(params, bitline, name)) > COUPLED:
             found.append(name)
-        elif other["column"] == line["column"] and dataline_to(params, bitline, name) > 0:
-            # a data line is a few fF: a neighbouring bit's, falling rail to rail through a
-            # fraction of a fF, moves it by tens of mV
+        elif other["column"] == line["column"] and sum(dataline_coupling_to(params, bitline, name)) > COUPLED_DL:
+            # selected with it: its data line falls beside this one's
             found.append(name)
     if any(params.bitlines[name]["column"] != line["column"] for name in found):
         # an unheld column: only the column read before can be left at the rail
@@ -696,13 +710,14 @@ def _coupled_currents(params, cases, which, ripple, t_end, rdl, rbl, times):
         columns = np.array([j for j, _ in selected])
         swing = _lines(params, runs, [names.index(name) for _, name in selected], ripple.take(columns), t_end)
         slope = _slopes(swing["times"], swing["bl"])
-        # each such bitline's own data line falls with it, through its selected mux
+        # and its data line, which falls behind its mux
         slope_dl = _slopes(swing["times"], swing["dl"])
         rows = min(len(slope), len(times))
         for m, (j, name) in enumerate(selected):
             c_bl, c_dl = coupling_to(params, cases[which[j]].bitline, name)
-            into_bl[:rows, j] += c_bl * slope[:rows, m]
-            into_dl[:rows, j] += c_dl * slope[:rows, m] + dataline_to(params, cases[which[j]].bitline, name) * slope_dl[:rows, m]
+            d_bl, d_dl = dataline_coupling_to(params, cases[which[j]].bitline, name)
+            into_bl[:rows, j] += c_bl * slope[:rows, m] + d_bl * slope_dl[:rows, m]
+            into_dl[:rows, j] += c_dl * slope[:rows, m] + d_dl * slope_dl[:rows, m]
     for j, name in unselected:
         # an unselected bitline that no hold keeps: left at the rail by the read before, and
         # lifted as this bitline precharged from 0 V

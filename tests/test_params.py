@@ -285,3 +285,13 @@ def test_the_precharge_tables_and_a_device_that_does_not_drive_fail(tmp_path):
     (tmp_path / "precharge_0.txt").write_text("v(dl) v(r) v(dl) i(va) i(vaon) i(vablon)\n" + "\n".join(rows) + "\n")
     with pytest.raises(params.ParamsError, match="does not drive"):
         params.precharge_tables(tmp_path, [1.1, 1.2], v)
+
+
+def test_each_data_line_couples_to_the_others_by_their_extracted_capacitors():
+    lines = netlist.subckt((CASES / "datalines.spice").read_text(), "lines")
+    names = ["DL0", "DL1", "DL2"]
+    assert params.dataline_neighbours(lines, "DL1", names) == pytest.approx({"DL0": 60e-18, "DL2": 57e-18})
+    assert params.dataline_neighbours(lines, "DL0", names) == pytest.approx({"DL1": 60e-18})
+    assert params.dataline_neighbours(lines, "DL2", names) == pytest.approx({"DL1": 57e-18})
+    with pytest.raises(params.ParamsError, match="no net DL3"):
+        params.dataline_neighbours(lines, "DL0", names + ["DL3"])

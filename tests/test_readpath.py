@@ -397,24 +397,57 @@ def test_the_direction_is_taken_again_where_the_ripple_is_worst():
     assert found["points"][0][1] == "direction at the still supply"
 
 
-def test_a_neighbouring_bits_data_line_falling_pulls_a_stored_ones_data_line_down():
-    # BL5 (bit 1, column 1) holds a 0 in the row read beside BL1's stored 1 (bit 0, column 1):
-    # their bitlines do not couple, but DL1 falls through 1.5 fF beside DL0; the mux here is a
-    # plain conductance, so DL0 and BL1 fall together by 1.5 fF of 15 fF of DL1's 1.2 V swing
+def beside(c_dd, c_db=0.0):
+    """BL1 (bit 1) and BL0 (bit 0), both of column 0 and so selected together, with no
+    capacitance between the bitlines: only DL0 couples to DL1 (c_dd) and to BL1 (c_db)."""
     data = simple()
-    data["bitline"].append({"name": "BL5", "bit": 1, "column": 1, "n_contacted": 16, "c": [C_BL] * len(data["v"])})
-    data["dataline"]["DL0"]["c_datalines"] = {"DL1": 1.5e-15}
-    params = Params(data)
+    data["bitline"] = [{"name": "BL0", "bit": 0, "column": 0, "n_contacted": 16, "c": [C_BL] * 71},
+                       {"name": "BL1", "bit": 1, "column": 0, "n_contacted": 8, "c": [C_BL] * 71}]
+    data["dataline"]["DL0"]["c_datalines"] = {"DL1": c_dd}
+    data["dataline"]["DL1"]["c_datalines"] = {"DL0": c_dd}
+    data["dataline"]["DL0"]["c_bitlines"] = {"BL1": c_db}
+    return Params(data)
+
+
+@pytest.mark.parametrize("c_dd, c_db", [(0.5e-15, 0.0), (1.0e-15, 0.0), (0.0, 1.0e-15)])
+def test_a_falling_data_line_of_the_same_column_pulls_a_stored_one_by_its_coupling(c_dd, c_db):
+    params = beside(c_dd, c_db)
     alone = readpath.read(params, "BL1", 1, STILL, aggressors=[])
-    pulled = readpath.read(params, "BL1", 1, STILL, aggressors=["BL5"])
+    pulled = readpath.read(params, "BL1", 1, STILL, aggressors=["BL0"])
+    # DL0 falls as a stored 0's data line does; BL1 and DL1, tied by the mux's conductance,
+    # move by the coupling's share of their capacitance, whether it lands on DL1 or on BL1
+    aggressor = readpath.read(params, "BL0", 0, STILL, aggressors=[])
+    k = len(pulled["dl"]) - 1
+    fall = VDD - aggressor["dl"][min(k, len(aggressor["dl"]) - 1)][0]
+    assert fall > 0.5
     drop = alone["dl"][-1][0] - pulled["dl"][-1][0]
-    assert drop == pytest.approx(1.5e-15 / (C_BL + C_DL) * VDD, rel=0.1)
-    # the sweep takes it as a moving neighbour, and a bitline of the same bit has no such path
-    assert "BL5" in readpath.moving_neighbours(params, "BL1")
-    assert readpath.dataline_to(params, "BL1", "BL0") == 0.0
-    # without the data lines' coupling nothing moves
-    data["dataline"]["DL0"]["c_datalines"] = {}
-    params = Params(data)
-    assert "BL5" not in readpath.moving_neighbours(params, "BL1")
-    quiet = readpath.read(params, "BL1", 1, STILL, aggressors=["BL5"])
-    assert quiet["dl"][-1][0] == pytest.approx(alone["dl"][-1][0], abs=1e-4)
+    assert drop == pytest.approx((c_dd + c_db) / (C_BL + C_DL) * fall, rel=0.05)
+
+
+def test_a_data_line_of_the_same_bit_or_another_column_couples_nothing():
+    params = beside(1.0e-15)
+    assert readpath.dataline_coupling_to(params, "BL1", "BL0") == (0.0, 1.0e-15)
+    # in another column its mux is off while BL1 is read: its data line does not fall, and no
+    # bitline capacitance makes it a neighbour
+    params.bitlines["BL0"]["column"] = 1
+    assert "BL0" not in readpath.moving_neighbours(params, "BL1")
+    params = beside(1.0e-15)
+    params.bitlines["BL0"]["bit"] = 1         # the same bit: the same data line
+    assert readpath.dataline_coupling_to(params, "BL1", "BL0") == (0.0, 0.0)
+
+
+def test_a_same_column_neighbour_is_taken_by_its_data_line_above_the_threshold_alone():
+    above, below = 2 * readpath.COUPLED_DL, readpath.COUPLED_DL / 2
+    assert readpath.moving_neighbours(beside(above), "BL1") == ["BL0"]
+    assert readpath.moving_neighbours(beside(below), "BL1") == []
+    # and from the other side
+    assert readpath.moving_neighbours(beside(above), "BL0") == ["BL1"]
+
+
+@pytest.mark.parametrize("table", [{"DL1": float("nan")}, {"DL1": -1e-16}, {"DL1": "0.05f"}, {"DL9": 1e-16},
+                                   {"DL0": 1e-16}, ["DL1", 1e-16]])
+def test_a_garbled_data_line_coupling_fails(table):
+    data = simple()
+    data["dataline"]["DL0"]["c_datalines"] = table
+    with pytest.raises(ModelError):
+        Params(data)

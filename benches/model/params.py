@@ -201,6 +201,16 @@ class Design:
         return found[0]
 
 
+def dataline_neighbours(core, name, names):
+    """The extracted capacitance from the data line `name` to each other of `names` that it
+    couples to at all."""
+    for net in names:
+        if not core.has_net(net):
+            raise ParamsError(f"extracted core has no net {net}")
+    return {other: sig(core.coupling(name, other)) for other in names
+            if other.lower() != name.lower() and core.coupling(name, other) > 0}
+
+
 def read(path):
     try:
         return pathlib.Path(path).read_text()
@@ -864,14 +874,12 @@ def measure(out_dir):
                 dataline[item.name]["c_bitlines"] = {
                     f"BL{index}": sig(design.core.coupling(line_net, net)) for index, net in nets.items()
                     if design.core.coupling(line_net, net) > 0}
+                # to the other data lines, which fall beside it when their bits hold a 0
+                dataline[item.name]["c_datalines"] = dataline_neighbours(
+                    design.core, item.name, [f"DL{bit}" for bit in range(program.BITS)])
                 # and to the replica's data line and bitline, which fall before SAE
                 dataline[item.name]["c_rdl"] = sig(design.core.coupling(line_net, rdl))
                 dataline[item.name]["c_rbl"] = sig(design.core.coupling(line_net, rbl))
-                # and to the other bits' data lines: a stored 0's falls beside a stored 1's in the same read
-                dataline[item.name]["c_datalines"] = {
-                    other.name: sig(design.core.coupling(line_net, design.net(other.name))) for other in items
-                    if other.top is not None and other.name not in (item.name, "RDL")
-                    and design.core.coupling(line_net, design.net(other.name)) > 0}
     # the stored 1 that the model reads: the bitline of most contacted cells that still holds a 1
     holding = [line for line in bitline if line["n_contacted"] < program.ROWS]
     if not holding:

@@ -34,3 +34,5 @@ Before, in the same bench on the same core (`signoff sim ... model`, the code be
 ## The fault
 
 With each bit read by its own inverter, the slip on bit 0 (its input PMOS at 10 um in place of 1.0 um) is no longer caught. On a copy with that patch, `signoff sim signoff/aarom.toml model` gave model_margin 154.99 mV at tt, 69.38 mV at ss_cold and 60.32 mV at sf_hot, against the 60 mV limit. The same slip on bit 3's inverter, beside the replica's falling data line, gave 52.08 mV at sf_hot (bit 3's stored 1 on BL15, along (0, +0.96, -0.29) at 316 MHz) on copies at commits b425f4c and f76c29e. `tests/faults/sense_trip.patch` now plants that.
+
+These figures are those of the code before the data-line coupling of `model-agreement.md` (attempt 5), and of the core before BL15's shield. That attempt's figures for model_margin are in its own note.
