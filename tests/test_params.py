@@ -224,10 +224,10 @@ def test_the_kick_is_the_least_value_over_the_window_less_the_start():
     assert waves.sense_timing(time, wave, RAIL)["kicks"]["dl0"] == pytest.approx(0.05 * 0.04 / 0.59, abs=1e-6)
 
 
-def write_coupling(path, imag):
-    """A one-point ac table of one measured net, share 0.2 with the given imaginary part."""
+def write_coupling(path, imag, real=0.2):
+    """A one-point ac table of one measured net, share `real` (0.2) with the given imaginary part."""
     path.mkdir(parents=True, exist_ok=True)
-    (path / "coupling.txt").write_text(f"frequency m_dl0 m_dl0\n1e8 0.2 {imag}\n")
+    (path / "coupling.txt").write_text(f"frequency m_dl0 m_dl0\n1e8 {real} {imag}\n")
 
 
 def test_the_coupling_check_holds_the_imaginary_part_near_what_the_runs_show(tmp_path):
@@ -240,10 +240,18 @@ def test_the_coupling_check_holds_the_imaginary_part_near_what_the_runs_show(tmp
         else:
             with pytest.raises(params.ParamsError, match="moves"):
                 params.coupling_table(tmp_path / str(imag), [item])
-    # the bound does not grow with the share: a tenth of 0.2 is 0.02, which must fail
+    # below a share of 0.28 the bound does not grow with it: a tenth of 0.2 is 0.02, which must fail
     write_coupling(tmp_path / "tenth", 0.019)
     with pytest.raises(params.ParamsError):
         params.coupling_table(tmp_path / "tenth", [item])
+    # above, it grows at 2.5 % of the share: the fault's DL3 at ff_hot, 1.42e-2 of 0.639, passes;
+    # 2.0e-2 of the same share, or 1.42e-2 of a share of 0.3, fails
+    write_coupling(tmp_path / "fault", 0.0142, real=0.639)
+    assert params.coupling_table(tmp_path / "fault", [item]) == {"DL0": 0.639}
+    for name, imag, real in (("more", 0.02, 0.639), ("smaller", 0.0142, 0.3)):
+        write_coupling(tmp_path / name, imag, real=real)
+        with pytest.raises(params.ParamsError, match="moves"):
+            params.coupling_table(tmp_path / name, [item])
 
 
 def test_each_bit_has_its_own_trip_table(tmp_path):

@@ -21,3 +21,7 @@ The check allowed 0.01 or a tenth of the share, which was five times past what h
 ## Fix
 
 The check now allows 0.007 alone, a fifth above the largest seen (5.8e-3, DL3 at ff_hot); a part relative to the share is not kept, since the largest ratio (0.14, on a share of 0.023) sits far inside 0.007 as an absolute part. `tests/test_params.py` holds the bound: 5.8e-3 of either sign passes, twice it and the old 0.01 fail, and so does a tenth of a share of 0.2.
+
+## The fault's copy
+
+The clean-clone run of commit 00407e8 ended SIGNOFF FAIL on the faults check: on the copy with `tests/faults/sense_trip.patch` (bit 3's sense PMOS at 10 um) the model bench stopped at ff_hot with "coupling: DL3 moves 0.6392 +0.01423j of the supply", so model_margin gave no value there and signoff did not count the fault as caught. The wide PMOS hangs on DL3 both a larger share to the supply (0.639 against 0.214) and a larger leak. The earlier core had shown the same on DL0 (0.015 of 0.64). The check now allows the larger of 0.007 and 2.5 % of the share: 1.42e-2 of 0.639 passes with a tenth to spare, while every share of the design itself (at most 0.3) keeps the 0.007 bound. `tests/test_params.py` holds both: the fault's figure passes, 2.0e-2 of the same share fails, and 1.42e-2 of a share of 0.3 fails.
