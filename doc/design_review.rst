@@ -217,20 +217,23 @@ Third review: the corners, the drawn core and the model
        faster; the step control of the ripple and powerup decks costs the
        ripple deck about 1.5 times its run time and is kept to those decks.
      - The README's table of core-seconds per bench from the last whole
-       run. Open: with trtol 1 in every deck (T2, T6) the last clean-clone
-       run took 12,259 core-seconds and an earlier one 11,970, against the
-       12,000 budget (``signoff/pending``, ci_time).
+       run. Open: with trtol 1 in every deck (T2, T6) the best clean-clone
+       run took 11,970 core-seconds and the last one {CPU} on a slower
+       machine, against the 12,000 budget (``signoff/pending``, ci_time;
+       ``docs/records/ci-time.md``).
    * - T4
      - A model fault planted in the drawn core changes nothing once every
        bench simulates the extraction.
      - Fault that proves nothing
      - The model's fault goes on the replica path in a block that stays
        schematic (the control's detector).
-     - Planted: bit 0's sense inverter with its input PMOS at 10 um in
-       place of 1.0 um (``tests/faults/sense_trip.patch``, a [[fault]] on
-       model_margin): on a copy with the patch applied, the model bench at
-       sf_hot (``signoff sim``) moved model_margin from 174.8 to 52.6 mV;
-       CI's faults check gave 49.07 mV at sf_hot (run of 30d4d67). Two slips on the replica path left the row met and
+     - Planted: a sense inverter with its input PMOS at 10 um in place of
+       1.0 um (``tests/faults/sense_trip.patch``, a [[fault]] on
+       model_margin). On bit 0 it was caught while the model copied bit 0's
+       inverter to every bit (49.07 mV at sf_hot in CI of 30d4d67); once the
+       model read every bit with its own inverter (U7) it gave 60.32 mV at
+       sf_hot and was no longer caught, so the patch now plants it on bit 3:
+       {FAULT} in CI's faults check. Two slips on the replica path left the row met and
        are kept as records, not faults: the detector NMOS at 0.15 um
        (``tests/faults/replica_detector.patch``, 257.5 to 256.9 mV at ss_cold
        on the first model) and the detector PMOS at 10 um
@@ -279,3 +282,160 @@ Third review: the corners, the drawn core and the model
      - Seen in the agreement's macro run (PCB0 low from 160.45 to 160.7 ns
        at the column change, ``docs/notes/model-agreement.md``); the energy
        bench's random words include it.
+
+Fourth review: the landed macro
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - U1
+     - bl15 ran one gap from the replica's columns: 1.39 fF to the replica
+       bitline, which falls rail to rail each read while a stored 1 on bl15
+       floats, and DL3 0.134 fF to the replica data line; no bench read a
+       stored 1 on bl15.
+     - Least stored 1 unmeasured
+     - A VSS line on Metal2 and Metal1 between bl15 and the replica, also
+       between DL3's and RDL's bars and stubs; the margin sequence reads
+       words 3 and 59 (stored 1s on bl15); the model sweeps every bit with
+       the replica's bitline and data line as aggressors (U7).
+     - ``make coupling`` in CI (``layout/coupling.py``, tests in
+       ``tests/test_coupling.py``): no capacitor left between a data bitline
+       or data line and RBL or RDL. margin_1 covers bl15 at every corner with
+       its samples; at sf_hot without mismatch bl15's stored 1 after a column
+       change went from 396.8 to 426.5 mV
+       (``docs/notes/aarom_core-replica-neighbours.md``).
+   * - U2
+     - The replica's two cells were single strips with their own source at
+       the array's top edge beside the tie (source area 0.136 against
+       0.076 um2).
+     - Replica unlike the array
+     - RWL drawn as one row of a shared-source pair with a dummy partner on
+       VSS, a dummy row at the top edge and a dummy column beyond the
+       replica; the two cells moved to the middle replica columns.
+     - The extraction's AS, AD, PS and PD of the replica cells equal a data
+       cell's; core_discharge at ss_cold 0.298 ns; the replica's slack at
+       ss_cold 0.181 ns against 0.179 ns before (same note). Open: bl0's
+       column still sits at the array's left edge with no dummy column
+       beside it (``signoff/pending``).
+   * - U3
+     - Wire loads between blocks at half the drawn core's Metal2 figure, none
+       on the inner nets of the control and the sense block.
+     - Optimistic timing and energy
+     - Open: the quieter read takes it.
+     - ``signoff/pending``.
+   * - U4
+     - The access bench never timed its first read, word 63.
+     - Slow read untimed
+     - Word 3 (A) is read first and not timed, so word 63 (5) after it moves
+       every Q and is timed with every read after it.
+     - ``tests/test_reads.py`` (a delay on any bit of word 63 sets the
+       figure); access at every corner in CI: {ACCESS}.
+   * - U5
+     - The agreement dropped a missing level, bit or swing and judged the
+       read at SAE alone.
+     - Optimistic model passes
+     - Any missing level, bit or instant is an error.
+     - ``tests/test_agreement.py`` with a truncated swing that must fail.
+   * - U6
+     - The 4.5-sigma direction came from a gradient without ripple.
+     - Weak cell in the trough missed
+     - The direction is taken first at the still supply, then again at each
+       read's worst frequency and phase and its two worst frequencies, until
+       the worst point stops moving (three times at most); each device alone
+       at 4.5 sigma is read too, and the least point is kept.
+     - ``tests/test_readpath.py``: a cell whose current matters only at a
+       lowered rail gets the cell direction. At sf_hot the stored 0's
+       direction is now mostly the cell's, (+0.94, -0.32, +0.13)
+       (``docs/notes/model-every-bit.md``).
+   * - U7
+     - The model swept one bit with bit 0's sense inverter copied to every
+       bit; the macro's least stored 1 was bit 3, beside the replica.
+     - Worst bit unread
+     - Every bit's own sense inverter in the trip run, with its own trip
+       table and input sigmas; every bit's heaviest stored 0 and weakest
+       stored 1 swept in one batch, with the replica's bitline and data line
+       and every moving neighbour as aggressors, the data lines of the other
+       bits included (the extraction's 0.057 fF between neighbouring data
+       lines, which the agreement found: attempt 5 of
+       ``docs/notes/model-agreement.md``). The slip on bit 0 no longer
+       failed model_margin (60.32 mV at sf_hot on the core before the
+       shield); the fault is now the same slip on bit 3's inverter.
+     - model_margin at every corner in CI: {MODEL}; the fault caught by the
+       faults check: {FAULT}. ``tests/test_readpath.py`` has per-bit trip
+       tables and the data lines' capacitive divider with known answers.
+   * - U8
+     - Lines pinned to the rail until PDB, the stored-1 kick taken end to
+       end, and no test of the ripple half.
+     - Model error under ripple
+     - The bitline's and data line's precharge devices drive their lines with
+       their on-current from a block run (``benches/model/precharge.sp``),
+       integrated from before CLK's rise; the kick is the least value over the
+       sense window less its value at SAE's start. Open: the model always
+       takes the larger kick of a latch that flips, and a read that repeats
+       the word before (no flip) is then about 22 mV pessimistic under
+       ripple.
+     - ``tests/test_readpath.py`` (precharge tables with a swapped sign, the
+       kick over the window); the agreement under ripple (V5).
+   * - U9
+     - About 0.2 pJ a read buys neither speed nor margin (WLEN into sixteen
+       drivers, the WB latch's fight, oversized clock phases, the old
+       column's precharge on a column change).
+     - Energy
+     - Open: the quieter read takes it.
+     - ``signoff/pending``.
+   * - U10
+     - Housekeeping that misled a reader.
+     - Misleading record
+     - ``as_printed`` removed from standby; the bench-order comment says that
+       signoff follows the rows' order; the coupling check's imaginary part
+       bounded near what the runs show; every record names the commit it ran
+       on (``benches/provenance.py``, ``docs/records/README.md``); no file
+       says that a run was made by hand; ``make read`` prints its progress;
+       the README names the run of every figure.
+     - ``tests/test_provenance.py``, ``tests/test_params.py`` (the coupling
+       bound, ``docs/notes/model-coupling-bound.md``); the README's
+       results table names its run.
+
+Fifth review: the plan for the repairs and the quieter read
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - V1
+     - The repairs' own work would put CI near 14,000 core-seconds at trtol 1.
+     - CI over time
+     - A counted table in the README before the work; the model's bits and
+       aggressors in one batched sweep; trtol 1 kept.
+     - Open: on this session's machine the clean-clone run took {CPU}
+       core-seconds against 12,000 (``signoff/pending``, ci_time;
+       ``docs/records/ci-time.md``).
+   * - V4
+     - A held neighbour sits at VSS and is no yardstick for bl15's coupling.
+     - Check that proves nothing
+     - The coupling check bounds every data bitline's and data line's
+       coupling to RBL and RDL at 0.2 fF.
+     - ``make coupling`` in CI and ``tests/test_coupling.py``; the margins
+       before and after in ``docs/notes/aarom_core-replica-neighbours.md``.
+   * - V5
+     - The ripple half of the model was ungated.
+     - Model error under ripple
+     - A test drives the model's own ripple through its rail function on both
+       edge directions; the agreement bench also runs the margin sequence at
+       tt under the specification's ripple with an edge 0.1 ns after read 17's
+       CLK rise, compares the model at each read's phase, and model_agreement
+       is the worse of the still and the rippled comparison.
+     - pytest; model_agreement in CI: {AGREE}.

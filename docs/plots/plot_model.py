@@ -5,7 +5,8 @@ usage: docs/plots/plot_model.py SPEC_DIR OUT.png
 
 Reads SPEC_DIR/model/CORNER/sweep.json, which the command bench model writes in each
 corner's run folder (for CI's run: build/signoff/aarom/spec). Each point is the worst
-over the ripple's phase at that frequency.
+over the ripple's phase at that frequency and over the four bits (sweep.json holds one entry a bit
+and state).
 """
 import json
 import pathlib
@@ -28,9 +29,17 @@ def main(spec, out):
         if not path.is_file():
             raise SystemExit(f"plot_model.py: {path}: no such file")
         sweep = json.loads(path.read_text())
-        for state, axis in zip(("0", "1"), axes):
-            rows = sweep[state]["by_frequency"]
-            axis.semilogx([row[1] / 1e6 for row in rows], [row[0] * 1e3 for row in rows], marker=".", label=corner)
+        for state, axis in zip((0, 1), axes):
+            # the least over the four bits at each frequency
+            keys = [key for key in sweep if key.endswith(f"_state{state}")]
+            if not keys:
+                raise SystemExit(f"plot_model.py: {path}: no read of a stored {state}")
+            least = {}
+            for key in keys:
+                for value, frequency, *_ in sweep[key]["by_frequency"]:
+                    least[frequency] = min(value, least.get(frequency, value))
+            freqs = sorted(least)
+            axis.semilogx([f / 1e6 for f in freqs], [least[f] * 1e3 for f in freqs], marker=".", label=corner)
         found += 1
     for state, axis in zip((0, 1), axes):
         axis.axhline(LIMIT_MV, color="k", linewidth=0.8, linestyle="--")

@@ -31,7 +31,7 @@ Q     ========X=== word ==========X======
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| access time, CLK rise to Q valid (CI `access`) | 0.803 ns | 1.322 ns | 0.561 ns |
+| access time, CLK rise to Q valid (CI `access`) | 0.811 ns | 1.333 ns | 0.566 ns |
 | address setup to CLK rise | 0.336 ns | 0.579 ns | 0.286 ns |
 | address hold after CLK rise | -0.005 ns | -0.015 ns | 0.002 ns |
 | least CLK high | 0.078 ns | 0.125 ns | 0.078 ns |
@@ -40,7 +40,7 @@ Q     ========X=== word ==========X======
 | Q hold after CLK rise (a Q bit 10 % of the supply off its rail) | 0.742 ns | 1.231 ns | 0.517 ns |
 | clock held low or high for 10 us | | | every read right, Q within 6.7 mV of its rail |
 
-Setup fails as the new column's bitlines are not yet precharged (a stored 1 reads 0); hold is about zero, so the address may change at CLK's rise. Any CLK-high pulse wider than about 0.13 ns at the pin starts a whole read, which ends by itself. With CLK held low for 10 us or held high for 10 us at ff_hot, Q stayed within 6.7 mV of its rail and every following read was right (`make timing`), so there is no lowest clock frequency. The access times are CI's `access` bench (the slowest of 13 reads chosen to toggle every Q both ways on the slowest cells); the other figures are `make timing`'s bisections on reads alternating word 0 and word 29, which differ in every bit (`docs/records/timing.md`, its criteria there; extracted array, no ripple).
+Setup fails as the new column's bitlines are not yet precharged (a stored 1 reads 0); hold is about zero, so the address may change at CLK's rise. Any CLK-high pulse wider than about 0.13 ns at the pin starts a whole read, which ends by itself. With CLK held low for 10 us or held high for 10 us at ff_hot, Q stayed within 6.7 mV of its rail and every following read was right (`make timing`), so there is no lowest clock frequency. The access times are CI's `access` bench (the slowest of 13 timed reads chosen to toggle every Q both ways on the slowest cells, after an untimed first read of word 3 that sets every Q against word 63's); the other figures are `make timing`'s bisections, on the core before the shield beside the replica (`docs/records/README.md`), on reads alternating word 0 and word 29, which differ in every bit (`docs/records/timing.md`, its criteria there; extracted array, no ripple).
 
 ## Operating range and rows
 
@@ -48,23 +48,23 @@ Supply 1.08 to 1.32 V, -40 to 85 C: the five corners are tt (1.20 V, 27 C), ss_c
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
-| access_time | at most 4.0 ns | 1.32 ns (tt 0.80, ff_hot 0.56, sf_hot 1.04, fs_cold 1.02) | ss_cold | extracted array |
-| access_time_stretch (stretch) | at most 2.5 ns at tt | 0.80 ns | tt | extracted array |
+| access_time | at most 4.0 ns | 1.33 ns (tt 0.81, ff_hot 0.57, sf_hot 1.05, fs_cold 1.03) | ss_cold | extracted array |
+| access_time_stretch (stretch) | at most 2.5 ns at tt | 0.81 ns | tt | extracted array |
 | read_tt | 64 words at tt | 64 | tt | extracted array |
 | read_all | 64 words | 64 at every corner | all five | extracted array |
-| margin_0 | at least 250 mV | 508.1 mV, all 50 samples finished | fs_cold | extracted array |
-| margin_1 | at least 250 mV | 400.9 mV, all 50 samples finished | sf_hot | extracted array |
+| margin_0 | at least 250 mV | 510.8 mV, all 50 samples finished | fs_cold | extracted array |
+| margin_1 | at least 250 mV | 405.4 mV, all 50 samples finished | sf_hot | extracted array |
 | ripple_read | 64 words | 64 | ss_cold and ff_hot | extracted array |
-| energy | at most 1.2 pJ | 0.818 pJ | tt | extracted array |
+| energy | at most 1.2 pJ | 0.825 pJ | tt | extracted array |
 | standby | at most 1.0 uA | 0.517 uA | ff_hot | extracted array |
-| model_margin | at least 60 mV at 4.5 sigma, 10 MHz to 1 GHz | 171.3 mV (tt 283.4, ss_cold 256.2, ff_hot 307.5, fs_cold 283.2) | sf_hot | model on block runs at the corner |
-| model_agreement | at most 30 mV at tt | 13.9 mV | tt | model against the extracted array |
+| model_margin | at least 60 mV at 4.5 sigma, 10 MHz to 1 GHz | 152.6 mV (tt 262.4, ss_cold 237.6, ff_hot 301.7, fs_cold 263.7) | sf_hot | model on block runs at the corner |
+| model_agreement | at most 30 mV at tt | 22.0 mV (under ripple at SAE; still 17.0 mV) | tt | model against the extracted array |
 | powerup (project) | 25 reads | 25 | ss_cold and ff_hot | extracted array |
 | runt (project) | 8 reads | 8 | ss_cold and ff_hot | extracted array |
 | narrow (project) | 10 reads | 10 | ss_cold and ff_hot | extracted array |
-| core_discharge (aarom_core, project) | at most 1.2 ns | 0.29 ns | ss_cold | extracted core |
+| core_discharge (aarom_core, project) | at most 1.2 ns | 0.30 ns | ss_cold | extracted core |
 
-Figures from CI (commit b266476, SIGNOFF PASS on both configurations, with both circuit faults caught; the run before it, commit 6b55cef, gave the same figures).
+Figures from CI (commit {CI_COMMIT}, SIGNOFF {VERDICT} on both configurations, with the layout fault and both circuit faults caught).
 
 ## Curves
 
@@ -74,7 +74,7 @@ Two reads at tt on the extracted core (`make waves`: `benches/waves.sp`, plot by
 
 ![A read at tt](docs/plots/read_tt.png)
 
-Bit 0's data line, SAE and trip point in two reads of the margin bench at tt on the extracted core: a stored 0 and the lone 1's first read after its column sat discharged (`docs/plots/plot_read.py` on the margin run of tt sample 1 in CI).
+Bit 0's data line, SAE and trip point in two reads of the margin bench at tt on the extracted core: a stored 0 and the lone 1's first read after its column sat discharged (`docs/plots/plot_read.py` on the margin run of tt sample 1 in CI, commit {CI_COMMIT}).
 
 ![Access time over corners and crossings](docs/plots/access_crossings.png)
 
@@ -82,27 +82,27 @@ Access time, CLK rise to the last Q crossing, worst over the access bench's read
 
 ![Margin distributions](docs/plots/margin_distribution.png)
 
-margin_0 at fs_cold and margin_1 at sf_hot over seeds 1 to 100 of `make mismatch` (`docs/records/mismatch.md`, `docs/records/margin-distribution.md`, 2 mV bins; plot by `docs/plots/plot_datasheet.py`), on the extracted array with the bitline holds: margin_0 mean 516.6 mV, sigma 5.8 mV, least 501.1 mV; margin_1 mean 410.8 mV, sigma 8.3 mV, least 387.6 mV. Seeds 1 to 10 are CI's samples and give CI's least of 508.1 and 400.9 mV. The model's first-order spread of the same margins, from the cell and the sense inverter's two input devices only, is 8.4 mV for margin_1 at sf_hot and 8.3 mV for margin_0 at fs_cold (CI's block runs, no ripple), against the 8.3 and 5.8 mV sigma of the 100 transistor samples, which vary every device of the macro. The model's figures are each for one read on one bit, while each transistor sample's margin is the least over the bench's reads and four bits; that difference was not separated in these runs.
+margin_0 at fs_cold and margin_1 at sf_hot over seeds 1 to 100 of `make mismatch` (`docs/records/mismatch.md`, `docs/records/margin-distribution.md`, 2 mV bins; plot by `docs/plots/plot_datasheet.py`), on the extracted array with the bitline holds, before the shield beside the replica: margin_0 mean 516.6 mV, sigma 5.8 mV, least 501.1 mV; margin_1 mean 410.8 mV, sigma 8.3 mV, least 387.6 mV. Seeds 1 to 10 are CI's samples; on that core they gave 508.1 and 400.9 mV, and on the core with the shield CI gives 510.8 and 405.4 mV. The 100 samples were not rerun on the new core. The model's first-order spread of the same margins, from the cell and the sense inverter's two input devices only, is 8.4 mV for margin_1 at sf_hot and 8.3 mV for margin_0 at fs_cold (CI's block runs, no ripple), against the 8.3 and 5.8 mV sigma of the 100 transistor samples, which vary every device of the macro. The model's figures are each for one read on one bit, while each transistor sample's margin is the least over the bench's reads and four bits; that difference was not separated in these runs.
 
 ![Energy and standby per corner](docs/plots/energy_corners.png)
 
-Energy per read at 100 MHz (32 counted reads of fixed-seed random words) and standby current with CLK held low, at each corner, on the extracted array (`make corners`, `docs/records/energy.md`; plot by `docs/plots/plot_datasheet.py`). Energy is 0.818 pJ at tt, 1.025 pJ at ff_hot and 0.653 to 0.666 pJ at the 1.08 V corners. Standby is 0.517 uA at ff_hot, 0.107 uA at sf_hot, 0.0087 uA at tt, 0.0020 uA at fs_cold and 0.0007 uA at ss_cold. The limits apply at tt (energy, 1.2 pJ) and ff_hot (standby, 1 uA) only. The bitline holds raised energy at tt from 0.759 pJ: each read of another column now precharges its four bitlines from 0 V.
+Energy per read at 100 MHz (32 counted reads of fixed-seed random words) and standby current with CLK held low, at each corner, on the extracted array (`make corners`, `docs/records/energy.md`, on the core before the shield; plot by `docs/plots/plot_datasheet.py`). Energy is 0.818 pJ at tt (0.825 pJ in CI on the core with the shield), 1.025 pJ at ff_hot and 0.653 to 0.666 pJ at the 1.08 V corners. Standby is 0.517 uA at ff_hot, 0.107 uA at sf_hot, 0.0087 uA at tt, 0.0020 uA at fs_cold and 0.0007 uA at ss_cold. The limits apply at tt (energy, 1.2 pJ) and ff_hot (standby, 1 uA) only. The bitline holds raised energy at tt from 0.759 pJ: each read of another column now precharges its four bitlines from 0 V.
 
 ![Model margin against ripple frequency](docs/plots/model_ripple.png)
 
-The model's 4.5-sigma margin of each state against the ripple's frequency, the worst over its phase, at each corner (`docs/plots/plot_model.py` on CI's model runs, commit 6b55cef; model on block runs of the extracted core at each corner).
+The model's 4.5-sigma margin of each state against the ripple's frequency, the worst over its phase, at each corner (`docs/plots/plot_model.py` on CI's model runs, commit {CI_COMMIT}; model on block runs of the extracted core at each corner). Each curve is the least over the four bits.
 
 ![The drawn core](docs/plots/aarom_core_layout.png)
 
-The drawn core, 415.6 um2 by signoff's `aarom_core.area_um2` (`layout/plot.py`): from the bottom, the column mux in four levels, the two row pairs of bitline holds, the 16 x 16 array, the replica row and the bitline precharge in its nwell; the six replica columns on the right.
+The drawn core, 464.6 um2 by signoff's `aarom_core.area_um2` (`layout/plot.py`): from the bottom, the column mux in four levels, the two row pairs of bitline holds, the 16 x 16 array, the replica row RWL drawn as one row of a shared-source pair with a dummy partner on VSS, a dummy row at the top edge, and the bitline precharge in its nwell; on the right, a VSS shield line on Metal1 and Metal2 beside bl15, the six replica columns and a dummy column beyond them. The extraction holds no capacitor between a data bitline or data line and the replica's bitline or data line (`make coupling`); the replica cells' junctions equal a data cell's (`docs/notes/aarom_core-replica-neighbours.md`). bl0's column has no dummy column at the left edge (`signoff/pending`).
 
 ## The model
 
-`model/readpath.py` integrates each read's bitline and data line from the block runs of `benches/model/params.py` at the corner: the cell's current against its gate and drain with its threshold shifted, the mux's against its gate, bitline and data line, the off currents, each line's capacitance with the drains' junctions and the extracted wires and its couplings to the lines that move beside it, the data wordline's and RWL's edges and the selected Y's sag from a read of the core with the decoders and control, the sense inverter's trip point with its input devices shifted, and SAE's timing. Its sigmas are the kit's Vt mismatch coefficients over each device's area; the 4.5-sigma point is found along the direction in which the margin falls fastest, then evaluated in full under 100 mV of antiphase ripple from 10 MHz to 1 GHz at every phase against the read. In CI its 4.5-sigma margin under ripple is 171.3 mV at sf_hot, the worst corner (a stored 1 at 316 MHz), and it agrees with the macro within 13.9 mV at tt (`docs/records/agreement.md`, `docs/notes/model-agreement.md`); without the drains' junctions and gate capacitance it would miss by 902.1 mV across a stored 0's swing. It holds the worst neighbour case for a core whose unselected bitlines float; with the holds drawn none can fall.
+`model/readpath.py` integrates each read's bitline and data line from the block runs of `benches/model/params.py` at the corner: the cell's current against its gate and drain with its threshold shifted, the mux's against its gate, bitline and data line, the off currents, the precharge devices' on-current from before CLK's rise, each line's capacitance with the drains' junctions and the extracted wires and its couplings to the lines that move beside it (the same column's bitlines and data lines in the other bits, the replica's bitline and data line), the data wordline's and RWL's edges and the selected Y's sag from a read of the core with the decoders and control, each bit's own sense inverter's trip point with its input devices shifted, and SAE's timing. Its sigmas are the kit's Vt mismatch coefficients over each device's area. Every bit's heaviest stored 0 and weakest stored 1 are read in one batch under 100 mV of antiphase ripple from 10 MHz to 1 GHz at every phase against the read; the 4.5-sigma point is taken along the direction of steepest fall, found again at each read's worst ripple, and each device alone at 4.5 sigma is read too; the least is the figure. In CI its 4.5-sigma margin under ripple is 152.6 mV at sf_hot, the worst corner (bit 1's stored 1 beside two falling data lines, at 316 MHz), and it agrees with the macro within 17.0 mV still and 22.0 mV under ripple at tt (`docs/records/agreement.md`, `docs/notes/model-agreement.md`, `docs/notes/model-every-bit.md`); without the drains' junctions and gate capacitance it misses by 901.2 mV across a stored 0's swing on the same macro run. It always takes the kick of a sense latch that flips, so a read that repeats the word before is about 22 mV pessimistic under ripple. Its fault is bit 3's sense inverter with its input PMOS at 10 um in place of 1.0 um (`tests/faults/sense_trip.patch`), which model_margin catches at sf_hot ({FAULT} in CI's faults check).
 
 ## Against a standard-cell table
 
-The same 64 words synthesized from the kit's standard cells (Yosys on the typical Liberty; six address flip-flops and the decode) and run on the same energy and readall benches at tt (`make compare`, `docs/records/compare.md`, aarom on its extracted core with the bitline holds):
+The same 64 words synthesized from the kit's standard cells (Yosys on the typical Liberty; six address flip-flops and the decode) and run on the same energy and readall benches at tt (`make compare`, `docs/records/compare.md`, aarom on its extracted core with the bitline holds, before the shield; not rerun on the core with the shield):
 
 | design | words right | energy a read | peak supply current | rms supply current | area |
 |---|---|---|---|---|---|

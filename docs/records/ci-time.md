@@ -8,6 +8,7 @@ The budget: a clean-clone `.ci/run` within 12,000 core-seconds (user plus system
 | 6b55cef | none (a niced `make phases` shared the machine) | 12,254 | | | | | | |
 | b266476 | none | 12,259 | 33.9 | 5,111 | 1,736 | 1,610 | 850 | 636 |
 | 30d4d67 | the model's ripple sweep in one batch over the band (59 s to 9 s at ss_cold in a run alone, the same margins) | 14,842 | 42.0 | 6,016 | 2,235 | 2,058 | 1,140 | 632 |
+| 00407e8 | the repairs: two more margin reads (words 3 and 59), word 3 first in access, the shield and the replica's dummies (67 devices), the model reading every bit, the agreement also under ripple; ended SIGNOFF FAIL on the faults check (the model bench stopped on the fault's copy at ff_hot), so one fault run is short | 15,104 | 42.4 | 6,457 | 2,007 | 1,962 | 994 | 739 |
 
 The run of 30d4d67 came in a later session, on a machine on which every deck took 20 to 35 % more CPU than in the run of b266476 (a tt margin run 117 to 142 s against 89 to 118 s, on the same deck and core). One tt margin run of the 30d4d67 deck, alone on the machine after CI had ended, took 126 s, within the CI run's own range, so the concurrency of CI's runs does not explain it.
 
@@ -17,3 +18,16 @@ Tried and not kept, each measured on one run of a deck of 30d4d67:
 - The model's SAE read ending at 8 ns in place of 12 ns after the 3 ns idle, with two other simulations on the machine: 12.1 s against 13.0 s a run, for ten runs a corner; the operating point (3.3 s) and the read itself carry the rest.
 
 Best figure: 11,970 core-seconds (26e3f37). On the machine of the last run, the same work is about 14,800.
+
+## The repairs' work, counted before it was built
+
+Written into the README at commit 81fd3f5, from the run of 30d4d67 (a whole-macro read 6 to 8 s of one core, the margin deck's DC sweep about 10 s a run):
+
+| bench | runs | reads a run then | s a read | added | core-seconds added, counted | measured, 00407e8 against 30d4d67 |
+|---|---|---|---|---|---|---|
+| margin | 50 | 18 | 6.1 | words 3 and 59 | about 610 | 441 (6,457 against 6,016) |
+| access, and its fault's copy | 10 | 13 | 6.3 | word 3 first | about 65 | 37 (895 against 858) |
+| agreement | 1 | 18 | 17 | two reads, and the sequence again under ripple | about 190 | about 160 (471 against 313, ngspice and model runs in its folder) |
+| model, and its fault's copy | 10 | | | every bit, every moving neighbour, the precharge's on-current | about 200 | about -90 (911 against 1,287 in the run folders; the Python sweep and the block runs changed together) |
+
+The dummies of the drawn core add about 5 % to every macro deck (`docs/notes/aarom_core-replica-neighbours.md`); ripple, readall and powerup ran 5 to 13 % faster in the run of 00407e8 than in that of 30d4d67 on the same decks, which is the machine's own spread.
