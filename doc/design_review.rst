@@ -218,7 +218,7 @@ Third review: the corners, the drawn core and the model
        ripple deck about 1.5 times its run time and is kept to those decks.
      - The README's table of core-seconds per bench from the last whole
        run. Open: with trtol 1 in every deck (T2, T6) the best clean-clone
-       run took 11,970 core-seconds and the last one {CPU} on a slower
+       run took 11,970 core-seconds and the last one 14,912 on a slower
        machine, against the 12,000 budget (``signoff/pending``, ci_time;
        ``docs/records/ci-time.md``).
    * - T4
@@ -233,7 +233,7 @@ Third review: the corners, the drawn core and the model
        inverter to every bit (49.07 mV at sf_hot in CI of 30d4d67); once the
        model read every bit with its own inverter (U7) it gave 60.32 mV at
        sf_hot and was no longer caught, so the patch now plants it on bit 3:
-       {FAULT} in CI's faults check. Two slips on the replica path left the row met and
+       23.15 mV at ss_cold (CI of 103fb38) in CI's faults check. Two slips on the replica path left the row met and
        are kept as records, not faults: the detector NMOS at 0.15 um
        (``tests/faults/replica_detector.patch``, 257.5 to 256.9 mV at ss_cold
        on the first model) and the detector PMOS at 10 um
@@ -336,7 +336,7 @@ Fourth review: the landed macro
      - Word 3 (A) is read first and not timed, so word 63 (5) after it moves
        every Q and is timed with every read after it.
      - ``tests/test_reads.py`` (a delay on any bit of word 63 sets the
-       figure); access at every corner in CI: {ACCESS}.
+       figure); access at every corner in CI: 1.333 ns at ss_cold, 0.811 ns at tt (CI of 103fb38).
    * - U5
      - The agreement dropped a missing level, bit or swing and judged the
        read at SAE alone.
@@ -367,8 +367,8 @@ Fourth review: the landed macro
        ``docs/notes/model-agreement.md``). The slip on bit 0 no longer
        failed model_margin (60.32 mV at sf_hot on the core before the
        shield); the fault is now the same slip on bit 3's inverter.
-     - model_margin at every corner in CI: {MODEL}; the fault caught by the
-       faults check: {FAULT}. ``tests/test_readpath.py`` has per-bit trip
+     - model_margin at every corner in CI: 152.6 mV at sf_hot, 237.6 at ss_cold, 262.4 at tt, 263.7 at fs_cold, 301.7 at ff_hot (CI of 103fb38); the fault caught by the
+       faults check: 23.15 mV at ss_cold (CI of 103fb38). ``tests/test_readpath.py`` has per-bit trip
        tables and the data lines' capacitive divider with known answers.
    * - U8
      - Lines pinned to the rail until PDB, the stored-1 kick taken end to
@@ -420,7 +420,7 @@ Fifth review: the plan for the repairs and the quieter read
      - CI over time
      - A counted table in the README before the work; the model's bits and
        aggressors in one batched sweep; trtol 1 kept.
-     - Open: on this session's machine the clean-clone run took {CPU}
+     - Open: on this session's machine the clean-clone run took 14,912
        core-seconds against 12,000 (``signoff/pending``, ci_time;
        ``docs/records/ci-time.md``).
    * - V4
@@ -438,4 +438,4 @@ Fifth review: the plan for the repairs and the quieter read
        tt under the specification's ripple with an edge 0.1 ns after read 17's
        CLK rise, compares the model at each read's phase, and model_agreement
        is the worse of the still and the rippled comparison.
-     - pytest; model_agreement in CI: {AGREE}.
+     - pytest; model_agreement in CI: 22.0 mV (under ripple; still 17.0 mV; CI of 103fb38), and ``docs/records/agreement.md``.

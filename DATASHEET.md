@@ -64,7 +64,7 @@ Supply 1.08 to 1.32 V, -40 to 85 C: the five corners are tt (1.20 V, 27 C), ss_c
 | narrow (project) | 10 reads | 10 | ss_cold and ff_hot | extracted array |
 | core_discharge (aarom_core, project) | at most 1.2 ns | 0.30 ns | ss_cold | extracted core |
 
-Figures from CI (commit {CI_COMMIT}, SIGNOFF {VERDICT} on both configurations, with the layout fault and both circuit faults caught).
+Figures from CI (commit 103fb38, SIGNOFF PASS on both configurations, with the layout fault and both circuit faults caught).
 
 ## Curves
 
@@ -74,7 +74,7 @@ Two reads at tt on the extracted core (`make waves`: `benches/waves.sp`, plot by
 
 ![A read at tt](docs/plots/read_tt.png)
 
-Bit 0's data line, SAE and trip point in two reads of the margin bench at tt on the extracted core: a stored 0 and the lone 1's first read after its column sat discharged (`docs/plots/plot_read.py` on the margin run of tt sample 1 in CI, commit {CI_COMMIT}).
+Bit 0's data line, SAE and trip point in two reads of the margin bench at tt on the extracted core: a stored 0 and the lone 1's first read after its column sat discharged (`docs/plots/plot_read.py` on the margin run of tt sample 1 in CI, commit 103fb38).
 
 ![Access time over corners and crossings](docs/plots/access_crossings.png)
 
@@ -90,7 +90,7 @@ Energy per read at 100 MHz (32 counted reads of fixed-seed random words) and sta
 
 ![Model margin against ripple frequency](docs/plots/model_ripple.png)
 
-The model's 4.5-sigma margin of each state against the ripple's frequency, the worst over its phase, at each corner (`docs/plots/plot_model.py` on CI's model runs, commit {CI_COMMIT}; model on block runs of the extracted core at each corner). Each curve is the least over the four bits.
+The model's 4.5-sigma margin of each state against the ripple's frequency, the worst over its phase, at each corner (`docs/plots/plot_model.py` on CI's model runs, commit 103fb38; model on block runs of the extracted core at each corner). Each curve is the least over the four bits.
 
 ![The drawn core](docs/plots/aarom_core_layout.png)
 
@@ -98,7 +98,7 @@ The drawn core, 464.6 um2 by signoff's `aarom_core.area_um2` (`layout/plot.py`):
 
 ## The model
 
-`model/readpath.py` integrates each read's bitline and data line from the block runs of `benches/model/params.py` at the corner: the cell's current against its gate and drain with its threshold shifted, the mux's against its gate, bitline and data line, the off currents, the precharge devices' on-current from before CLK's rise, each line's capacitance with the drains' junctions and the extracted wires and its couplings to the lines that move beside it (the same column's bitlines and data lines in the other bits, the replica's bitline and data line), the data wordline's and RWL's edges and the selected Y's sag from a read of the core with the decoders and control, each bit's own sense inverter's trip point with its input devices shifted, and SAE's timing. Its sigmas are the kit's Vt mismatch coefficients over each device's area. Every bit's heaviest stored 0 and weakest stored 1 are read in one batch under 100 mV of antiphase ripple from 10 MHz to 1 GHz at every phase against the read; the 4.5-sigma point is taken along the direction of steepest fall, found again at each read's worst ripple, and each device alone at 4.5 sigma is read too; the least is the figure. In CI its 4.5-sigma margin under ripple is 152.6 mV at sf_hot, the worst corner (bit 1's stored 1 beside two falling data lines, at 316 MHz), and it agrees with the macro within 17.0 mV still and 22.0 mV under ripple at tt (`docs/records/agreement.md`, `docs/notes/model-agreement.md`, `docs/notes/model-every-bit.md`); without the drains' junctions and gate capacitance it misses by 901.2 mV across a stored 0's swing on the same macro run. It always takes the kick of a sense latch that flips, so a read that repeats the word before is about 22 mV pessimistic under ripple. Its fault is bit 3's sense inverter with its input PMOS at 10 um in place of 1.0 um (`tests/faults/sense_trip.patch`), which model_margin catches at sf_hot ({FAULT} in CI's faults check).
+`model/readpath.py` integrates each read's bitline and data line from the block runs of `benches/model/params.py` at the corner: the cell's current against its gate and drain with its threshold shifted, the mux's against its gate, bitline and data line, the off currents, the precharge devices' on-current from before CLK's rise, each line's capacitance with the drains' junctions and the extracted wires and its couplings to the lines that move beside it (the same column's bitlines and data lines in the other bits, the replica's bitline and data line), the data wordline's and RWL's edges and the selected Y's sag from a read of the core with the decoders and control, each bit's own sense inverter's trip point with its input devices shifted, and SAE's timing. Its sigmas are the kit's Vt mismatch coefficients over each device's area. Every bit's heaviest stored 0 and weakest stored 1 are read in one batch under 100 mV of antiphase ripple from 10 MHz to 1 GHz at every phase against the read; the 4.5-sigma point is taken along the direction of steepest fall, found again at each read's worst ripple, and each device alone at 4.5 sigma is read too; the least is the figure. In CI its 4.5-sigma margin under ripple is 152.6 mV at sf_hot, the worst corner (bit 1's stored 1 beside two falling data lines, at 316 MHz), and it agrees with the macro within 17.0 mV still and 22.0 mV under ripple at tt (`docs/records/agreement.md`, `docs/notes/model-agreement.md`, `docs/notes/model-every-bit.md`); without the drains' junctions and gate capacitance it misses by 901.2 mV across a stored 0's swing on the same macro run. It always takes the kick of a sense latch that flips, so a read that repeats the word before is about 22 mV pessimistic under ripple. Its fault is bit 3's sense inverter with its input PMOS at 10 um in place of 1.0 um (`tests/faults/sense_trip.patch`), which model_margin catches (23.15 mV at ss_cold, against the 60 mV limit, in CI's faults check).
 
 ## Against a standard-cell table
 

@@ -9,6 +9,7 @@ The budget: a clean-clone `.ci/run` within 12,000 core-seconds (user plus system
 | b266476 | none | 12,259 | 33.9 | 5,111 | 1,736 | 1,610 | 850 | 636 |
 | 30d4d67 | the model's ripple sweep in one batch over the band (59 s to 9 s at ss_cold in a run alone, the same margins) | 14,842 | 42.0 | 6,016 | 2,235 | 2,058 | 1,140 | 632 |
 | 00407e8 | the repairs: two more margin reads (words 3 and 59), word 3 first in access, the shield and the replica's dummies (67 devices), the model reading every bit, the agreement also under ripple; ended SIGNOFF FAIL on the faults check (the model bench stopped on the fault's copy at ff_hot), so one fault run is short | 15,104 | 42.4 | 6,457 | 2,007 | 1,962 | 994 | 739 |
+| 103fb38 | the coupling check admits the fault copy's leaky DL3 (2.5 % of the share); the same benches as 00407e8; SIGNOFF PASS on both; `make agreement` shared the machine for its first 8 minutes | 14,912 | 41.3 | 6,567 | 1,891 | 1,937 | 973 | 459 and 279 of Python, with the fault's copy 418 |
 
 The run of 30d4d67 came in a later session, on a machine on which every deck took 20 to 35 % more CPU than in the run of b266476 (a tt margin run 117 to 142 s against 89 to 118 s, on the same deck and core). One tt margin run of the 30d4d67 deck, alone on the machine after CI had ended, took 126 s, within the CI run's own range, so the concurrency of CI's runs does not explain it.
 
@@ -17,7 +18,7 @@ Tried and not kept, each measured on one run of a deck of 30d4d67:
 - The margin deck's DC trip sweep over 0.25 to 0.75 of the rail in place of 0 to the rail, at the same 2 mV step, alone on the machine: 13.8 s against 14.9 s for the operating point, 2 ns of transient and the sweep; the sweep's cost is its first solve, with every forcing switch changed, not its points.
 - The model's SAE read ending at 8 ns in place of 12 ns after the 3 ns idle, with two other simulations on the machine: 12.1 s against 13.0 s a run, for ten runs a corner; the operating point (3.3 s) and the read itself carry the rest.
 
-Best figure: 11,970 core-seconds (26e3f37). On the machine of the last run, the same work is about 14,800.
+Best figure: 11,970 core-seconds (26e3f37), before the repairs. On the machine of the last runs, the work before the repairs took 14,842 and the work after them 14,912.
 
 ## The repairs' work, counted before it was built
 
