@@ -40,6 +40,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from benches import provenance  # noqa: E402
 from benches import stimulus  # noqa: E402
 from benches.blocks import run  # noqa: E402
 from benches.model import params as block_runs  # noqa: E402
@@ -363,18 +364,6 @@ def report(rows, rippled_rows):
     print(f"margin_error_mv = {worst * 1e3:.2f}")
 
 
-def commit():
-    """The commit of the code that runs, with a mark when the worktree differs from it."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "model", "benches"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise ValueError(f"git: {error}") from None
-    return head + (" with changes not committed" if dirty else "")
-
-
 def record(path, folder, full, rippled_rows, optimistic):
     """The agreement of the model, still and under ripple, and of the model without junction
     capacitance, as a markdown record."""
@@ -387,7 +376,7 @@ def record(path, folder, full, rippled_rows, optimistic):
              f"ripple, the macro runs the same sequence with {RIPPLE * 1e3:.0f} mV on each rail in antiphase at 23 MHz, "
              f"a rising edge starting {RIPPLE_AFTER_NS:.1f} ns past the CLK rise of read {RIPPLE_READ}, and the model "
              "reads each read at its own phase; every line and trip point is taken from VSS, each bit's trip point at "
-             f"the rail of the instant from the block run. The code was that of commit {commit()}.", ""]
+             f"the rail of the instant from the block run. It ran on {provenance.code_state()}.", ""]
     worst = []
     for title, rows in (("The model", full), ("The model under ripple", rippled_rows),
                         ("The model with its bitlines and data lines as wires alone "
