@@ -14,81 +14,44 @@ Net names are matched without regard to case, as the extraction writes some in l
 """
 import argparse
 import pathlib
-import re
 import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.model.netlist import NetlistError, subckts  # noqa: E402
 
 LIMIT_FF = 0.2
 BITLINES = [f"bl{index}" for index in range(16)]
 DATA_LINES = [f"dl{bit}" for bit in range(4)]
 REPLICA = ["rbl", "rdl"]
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?", re.I)
 
 
 class CouplingError(Exception):
     pass
 
 
-def value(text):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise ValueError(text)
-    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
-
-
-def logical_lines(text):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.split("$")[0].strip() if not raw.lstrip().startswith("*") else ""
-        if not line:
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise CouplingError(f"line {number}: continuation with nothing before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((number, line))
-    return lines
-
-
 def read(path, cell):
-    """The nets and the capacitors (net, net, farads) of `cell`."""
+    """The nets and the capacitors (net, net, farads) of `cell`, through the project's netlist reader."""
     try:
         text = pathlib.Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise CouplingError(f"{path}: cannot read: {error}")
-    nets, capacitors, inside, found = set(), [], False, False
-    for number, line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell
-            found = found or inside
-            if inside:
-                nets.update(word.lower() for word in words[2:] if "=" not in word)
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside or keyword.startswith("."):
-            continue
-        if keyword.startswith("c"):
-            if len(words) != 4:
-                raise CouplingError(f"{path}:{number}: capacitor line does not parse: {line}")
-            try:
-                farads = value(words[3])
-            except ValueError:
-                raise CouplingError(f"{path}:{number}: capacitor value {words[3]!r} does not parse") from None
-            if farads < 0:
-                raise CouplingError(f"{path}:{number}: negative capacitor value {words[3]!r}")
-            capacitors.append((words[1].lower(), words[2].lower(), farads))
-            nets.update((words[1].lower(), words[2].lower()))
-        else:
-            nets.update(word.lower() for word in words[1:] if "=" not in word)
-    if not found:
+    try:
+        found = subckts(text)
+    except NetlistError as error:
+        raise CouplingError(f"{path}: {error}") from None
+    if cell not in found:
         raise CouplingError(f"{path}: no subcircuit {cell}")
+    block = found[cell]
+    capacitors = []
+    for element in block.capacitors:
+        if element.value < 0:
+            raise CouplingError(f"{path}: negative capacitor value in {element.line!r}")
+        capacitors.append((element.nets[0].lower(), element.nets[1].lower(), element.value))
     if not capacitors:
         raise CouplingError(f"{path}: {cell} has no capacitors; is it the extraction?")
+    nets = set(block.nets()) | {port.lower() for port in block.ports}
     missing = [net for net in BITLINES + DATA_LINES + REPLICA if net not in nets]
     if missing:
         raise CouplingError(f"{path}: {cell} has no net {', '.join(net.upper() for net in missing)}")

@@ -55,8 +55,8 @@ def test_case(case, code, expect, over):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("garbled_value", r"garbled_value\.spice:\d+: capacitor value '1\.3\.9e-16' does not parse"),
-    ("short_line", r"short_line\.spice:\d+: capacitor line does not parse"),
+    ("garbled_value", r"garbled_value\.spice: '1\.3\.9e-16' is not a number"),
+    ("short_line", r"short_line\.spice: a capacitor needs two nets and a value"),
     ("no_rdl", r"no net RDL"),
     ("no_rbl", r"no net RBL"),
     ("no_bl7", r"no net BL7$"),
