@@ -8,7 +8,7 @@ The row model_agreement asks the model (`model/readpath.py` on the block runs of
 | 2 | the data wordline's edge from a block run with the row decoder; the macro's fall resolved; a bitline's coupling to its own data line and to the bitlines that fall with it; a floating neighbour lifted above the rail and followers | 32.8 mV (swing), 13.0 mV (SAE) | `signoff sim ... agreement --corner tt`, on the core with the holds (below) |
 | 3 | the bitline's step as its precharge ends and its lift as its wordline rises | 13.0 mV (SAE), 12.1 mV (swing): met; 13.9 mV in CI (commit b89f120) | the same, on the same core |
 | 4 | the margin sequence also reads words 3 and 59 (column 3 after column 0); the model reads each bit with its own sense inverter, the replica's bitline and data line falling beside every line, the precharge devices' on-current; the comparison under ripple | still: 37.1 mV at SAE (bit 1's stored 1 in word 3), 23.0 mV across the swing: missed; under ripple: 13.9 mV at SAE, 21.9 mV across the swing | `make agreement` (below) |
-| 5 | a falling data line of the read's column couples into the data line beside it (0.057 fF in the extraction) | still: 13.1 mV at SAE, 17.0 mV across the swing; under ripple: 22.0 mV at SAE, 15.3 mV across the swing: met at 22.0 mV | `signoff sim signoff/aarom.toml agreement --corner tt` on commit 02bc867 (below) |
+| 5 | a falling data line of the read's column couples into the data line beside it (0.057 fF in the extraction) | still: 13.1 mV at SAE, 17.0 mV across the swing; under ripple: 22.0 mV at SAE, 15.3 mV across the swing: met at 22.0 mV | `signoff sim signoff/aarom.toml agreement --corner tt` on a side branch whose model code commit 00407e8 took over unchanged (below) |
 
 ## Attempt 2: what the macro does that the model did not
 
@@ -45,7 +45,7 @@ The same run shows where the 37 mV goes. DL1 floats at 1.238 V after the prechar
 
 The fix: `benches/model/params.py` writes each data line's extracted capacitance to the other data lines (`c_datalines`). `model/readpath.py` runs a same-column aggressor as a stored 0's read, as before, and now couples its data line's fall into the victim's data line and bitline. A same-column bitline becomes an aggressor of a stored 1 in the sweep when its data line couples by more than 0.02 fF (`COUPLED_DL`). That adds the neighbouring bits' bitlines to every stored 1 read in model_margin. On attempt 4's run folder, this code alone (`--compare-only`, with the extracted 0.0568 fF added to its params; the shield leaves that figure as it was, 0.0568 fF in the run below) moved bit 1's stored 1 in word 3 from 543.2 to 519.5 mV against the macro's 506.0. The still error went from 37.1 to 13.5 mV.
 
-The run of `signoff sim signoff/aarom.toml agreement --corner tt` on commit 02bc867 (extracted core with the holds and BL15's shield, other blocks as schematics) gave these figures:
+The run of `signoff sim signoff/aarom.toml agreement --corner tt` on a side branch whose model code commit 00407e8 took over unchanged (extracted core with the holds and BL15's shield, other blocks as schematics) gave these figures:
 
 | | at SAE | across the swing |
 |---|---|---|
@@ -56,7 +56,7 @@ model_agreement is 22.0 mV, within the 30 mV limit. The code of 2f32ce8 on the s
 
 Under ripple, bits 1 and 3 now show the model 22.0 and 21.9 mV below the macro at SAE (339.0 against 361.0 mV, and 349.4 against 371.4 mV). Across the swing of the same read they agree within 2 mV, where attempt 4 was 19 to 22 mV above. The read is word 59, which repeats word 3's data. Its sense latches do not flip, so the macro's data line falls by about 30 mV at SAE. The model always takes the kick of a latch that flips from a 0, here 67 mV (from the block run). Before this attempt, the missing data-line coupling hid that pessimism at this read. A kick that depends on the word read before is left for later.
 
-model_margin, from `signoff sim signoff/aarom.toml model --corner C` on commit 02bc867 at sf_hot and tt, and on 1c619fb (the same model code) at the other corners. The model is run on its block runs (extracted core with the shield, other blocks as schematics). "Before" is the sweep of 2f32ce8's code on the same run's params.json.
+model_margin, from `signoff sim signoff/aarom.toml model --corner C` on a side branch at sf_hot and tt and at the other corners, whose model code commit 00407e8 took over unchanged. The model is run on its block runs (extracted core with the shield, other blocks as schematics). "Before" is the sweep of 2f32ce8's code on the same run's params.json.
 
 | corner | before | after | least stored 1 after |
 |---|---|---|---|
@@ -68,4 +68,4 @@ model_margin, from `signoff sim signoff/aarom.toml model --corner C` on commit 0
 
 The least stored 0 moved by less than 1 mV at every corner. The extra aggressors cost the sweep CPU time, measured on the same params.json with both codes (user and system, on a machine shared with other runs). Before, the sweep took 47.3 s at sf_hot, 29.0 s at tt, 68.5 s at ss_cold, 25.0 s at ff_hot and 32.1 s at fs_cold. After, it took 69.6, 41.9, 98.4, 29.6 and 53.9 s. That is 92 s more over the five corners, plus the fault's copy. The whole model bench took 168, 149, 213, 142 and 162 s after the change. The agreement bench took 605 s at tt, and its comparison took 6.6 s against 8.9 s before.
 
-The model fault (`tests/faults/sense_trip.patch`, bit 3's input PMOS at 10 um) was planted on a copy of commit 79fbbbd and run with `signoff sim signoff/aarom.toml model --corner sf_hot`. model_margin came to 55.38 mV (bit 3's stored 1 on BL14, 316 MHz, along (0, +0.96, -0.29)), so the fault is still caught. The code of 2f32ce8 on that run's params.json gives 58.55 mV.
+The model fault (`tests/faults/sense_trip.patch`, bit 3's input PMOS at 10 um) was planted on a copy of a side branch whose model code commit 00407e8 took over unchanged and run with `signoff sim signoff/aarom.toml model --corner sf_hot`. model_margin came to 55.38 mV (bit 3's stored 1 on BL14, 316 MHz, along (0, +0.96, -0.29)), so the fault is still caught. The code of 2f32ce8 on that run's params.json gives 58.55 mV.
