@@ -12,8 +12,8 @@ xb3 LAT latb A3 AT3 AB3 VDD VSS aarom_alatch_bit
 xb4 LAT latb A4 AT4 AB4 VDD VSS aarom_alatch_bit
 xb5 LAT latb A5 AT5 AB5 VDD VSS aarom_alatch_bit
 
-* clock wire along six bits
-xcw1 latb VSS cparasitic c=3f
+* clock wire along the six bits, 14 um at 0.3 fF/um
+xcw1 latb VSS cparasitic c=4.2f
 .ends aarom_alatch
 
 .subckt aarom_alatch_bit LAT LATB D T B VDD VSS

@@ -6,8 +6,8 @@ xy1 AB1 AT0 PCH Y1 PCB1 VDD VSS aarom_coldec_col
 xy2 AT1 AB0 PCH Y2 PCB2 VDD VSS aarom_coldec_col
 xy3 AT1 AT0 PCH Y3 PCB3 VDD VSS aarom_coldec_col
 
-* pch along the four columns
-xcwp PCH VSS cparasitic c=3f
+* pch along the four columns, 6 um at 0.3 fF/um
+xcwp PCH VSS cparasitic c=1.8f
 .ends aarom_coldec
 
 .subckt aarom_coldec_col A B PCH Y PCB VDD VSS

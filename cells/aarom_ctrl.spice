@@ -98,4 +98,14 @@ xn_sab SAEB SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 xp_rst RSTB SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xn_rst RSTB SAE VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 
+* inner wires at 0.3 fF/um, lengths across the 9 x 6 um block of the floor plan
+xwckb CKB VSS cparasitic c=2.4f   $ 8 um, to the four nand2 at the block's other side
+xwidle IDLE VSS cparasitic c=1.8f $ 6 um, to the four nand2
+xwpro PRO VSS cparasitic c=1.2f   $ 4 um, to the set stack and the pch inverter
+xwwb WB VSS cparasitic c=0.9f     $ 3 um, to the wlen driver
+xwrstb RSTB VSS cparasitic c=1.2f $ 4 um, to the set's pull-up
+xwdet DET VSS cparasitic c=1.2f   $ 4 um, to arm and the sae nand
+xwarm ARM VSS cparasitic c=0.9f   $ 3 um
+xwsan SAN VSS cparasitic c=0.6f   $ 2 um
+xwrwn RWN VSS cparasitic c=0.6f   $ 2 um
 .ends

@@ -30,16 +30,17 @@ xd13 pl1 ph3 WLEN WL13 VDD VSS aarom_rowdec_drv
 xd14 pl2 ph3 WLEN WL14 VDD VSS aarom_rowdec_drv
 xd15 pl3 ph3 WLEN WL15 VDD VSS aarom_rowdec_drv
 
-* predecoded lines and wlen along the sixteen drivers
-xcwl0 pl0 VSS cparasitic c=5f
-xcwl1 pl1 VSS cparasitic c=5f
-xcwl2 pl2 VSS cparasitic c=5f
-xcwl3 pl3 VSS cparasitic c=5f
-xcwh0 ph0 VSS cparasitic c=5f
-xcwh1 ph1 VSS cparasitic c=5f
-xcwh2 ph2 VSS cparasitic c=5f
-xcwh3 ph3 VSS cparasitic c=5f
-xcwe WLEN VSS cparasitic c=5f
+* predecoded lines, 7 um from the predecoders to the drivers and 13 um along the sixteen, and wlen
+* along the sixteen, at 0.3 fF/um
+xcwl0 pl0 VSS cparasitic c=6f
+xcwl1 pl1 VSS cparasitic c=6f
+xcwl2 pl2 VSS cparasitic c=6f
+xcwl3 pl3 VSS cparasitic c=6f
+xcwh0 ph0 VSS cparasitic c=6f
+xcwh1 ph1 VSS cparasitic c=6f
+xcwh2 ph2 VSS cparasitic c=6f
+xcwh3 ph3 VSS cparasitic c=6f
+xcwe WLEN VSS cparasitic c=3.9f
 .ends aarom_rowdec
 
 .subckt aarom_rowdec_pre A B P VDD VSS
