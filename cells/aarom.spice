@@ -1,8 +1,8 @@
 .subckt aarom CLK A0 A1 A2 A3 A4 A5 Q0 Q1 Q2 Q3 VDD VSS
-xctrl CLK RDL LAT PCH PDB PCBR WLEN RWL SAE SAEB VDD VSS aarom_ctrl
+xctrl CLK RDL LAT PCH PDB PCBR WLEN RWLE SAE SAEB VDD VSS aarom_ctrl
 xalatch LAT A0 A1 A2 A3 A4 A5 AT0 AT1 AT2 AT3 AT4 AT5 AB0 AB1 AB2 AB3 AB4 AB5 VDD VSS aarom_alatch
 xrowdec AT2 AT3 AT4 AT5 AB2 AB3 AB4 AB5 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ VDD VSS aarom_rowdec
++ RWL RWLE VDD VSS aarom_rowdec
 xcoldec AT0 AT1 AB0 AB1 PCH Y0 Y1 Y2 Y3 PCB0 PCB1 PCB2 PCB3 VDD VSS aarom_coldec
 xcore WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL PCB0 PCB1 PCB2 PCB3 PCBR
 + Y0 Y1 Y2 Y3 DL0 DL1 DL2 DL3 RDL VDD VSS aarom_core
@@ -20,8 +20,10 @@ xwlat LAT VSS cparasitic c=8.1f   $ 27 um, control to the far address latch alon
 xwpch PCH VSS cparasitic c=6.9f   $ 23 um, control to the column decoder
 xwpdb PDB VSS cparasitic c=3f     $ 10 um, control along the four sense bits
 xwpcbr PCBR VSS cparasitic c=8.4f $ 28 um, control up the core's right edge to the PCBR pin
-xwwlen WLEN VSS cparasitic c=8.1f $ 27 um, control to the row decoder's corner
-xwrwl RWL VSS cparasitic c=10.5f  $ 35 um, control to the RWL pin on the core's left edge
+xwwlen WLEN VSS cparasitic c=8.1f $ 27 um, control to the row decoder's gated predecoders
+* RWL's driver sits in the row decoder beside the wordlines; RWLE, its buffered copy, runs 35 um
+* from there to the control
+xwrwle RWLE VSS cparasitic c=10.5f
 xwsae SAE VSS cparasitic c=3f     $ 10 um, control along the four sense bits
 xwsaeb SAEB VSS cparasitic c=3f   $ 10 um, the same
 xwrdl RDL VSS cparasitic c=0.6f   $ 2 um, RDL pin to the detector below it
@@ -40,7 +42,7 @@ xwab3 AB3 VSS cparasitic c=2.4f
 xwab4 AB4 VSS cparasitic c=2.4f
 xwab5 AB5 VSS cparasitic c=2.4f
 
-* wordlines, about 3 um from the drivers into the core
+* wordlines and the replica wordline, about 3 um from the drivers into the core
 xwwl0 WL0 VSS cparasitic c=1f
 xwwl1 WL1 VSS cparasitic c=1f
 xwwl2 WL2 VSS cparasitic c=1f
@@ -57,6 +59,7 @@ xwwl12 WL12 VSS cparasitic c=1f
 xwwl13 WL13 VSS cparasitic c=1f
 xwwl14 WL14 VSS cparasitic c=1f
 xwwl15 WL15 VSS cparasitic c=1f
+xwrwl RWL VSS cparasitic c=1f
 
 * column selects, about 3 um from the column decoder into the core
 xwy0 Y0 VSS cparasitic c=1f

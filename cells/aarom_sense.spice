@@ -14,8 +14,8 @@ xkep0 SN0 SAE KP0 VDD sg13_lv_pmos w=0.15u l=0.13u
 xken0 SN0 SAEB KN0 VSS sg13_lv_nmos w=0.15u l=0.13u
 xkn0 KN0 FB0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * bit 0: output buffer
-xop0 Q0 SN0 VDD VDD sg13_lv_pmos w=0.60u l=0.13u $ drives a flip-flop d and 2 ff of wire
-xon0 Q0 SN0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+xop0 Q0 SN0 VDD VDD sg13_lv_pmos w=0.60u l=0.13u $ drives a flip-flop d and 2 ff of wire; n 0.5u: a stored 0's q fall
+xon0 Q0 SN0 VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 * bit 1: data line precharge
 xpd1 DL1 PDB VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 * bit 1: clocked sense inverter
@@ -32,7 +32,7 @@ xken1 SN1 SAEB KN1 VSS sg13_lv_nmos w=0.15u l=0.13u
 xkn1 KN1 FB1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * bit 1: output buffer
 xop1 Q1 SN1 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-xon1 Q1 SN1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+xon1 Q1 SN1 VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 * bit 2: data line precharge
 xpd2 DL2 PDB VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 * bit 2: clocked sense inverter
@@ -49,7 +49,7 @@ xken2 SN2 SAEB KN2 VSS sg13_lv_nmos w=0.15u l=0.13u
 xkn2 KN2 FB2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * bit 2: output buffer
 xop2 Q2 SN2 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-xon2 Q2 SN2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+xon2 Q2 SN2 VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 * bit 3: data line precharge
 xpd3 DL3 PDB VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 * bit 3: clocked sense inverter
@@ -66,5 +66,5 @@ xken3 SN3 SAEB KN3 VSS sg13_lv_nmos w=0.15u l=0.13u
 xkn3 KN3 FB3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * bit 3: output buffer
 xop3 Q3 SN3 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-xon3 Q3 SN3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+xon3 Q3 SN3 VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 .ends aarom_sense

@@ -1,5 +1,6 @@
 aarom_ctrl cycle bench
 .include cells/aarom_ctrl.spice
+.include cells/aarom_rowdec.spice
 
 * supplies, block alone on vddc
 vdc vdc_s 0 {vdd}
@@ -22,7 +23,12 @@ vck CKIN VSS pwl(0n 0 5n 0 5.08n {vdd} 10n {vdd} 10.08n 0 15n 0 15.08n {vdd} 20n
 xck CLK CKIN VDDB VSS sg13g2_buf_2
 
 * block
-x1 CLK RDL LAT PCH PDB PCBR WLEN RWL SAE SAEB VDDC VSS aarom_ctrl
+x1 CLK RDL LAT PCH PDB PCBR WLEN RWLE SAE SAEB VDDC VSS aarom_ctrl
+
+* the row decoder drives RWL and RWLE from WLEN; its addresses off, so no data wordline rises
+x2 VSS VSS VSS VSS VSS VSS VSS VSS WLEN wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ RWL RWLE VDDB VSS aarom_rowdec
+xcwe RWLE VSS cparasitic c=10.5f
 
 * stand-in replica: two cells, four precharge, mux
 xcr1 RBL RWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -56,28 +62,8 @@ xgr17 VSS RWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xgr18 VSS RWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xcrw RWL VSS cparasitic c=10f
 
-* wlen: sixteen nand3 inputs and wire
-.subckt aarom_ctrl_nand3in g vdd vss
-xn vss g vss vss sg13_lv_nmos w=0.9u l=0.13u
-xp vdd g vdd vdd sg13_lv_pmos w=0.7u l=0.13u
-.ends
-xgw1 WLEN VDDB VSS aarom_ctrl_nand3in
-xgw2 WLEN VDDB VSS aarom_ctrl_nand3in
-xgw3 WLEN VDDB VSS aarom_ctrl_nand3in
-xgw4 WLEN VDDB VSS aarom_ctrl_nand3in
-xgw5 WLEN VDDB VSS aarom_ctrl_nand3in
-xgw6 WLEN VDDB VSS aarom_ctrl_nand3in
-xgw7 WLEN VDDB VSS aarom_ctrl_nand3in
-xgw8 WLEN VDDB VSS aarom_ctrl_nand3in
-xgw9 WLEN VDDB VSS aarom_ctrl_nand3in
-xgw10 WLEN VDDB VSS aarom_ctrl_nand3in
-xgw11 WLEN VDDB VSS aarom_ctrl_nand3in
-xgw12 WLEN VDDB VSS aarom_ctrl_nand3in
-xgw13 WLEN VDDB VSS aarom_ctrl_nand3in
-xgw14 WLEN VDDB VSS aarom_ctrl_nand3in
-xgw15 WLEN VDDB VSS aarom_ctrl_nand3in
-xgw16 WLEN VDDB VSS aarom_ctrl_nand3in
-xcww WLEN VSS cparasitic c=20f
+* wlen: the row decoder's five gated predecoders above, and wire
+xcww WLEN VSS cparasitic c=8.1f
 
 * sae and saeb: sense inverters and latches, 8 gates each, and wire
 xgs1 VSS SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u

@@ -48,7 +48,9 @@ xbwlen wlenb wlens vddb 0 sg13g2_buf_4
 vwlen_in wlenb wlen 0
 
 * block under test
-xdut at2 at3 at4 at5 ab2 ab3 ab4 ab5 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 aarom_rowdec
+xdut at2 at3 at4 at5 ab2 ab3 ab4 ab5 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl rwle vdd 0 aarom_rowdec
+xlr rwl 0 aarom_rowdec_wlload
+xcre rwle 0 cparasitic c=10.5f
 xl0 wl0 0 aarom_rowdec_wlload
 xl1 wl1 0 aarom_rowdec_wlload
 xl2 wl2 0 aarom_rowdec_wlload
@@ -67,7 +69,7 @@ xl14 wl14 0 aarom_rowdec_wlload
 xl15 wl15 0 aarom_rowdec_wlload
 
 * static copy for leakage: wlen low, address 0101
-xstat vddb 0 vddb 0 0 vddb 0 vddb 0 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 vddl 0 aarom_rowdec
+xstat vddb 0 vddb 0 0 vddb 0 vddb 0 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 swr swe vddl 0 aarom_rowdec
 
 .tran 20p 66n
 .save v(wlen) v(at2) v(vddb) i(vwlen_in) i(vleak)

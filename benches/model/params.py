@@ -722,6 +722,9 @@ def sae_tables(folders, rail_list, word=(1 << program.BITS) - 1):
         result["release_lines"].append(releases)
         # the wordlines' edges, as a fraction of the rail, against time from RWL's rise
         rise = timing["t_rwl"] + timing["clk"]
+        # how long the chosen data wordline lags RWL at half the rail: RWL takes the same stages and loads
+        wls = waves.first_crossing(data["scale"], wave["wls"], rail / 2, True, timing["clk"], "WLS")
+        result.setdefault("wl_lag", []).append(sig(wls - rise))
         for net, key in (("wls", "wl_shape"), ("rwl", "rwl_shape")):
             result.setdefault(key, []).append([sig(waves.value_at(data["scale"], wave[net], rise + s) / rail)
                                                for s in SHAPE_T])

@@ -64,6 +64,11 @@ def main():
         print(f"margin{state}_worst_bit = {result[state]['bit']}")
         print(f"margin{state}_worst_frequency_mhz = {result[state]['frequency'] / 1e6:.1f}")
     print(f"margin_4p5sigma_mv = {min(result[0]['margin'], result[1]['margin']) * 1e3:.2f}")
+    # the chosen data wordline's half-rail rise less RWL's, at each rail of the sae runs; the most
+    lags = data["sae"]["wl_lag"]
+    print(f"# wordline lag behind RWL at each rail of the sae runs: "
+          + ", ".join(f"{rail:.3f} V {lag * 1e12:.1f} ps" for rail, lag in zip(data["rails"], lags)))
+    print(f"wordline_lag_ps = {max(lags) * 1e12:.1f}")
     return 0
 
 

@@ -12,7 +12,7 @@ vss VSS 0 0
 vck CKIN 0 pwl(0 0 {t_clk} 0 {t_clk + 80e-12} {rail})
 xck CLK CKIN VDD VSS sg13g2_buf_2
 
-xctrl CLK RDL LAT PCH PDB PCBR WLEN RWL SAE SAEB VDD VSS aarom_ctrl
+xctrl CLK RDL LAT PCH PDB PCBR WLEN RWLE SAE SAEB VDD VSS aarom_ctrl
 * the row and column decoders on the chosen word's address (its wordline is WLS), and the core
 .include select.inc
 xsense DL0 DL1 DL2 DL3 PDB SAE SAEB Q0 Q1 Q2 Q3 VDD VSS aarom_sense
