@@ -4,15 +4,21 @@ import re
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.I)
+# the kit's devices that are not transistors
+KIT_OTHERS = {"cparasitic", "rparasitic", "cap_cmim", "cap_rfcmim", "rhigh", "rppd", "rsil", "dantenna", "dpantenna",
+              "ntap1", "ptap1", "sg13_hv_svaricap"}
 
 # contacted source and drain beside each gate: 0.34 um of diffusion a side, the end
 # diffusion the kit's extraction gives a 0.3 um wide array device (ad = 0.102 pf)
 DIFFUSION_UM = 2 * 0.34
 
-# estimated wire load of a synthesized net: about 7 um of minimum metal, and 3 um more
-# for each input pin it reaches, at the 0.15 ff/um that aarom's top cell uses
-WIRE_BASE_F = 1e-15
-WIRE_PER_PIN_F = 0.5e-15
+# estimated wire of a synthesized net: about 6.7 um, and 3.3 um more for each input pin it reaches
+WIRE_BASE_UM = 20 / 3
+WIRE_PER_PIN_UM = 10 / 3
+
+# 0.3 ff/um, what a Metal2 wire of the drawn core extracts to; aarom's top cell loads its wires
+# between blocks at this rate, so the table's nets are loaded at it too
+WIRE_F_PER_UM = 0.3e-15
 
 
 class NetlistError(Exception):
@@ -68,19 +74,23 @@ def subcircuits(*paths):
 
 
 def devices(top, library):
-    """Every MOS device under `top`, flattened: a list of (model, w, l) in metres."""
+    """Every MOS device under `top`, flattened: a list of (model, w, l) in metres.
+
+    A device of m=N counts N times; one of ng fingers counts once, at its whole width w.
+    """
     top = top.lower()
     if top not in library:
         raise NetlistError(f"no subcircuit {top}")
     flat = []
-    for _, _, model, parameters in library[top][1]:
+    for name, _, model, parameters in library[top][1]:
         if MOS.match(model):
-            if "m" in parameters and value(parameters["m"]) != 1 or "ng" in parameters and value(parameters["ng"]) != 1:
-                raise NetlistError(f"{top}: a device with m or ng other than 1")
-            flat.append((model, value(parameters["w"]), value(parameters["l"])))
+            copies = value(parameters.get("m", "1"))
+            if copies < 1 or copies != int(copies):
+                raise NetlistError(f"{top}: {name} has m={parameters['m']}, not a whole count")
+            flat += [(model, value(parameters["w"]), value(parameters["l"]))] * int(copies)
         elif model in library:
             flat += devices(model, library)
-        elif model != "cparasitic":
+        elif model not in KIT_OTHERS:
             raise NetlistError(f"{top}: no subcircuit {model}")
     return flat
 
@@ -88,6 +98,11 @@ def devices(top, library):
 def device_area_um2(flat):
     """Gate area plus DIFFUSION_UM of source and drain along each device's width."""
     return sum(w * 1e6 * (l * 1e6 + DIFFUSION_UM) for _, w, l in flat)
+
+
+def wire_load_f(pins):
+    """The estimated load of a net that drives `pins` cell inputs, in farads."""
+    return (WIRE_BASE_UM + WIRE_PER_PIN_UM * pins) * WIRE_F_PER_UM
 
 
 def table_spice(module, name, ports, library, generator):
@@ -131,9 +146,10 @@ def table_spice(module, name, ports, library, generator):
         label = re.sub(r"\W", "_", instance.split("$")[-1]).strip("_")
         lines.append(f"x{label} {' '.join(nodes)} {kind}\n")
 
-    lines.append("* wire loads: 1 ff a net and 0.5 ff for each input pin it drives\n")
+    lines.append(f"* wire loads: {WIRE_BASE_UM:.1f} um a net and {WIRE_PER_PIN_UM:.1f} um for each input pin it drives, "
+                 f"at {WIRE_F_PER_UM * 1e15:.2f} ff/um\n")
     for bit in sorted(names, key=lambda bit: names[bit]):
-        load = WIRE_BASE_F + WIRE_PER_PIN_F * pins.get(bit, 0)
+        load = wire_load_f(pins.get(bit, 0))
         lines.append(f"xw_{names[bit]} {names[bit]} VSS cparasitic c={load * 1e15:.1f}f\n")
     lines.append(f".ends {name}\n")
     return "".join(lines)

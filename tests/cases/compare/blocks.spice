@@ -11,3 +11,13 @@ xn D G VSS VSS sg13_lv_nmos
 .subckt doubled IN OUT VSS
 xn OUT IN VSS VSS sg13_lv_nmos w=0.4u l=0.13u m=2
 .ends doubled
+.subckt fingers IN OUT VSS
+xn OUT IN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=4
+xc OUT VSS cap_cmim w=5u l=5u
+.ends fingers
+.subckt half IN OUT VSS
+xn OUT IN VSS VSS sg13_lv_nmos w=0.4u l=0.13u m=1.5
+.ends half
+.subckt unknown IN OUT VSS
+xn OUT IN VSS VSS nothing_here w=0.4u l=0.13u
+.ends unknown
