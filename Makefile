@@ -71,9 +71,10 @@ phases: extract stimulus
 user-patterns:
 	$(PYTHON) rom/user_patterns.py record --jobs 2 --record docs/records/user-patterns.md
 
-# the same 64 words synthesized from the kit's standard cells, beside aarom on its energy and readall benches, recorded
+# the same words in the kit's standard cells beside aarom, on the same reads: the sign-off pattern, 64 random
+# words on a core drawn and extracted for them, and a fetch of consecutive words, recorded
 compare: extract stimulus
-	$(PYTHON) benches/compare/compare.py --record docs/records/compare.md
+	$(PYTHON) benches/compare/compare.py --jobs 3 --record docs/records/compare.md
 
 # the model against the macro at tt, and the model without junction capacitance beside it, recorded
 agreement: extract stimulus

@@ -1,21 +1,30 @@
 #!/usr/bin/env python3
-"""The standard-cell table that aarom replaces, beside aarom on the same benches.
+"""The standard-cell table that aarom replaces, beside aarom on the same words and the same reads.
 
 usage: benches/compare/compare.py [--record FILE] [--jobs N]
 
-The 64 words of rom/contents.hex are written as a table behind six address
-flip-flops, synthesized with Yosys onto the kit's standard cells at typical,
-and written as a SPICE subcircuit with estimated wire loads. The energy and
-readall decks then run at tt on the table and on aarom with its extracted
-core, each deck prepared as benches/blocks/run.py prepares it, and the energy
-deck once more with short steps for the peak current. A table of 64 random
-words goes through the same flow. Everything is written under build/compare/.
-Exits non-zero if a step fails or a word is read wrong.
+Three cases, each on both designs at tt:
+
+- signoff: rom/contents.hex, read by the energy deck's seeded random addresses
+  and by the readall deck;
+- random: 64 words from random.Random(RANDOM_SEED), read by the same decks;
+  aarom's core is programmed, drawn and extracted for them by rom/read.py's
+  build in build/user/compare_random/;
+- fetch: the random words, read at words 0, 1, 2, ... in order at 100 MHz, on
+  the energy deck with the first reads left uncounted as it leaves them.
+
+Each pattern is written as a table behind six address flip-flops, synthesized
+with Yosys onto the kit's standard cells at typical, and written as a SPICE
+subcircuit with estimated wire loads. Every energy deck runs twice, as it is
+and with steps of at most FINE_STEP for the peak and rms current. Each deck is
+prepared as benches/blocks/run.py prepares it. Everything is written under
+build/compare/. Exits non-zero if a step fails or a word is read wrong.
 """
 import argparse
 import concurrent.futures
 import datetime
 import hashlib
+import importlib.util
 import json
 import os
 import pathlib
@@ -29,10 +38,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from benches import provenance  # noqa: E402
+from benches import reads  # noqa: E402
 from benches import stimulus  # noqa: E402
 from benches.blocks import run  # noqa: E402
 from benches.compare import netlist, supply  # noqa: E402
-from benches import reads  # noqa: E402
 from benches.waveform import WaveformError  # noqa: E402
 
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -43,14 +52,37 @@ COMMAND = "python3 benches/compare/compare.py"
 CORNER = "tt"
 PORTS = ["CLK", "A0", "A1", "A2", "A3", "A4", "A5", "Q0", "Q1", "Q2", "Q3", "VDD", "VSS"]
 LEAVES = ["aarom_ctrl", "aarom_alatch", "aarom_rowdec", "aarom_coldec", "aarom_sense", "aarom_decap"]
-CORE_REPORT = ROOT / "build/signoff/aarom_core/report.json"
-CORE_GDS = ROOT / "build/gds/aarom_core.gds"
+ENERGY_DECK = ROOT / "benches/energy.sp"
+READALL_DECK = ROOT / "benches/readall.sp"
+ENERGY_STIMULUS = ".include $ROOT/build/stim/energy.inc"
+FETCH_STIMULUS = BUILD / "stim/fetch.inc"
+SIGNOFF_CORE = (ROOT / "build/gds/aarom_core.gds", ROOT / "build/signoff/aarom_core/report.json")
 RANDOM_SEED = 20261225
+RANDOM_CONTENTS = BUILD / "random/compare_random.hex"
 FINE_STEP = "10p"
+NANO = 1e-9
+
+CASES = ("signoff", "random", "fetch")
+DESIGNS = ("table", "aarom")
+BENCHES = {"signoff": ("energy", "peak", "readall"), "random": ("energy", "peak", "readall"), "fetch": ("energy", "peak")}
+LABELS = {"table": "standard-cell table", "aarom": "aarom"}
 
 
 class CompareError(Exception):
     pass
+
+
+def user_read():
+    """rom/read.py as a module, for its build of a user's core."""
+    spec = importlib.util.spec_from_file_location("user_read", ROOT / "rom/read.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def random_words(seed=RANDOM_SEED):
+    generator = random.Random(seed)
+    return [generator.randrange(16) for _ in range(64)]
 
 
 def table_sv(words, name, source):
@@ -139,45 +171,122 @@ def replace_once(text, old, new, deck):
     return text.replace(old, new)
 
 
-def write_decks(folder, tables):
-    """Energy, peak and readall decks for the macro and for each table netlist; the energy and peak decks write the supply."""
-    energy = (ROOT / "benches/energy.sp").read_text()
-    readall = (ROOT / "benches/readall.sp").read_text()
-    match = re.search(r"(?im)^\s*meas\s+tran\s+\S+\s+integ\s+i\(vsupply\)\s+from=(\S+)\s+to=(\S+)", energy)
-    counted = re.search(r"(?im)^\s*let\s+e_read_pj\s*=.*/\s*(\d+)\s*\*\s*1e12", energy)
+def energy_window(text, deck="benches/energy.sp"):
+    """The energy deck's counted window: (start, stop) in seconds and the reads it counts.
+
+    The window must hold exactly its count of read periods and start on a CLK rise, after
+    the warm-up reads.
+    """
+    match = re.search(r"(?im)^\s*meas\s+tran\s+\S+\s+integ\s+i\(vsupply\)\s+from=(\S+)\s+to=(\S+)\s*$", text)
+    counted = re.search(r"(?im)^\s*let\s+e_read_pj\s*=.*/\s*(\d+)\s*\*\s*1e12\s*$", text)
     if not match or not counted:
-        raise CompareError("benches/energy.sp: no supply charge window or read count")
-    window = (netlist.value(match.group(1)), netlist.value(match.group(2)), int(counted.group(1)))
+        raise CompareError(f"{deck}: no supply charge window or read count")
+    try:
+        start, stop = netlist.value(match.group(1)), netlist.value(match.group(2))
+    except netlist.NetlistError as error:
+        raise CompareError(f"{deck}: {error}") from None
+    count = int(counted.group(1))
+    period = stimulus.PERIOD_NS * NANO
+    if count < 1 or abs((stop - start) - count * period) > 1e-3 * period:
+        raise CompareError(f"{deck}: the window {start / NANO:g} to {stop / NANO:g} ns is not {count} reads of "
+                           f"{stimulus.PERIOD_NS:g} ns")
+    warmup = (start / NANO - stimulus.START_NS) / stimulus.PERIOD_NS
+    if warmup < 0 or abs(warmup - round(warmup)) > 1e-3:
+        raise CompareError(f"{deck}: the window starts at {start / NANO:g} ns, not on a CLK rise")
+    return start, stop, count
+
+
+def warmup_reads(window):
+    start, _, _ = window
+    return round((start / NANO - stimulus.START_NS) / stimulus.PERIOD_NS)
+
+
+def fetch_sequence(window):
+    """Words 0, 1, 2, ... in order: the warm-up reads and then the counted ones."""
+    reads_in_all = warmup_reads(window) + window[2]
+    if reads_in_all > 64:
+        raise CompareError(f"{reads_in_all} reads, more than the 64 words")
+    return list(range(reads_in_all))
+
+
+def sequence_include(name, words):
+    """A stimulus include for `words`, clocked and timed as benches/stimulus.py times every bench."""
+    lines = [f"* {name}: {len(words)} reads, written by {COMMAND}\n"]
+    lines.append(stimulus.pwl("vclk_source", "CLK_SOURCE", stimulus.clock_edges(len(words)), 0))
+    for bit in range(6):
+        edges = stimulus.address_edges(words, bit)
+        lines.append(stimulus.pwl(f"va{bit}_source", f"A{bit}_SOURCE", edges[1:], edges[0][1]))
+    lines.append(f".param t_stop={stimulus.stop_ns(len(words)):.3f}n reads={len(words)}\n")
+    return "".join(lines)
+
+
+def energy_decks(energy, fetch_include):
+    """The energy deck writing its supply, as it is and with steps of at most FINE_STEP, and the
+    same two on the fetch stimulus, which write CLK and Q as well."""
+    deck = "benches/energy.sp"
     energy = replace_once(energy, "\nrun\n", "\nset wr_singlescale\nset wr_vecnames\nrun\n"
-                          f"wrdata supply.txt {supply.CURRENT} v(VDD_SOURCE)\n", "benches/energy.sp")
+                          f"wrdata supply.txt {supply.CURRENT} v(VDD_SOURCE)\n", deck)
 
-    # the same deck with steps of at most 10 ps, for the peak: with the deck's own 1 ns
-    # limit ngspice took 50 ps steps across the table's edges, and its peak came out 14% low
-    fine = replace_once(energy, ".tran 100p {t_stop} 0 1n", f".tran {FINE_STEP} {{t_stop}} 0 {FINE_STEP}", "benches/energy.sp")
+    # with the deck's own 1 ns limit ngspice took 50 ps steps across the table's edges,
+    # and its peak came out 14% low
+    fine = replace_once(energy, ".tran 100p {t_stop} 0 1n", f".tran {FINE_STEP} {{t_stop}} 0 {FINE_STEP}", deck)
 
-    decks = {}
-    for bench, text in (("energy", energy), ("peak", fine), ("readall", readall)):
-        decks[("aarom", bench)] = text
-        for design, spice in tables.items():
-            table = replace_once(text, ".include $ROOT/cells/aarom.spice", f".include {spice}", bench)
-            decks[(design, bench)] = replace_once(table, ".include $ROOT/benches/macro.inc", ".include $ROOT/build/compare/macro_table.inc", bench)
-    paths = {}
+    decks = {"energy": energy, "peak": fine}
+    for bench, text in list(decks.items()):
+        text = replace_once(text, ENERGY_STIMULUS, f".include {fetch_include}", deck)
+        text = replace_once(text, ".save v(VDD_SOURCE) i(vsupply)", ".save v(VDD_SOURCE) i(vsupply) v(CLK) v(Q0) v(Q1) v(Q2) v(Q3)", deck)
+        text = replace_once(text, f"wrdata supply.txt {supply.CURRENT} v(VDD_SOURCE)\n",
+                            f"wrdata supply.txt {supply.CURRENT} v(VDD_SOURCE)\nwrdata reads.txt v(CLK) v(Q0) v(Q1) v(Q2) v(Q3)\n", deck)
+        decks[f"fetch_{bench}"] = text
+    return decks
+
+
+def write_decks(folder, tables, fetch_include):
+    """Every (case, design, bench) deck; each table deck includes its case's table netlist."""
+    energy = energy_decks(ENERGY_DECK.read_text(), fetch_include)
+    sources = {
+        "signoff": {"energy": energy["energy"], "peak": energy["peak"], "readall": READALL_DECK.read_text()},
+        "random": {"energy": energy["energy"], "peak": energy["peak"], "readall": READALL_DECK.read_text()},
+        "fetch": {"energy": energy["fetch_energy"], "peak": energy["fetch_peak"]},
+    }
     folder.mkdir(parents=True, exist_ok=True)
-    for (design, bench), text in decks.items():
-        path = folder / f"{design}_{bench}.sp"
-        path.write_text(text)
-        paths[(design, bench)] = path
-    return paths, window
+    paths = {}
+    for case, benches in sources.items():
+        for bench, text in benches.items():
+            for design in DESIGNS:
+                if design == "table":
+                    text_here = replace_once(text, ".include $ROOT/cells/aarom.spice", f".include {tables[case]}", bench)
+                    text_here = replace_once(text_here, ".include $ROOT/benches/macro.inc",
+                                             f".include {BUILD / 'macro_table.inc'}", bench)
+                else:
+                    text_here = text
+                path = folder / f"{case}_{design}_{bench}.sp"
+                path.write_text(text_here)
+                paths[(case, design, bench)] = path
+    return paths
 
 
-def simulate(design, bench, deck, entry):
-    core = "extracted" if design == "aarom" else "schematic"
-    out = run.prepare(deck, entry, BUILD / "runs" / f"{design}_{bench}", core)
+def prepare(deck, entry, out, core):
+    """run.prepare with aarom_core taken from `core` (None for a table deck); checks that it is the one included."""
+    saved = run.EXTRACTED_CORE
+    try:
+        run.EXTRACTED_CORE = core or saved
+        out = run.prepare(deck, entry, out, "extracted" if core else "schematic")
+    finally:
+        run.EXTRACTED_CORE = saved
+    text = (out / "run.sp").read_text()
+    included = re.findall(r"(?im)^\.include\s+(\S*aarom_core\.spice)\s*$", text)
+    if included != ([str(core)] if core else []):
+        raise CompareError(f"{out / 'run.sp'} includes {included or 'no core'}, not {core or 'none'}")
     for old in ("supply.txt", "reads.txt"):
         (out / old).unlink(missing_ok=True)
+    return out
+
+
+def simulate(out):
     start = time.monotonic()
     output, finished = run.simulate(out)
-    return out, output, finished, time.monotonic() - start
+    return output, finished, time.monotonic() - start
 
 
 def judge_energy(out, output, window):
@@ -192,227 +301,274 @@ def judge_energy(out, output, window):
     return values
 
 
-def judge_readall(out, entry, contents):
-    result = subprocess.run([sys.executable, str(ROOT / "benches/reads.py"), "readall", "--dir", str(out), "--vdd", str(entry["vdd"]),
-                             "--contents", str(contents)],
-                            capture_output=True, text=True, cwd=ROOT)
-    match = re.search(r"^words_ok = (\d+)", result.stdout, re.M)
-    if result.returncode != 0 or not match:
-        raise CompareError(f"{out}: benches/reads.py failed: {result.stderr.strip()}")
-    period = stimulus.PERIOD_NS * 1e-9
-    time, clock, outputs = reads.load_reads(out / "reads.txt")
-    judged = reads.judge(time, clock, outputs, stimulus.readall_sequence(), stimulus.load_contents(contents), entry["vdd"], period)
-    return {"words": int(match.group(1)), "delay_s": reads.access_time(time, outputs, judged, entry["vdd"], period)}
+def judge_reads(path, sequence, contents, vdd):
+    """Words right, each judged at the next CLK rise, and CLK to Q worst over the reads (s)."""
+    period = stimulus.PERIOD_NS * NANO
+    time_axis, clock, outputs = reads.load_reads(path)
+    judged = reads.judge(time_axis, clock, outputs, sequence, contents, vdd, period)
+    return {"words": reads.words_ok(judged), "of": len(set(sequence)), "reads": len(judged),
+            "delay_s": reads.access_time(time_axis, outputs, judged, vdd, period)}
 
 
-def drawn_core_area():
-    """The drawn core's area: signoff's figure when its report is of the present GDS, and the drawn boundary."""
+def drawn_core_area(gds, report):
+    """The drawn core's area: signoff's figure when its report is of this GDS, and the drawn boundary."""
     import klayout.db as db
 
-    if not CORE_GDS.is_file():
-        raise CompareError(f"{CORE_GDS} is missing: run make build")
+    if not gds.is_file():
+        raise CompareError(f"{gds} is missing")
     layout = db.Layout()
-    layout.read(str(CORE_GDS))
+    layout.read(str(gds))
     boundary = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(189, 4)))
     if boundary.is_empty():
-        raise CompareError(f"{CORE_GDS}: no boundary (189/4)")
+        raise CompareError(f"{gds}: no boundary (189/4)")
     drawn = boundary.area() * layout.dbu ** 2
     signoff = None
-    if CORE_REPORT.is_file():
-        report = json.loads(CORE_REPORT.read_text())
-        digest = hashlib.sha256(CORE_GDS.read_bytes()).hexdigest()
-        if report.get("inputs", {}).get("build/gds/aarom_core.gds") == digest:
-            signoff = report["figures"].get("aarom_core.area_um2")
+    if report.is_file():
+        found = json.loads(report.read_text())
+        digest = hashlib.sha256(gds.read_bytes()).hexdigest()
+        if found.get("inputs", {}).get(str(gds.relative_to(ROOT))) == digest:
+            signoff = found["figures"].get("aarom_core.area_um2")
     return drawn, signoff
 
 
-def areas_and_devices(tables):
-    """Transistors and areas: each table's from its netlist and Liberty, aarom's by block."""
-    sizes = {}
-    for design, (spice, stat) in tables.items():
-        flat = netlist.devices("aarom_table", netlist.subcircuits(STDCELL, spice))
-        sizes[design] = {"devices": len(flat), "estimate": netlist.device_area_um2(flat), "area": stat["area"]}
-    macro = netlist.subcircuits(run.EXTRACTED_CORE, *(ROOT / "cells" / f"{cell}.spice" for cell in ["aarom"] + LEAVES))
+def table_size(spice, stat):
+    flat = netlist.devices("aarom_table", netlist.subcircuits(STDCELL, spice))
+    return {"devices": len(flat), "estimate": netlist.device_area_um2(flat), "area": stat["area"]}
+
+
+def macro_size(extracted, gds, report):
+    """Transistors by block on `extracted` as the core, the drawn core's area, and the top cell's wire loads."""
+    macro = netlist.subcircuits(extracted, *(ROOT / "cells" / f"{cell}.spice" for cell in ["aarom"] + LEAVES))
     blocks = {cell: netlist.devices(cell, macro) for cell in ["aarom_core"] + LEAVES}
     if sum(len(found) for found in blocks.values()) != len(netlist.devices("aarom", macro)):
         raise CompareError("cells/aarom.spice instantiates other blocks than the core and the six leaves")
-    drawn, signoff = drawn_core_area()
-    sizes["aarom"] = {
+    loads = [netlist.value(parameters["c"]) for _, _, model, parameters in macro["aarom"][1] if model == "cparasitic"]
+    drawn, signoff = drawn_core_area(gds, report)
+    return {
         "devices": sum(len(found) for found in blocks.values()),
         "blocks": {cell: (len(found), netlist.device_area_um2(found)) for cell, found in blocks.items()},
         "core_drawn": drawn,
         "core_signoff": signoff,
         "area": signoff if signoff is not None else drawn,
+        "gds": gds,
+        "wire_loads": loads,
     }
-    return sizes
 
 
-LABELS = {
-    "table": "standard-cell table",
-    "aarom": "aarom",
-    "random": "standard-cell table, random words",
-}
+def relative(path):
+    path = pathlib.Path(path)
+    return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else path.as_posix()
 
 
-def write_record(path, entry, stats, sizes, results, window, table_spice):
+def hex_digits(words):
+    return "".join(f"{word:X}" for word in words)
+
+
+def write_record(path, entry, setup, results):
+    window, sequences, words, stats, sizes, spice_text, user_core = (
+        setup["window"], setup["sequences"], setup["words"], setup["stats"], setup["sizes"], setup["spice_text"], setup["user_core"])
     start, stop, count = window
-    macro = sizes["aarom"]
-    blocks = macro["blocks"]
-    core_source = ("signoff's aarom_core.area_um2 in build/signoff/aarom_core/report.json, whose GDS is the present one"
-                   if macro["core_signoff"] is not None else "the drawn boundary of build/gds/aarom_core.gds, "
-                   "since the last signoff report is of another GDS or missing")
-    loads = re.findall(r"(?m)^xw_\S+ \S+ VSS cparasitic c=(\S+)f$", table_spice)
-    stat = stats["table"]
-    cells = ", ".join(f"{count} {kind}" for kind, count in sorted(stat["num_cells_by_type"].items()))
+    warmup = warmup_reads(window)
+    fine = FINE_STEP[:-1]
+    signoff_macro, random_macro = sizes[("signoff", "aarom")], sizes[("random", "aarom")]
+    aarom_loads = signoff_macro["wire_loads"]
 
+    def area(case, design):
+        size = sizes[(case, design)]
+        if design == "table":
+            return f"{size['area']:.1f} um2 of cells, not placed"
+        return f"{size['area']:.1f} um2 drawn core; the other blocks are not drawn"
+
+    def words_right(result):
+        return f"{result['words']} of {result['of']}"
+
+    def reads_result(case, design):
+        return results[(case, design, "energy" if case == "fetch" else "readall")]
+
+    fetch = sequences["fetch"]
     lines = [
         "# aarom against a standard-cell table",
         "",
         f"Generated by `{COMMAND} --record {path}` on {datetime.date.today().isoformat()}, on {provenance.code_state()}; do not edit.",
         "",
-        "The table holds the same 64 words of `rom/contents.hex` in the kit's standard cells. Six flip-flops capture the "
-        "address at the CLK rise, and the decode behind them drives Q, which settles within the cycle and holds to the "
-        "next rise, as aarom's Q does. Yosys synthesized it (read_slang, then dfflibmap and abc on "
-        f"`{LIBERTY.name}`), and ngspice ran it on the kit's cell netlists. Both designs ran in the same run on aarom's "
-        f"own energy and readall benches at {entry['name']} ({entry['process']}, {entry['vdd']} V, {entry['temp']} C), "
-        "with the same 1 ohm supply feeds, input buffers, Q loads and stimulus, each deck prepared as "
-        "`benches/blocks/run.py` prepares it, aarom on its extracted core.",
+        "The table holds the same 64 words as aarom in the kit's standard cells. Six flip-flops capture the address at "
+        "the CLK rise, and the decode behind them drives Q, which settles within the cycle and holds to the next rise, "
+        "as aarom's Q does. Yosys synthesized it (read_slang, then dfflibmap and abc on "
+        f"`{LIBERTY.name}`), and ngspice ran it on the kit's cell netlists. In every case below both designs hold the "
+        f"same words and ran the same reads on aarom's own decks at {entry['name']} ({entry['process']}, {entry['vdd']} V, "
+        f"{entry['temp']} C), with the same 1 ohm supply feeds, input buffers, Q loads and stimulus, each deck prepared "
+        "as `benches/blocks/run.py` prepares it.",
         "",
-        "| design | words right | energy per read | peak supply current | rms supply current | area | transistors |",
-        "|---|---|---|---|---|---|---|",
+        "| case | words held | reads |",
+        "|---|---|---|",
+        f"| signoff | `rom/contents.hex`, the sign-off pattern | the energy deck's {warmup + count} seeded random addresses "
+        f"(`benches/energy.sp`, {warmup} warm-up reads, {count} counted), and the readall deck's 64 words in order |",
+        f"| random | 64 words from Python's `random.Random({RANDOM_SEED})` | the same two decks |",
+        f"| fetch | the random words | words {fetch[0]}, {fetch[1]}, {fetch[2]} to {fetch[-1]} in order at "
+        f"{1e3 / stimulus.PERIOD_NS:.0f} MHz, as the sequencer fetches its microcode, on the energy deck "
+        f"({warmup} warm-up reads, {count} counted) |",
+        "",
+        "| pattern | words 0 to 63, word 0 first |",
+        "|---|---|",
+        f"| sign-off | `{hex_digits(words['signoff'])}` |",
+        f"| random | `{hex_digits(words['random'])}` |",
+        "",
+        "| case | design | words right | energy per read | peak supply current | rms supply current | CLK to Q, worst | area |",
+        "|---|---|---|---|---|---|---|---|",
     ]
-    for design in ("table", "aarom"):
-        energy, peak, readall = results[(design, "energy")], results[(design, "peak")], results[(design, "readall")]
-        if design == "aarom":
-            area = f"{macro['area']:.1f} um2 drawn core; the other blocks are not drawn"
-        else:
-            area = f"{sizes[design]['area']:.1f} um2 of cells, not placed"
-        lines.append(
-            f"| {LABELS[design]} | {readall['words']} of 64 | {energy['energy_j'] * 1e12:.3f} pJ | "
-            f"{peak['peak_a'] * 1e3:.3f} mA | {peak['rms_a'] * 1e3:.3f} mA | {area} | {sizes[design]['devices']} |"
-        )
+    for case in CASES:
+        for design in DESIGNS:
+            energy, peak = results[(case, design, "energy")], results[(case, design, "peak")]
+            lines.append(
+                f"| {case} | {LABELS[design]} | {words_right(reads_result(case, design))} | {energy['energy_j'] * 1e12:.3f} pJ | "
+                f"{peak['peak_a'] * 1e3:.3f} mA | {peak['rms_a'] * 1e3:.3f} mA | "
+                f"{reads_result(case, design)['delay_s'] / NANO:.3f} ns | {area(case, design)} |")
     lines += [
         "",
         "| figure | standard-cell table | aarom |",
         "|---|---|---|",
-        "| words right | schematic: the kit's cell netlists with estimated wire loads, readall run "
-        "| extracted core, the other blocks schematic with estimated wire loads, readall run |",
-        "| energy | the same netlist, energy run | the same netlist, energy run |",
-        f"| peak and rms current | the same netlist, energy deck at steps of at most {FINE_STEP[:-1]} ps | the same |",
-        "| area | Liberty cell area from Yosys stat, no placement or routing | drawn core, from the layout; the other "
+        "| netlist | schematic: the kit's cell netlists with estimated wire loads | the extracted core (signoff: "
+        f"`build/extracted/aarom_core.spice`; random and fetch: `{relative(user_core)}`), the other blocks schematic "
+        "with estimated wire loads |",
+        "| words right, CLK to Q | signoff and random: readall run; fetch: the fetch energy run, deck as is | the same |",
+        "| energy per read | energy run, deck as is | the same |",
+        f"| peak and rms current | energy deck at steps of at most {fine} ps | the same |",
+        "| area | Liberty cell area from Yosys stat, no placement or routing | drawn core, from its layout; the other "
         "blocks have none |",
-        "| transistors | flattened netlist | flattened netlist, extracted core and schematic blocks |",
         "",
-        "No figure here comes from the model.",
+        "No figure here comes from the model. aarom's random core was written by `rom/program.py`, drawn by "
+        "`layout/core.py` and extracted by `signoff extract`, through `rom/read.py`'s build, in "
+        f"`{relative(user_core.parents[1])}/`; no DRC or LVS was run on it here.",
         "",
         "## Energy and supply current",
         "",
-        "The energy deck is `benches/energy.sp` with one line added, which writes the supply source's current and voltage. "
-        f"Energy per read is the charge drawn from the supply over the {count} counted reads ({start * 1e9:.0f} to "
-        f"{stop * 1e9:.0f} ns) times the supply's mean voltage, divided by {count}. The figure from the written waveform "
-        "and the deck's own `e_read_pj` agree within 1% in every run. Peak and rms are of the current drawn through the "
-        "1 ohm feed of the design's own supply over the same window, taken from a second run of the same deck with "
-        f"steps of at most {FINE_STEP[:-1]} ps. The deck's own steps grow to 1 ns between edges and ngspice shortens them on "
-        "every edge, but not enough to find a peak, as the table shows.",
+        "The energy deck is `benches/energy.sp` with one line added, which writes the supply source's current and voltage; "
+        f"the fetch case's copy includes its own stimulus (`{relative(FETCH_STIMULUS)}`) in place of the energy deck's and "
+        f"writes CLK and Q as well. Energy per read is the charge drawn from the supply over the {count} counted reads "
+        f"({start / NANO:.0f} to {stop / NANO:.0f} ns) times the supply's mean voltage, divided by {count}. The figure "
+        "from the written waveform and the deck's own `e_read_pj` agree within 1% in every run. Peak and rms are of the "
+        "current drawn through the 1 ohm feed of the design's own supply over the same window, taken from a second run "
+        f"of the same deck with steps of at most {fine} ps. The deck's own steps grow to 1 ns between edges and ngspice "
+        "shortens them on every edge, but not enough to find a peak, as the table shows. Run times are each ngspice "
+        "run's wall time, one thread a run, with up to the `--jobs` count of runs side by side.",
         "",
-        "| design | energy, deck as is | deck's e_read_pj | peak, deck as is | energy, "
-        f"{FINE_STEP[:-1]} ps steps | peak, {FINE_STEP[:-1]} ps steps | rms, {FINE_STEP[:-1]} ps steps | mean current | runs: energy, peak, readall |",
-        "|---|---|---|---|---|---|---|---|---|",
+        f"| case | design | energy, deck as is | deck's e_read_pj | peak, deck as is | energy, {fine} ps steps | "
+        f"peak, {fine} ps steps | rms, {fine} ps steps | mean current | runs: energy, peak, readall |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for design in results_order(results):
-        energy, peak, readall = results[(design, "energy")], results[(design, "peak")], results[(design, "readall")]
-        lines.append(f"| {LABELS[design]} | {energy['energy_j'] * 1e12:.3f} pJ | {energy['deck_pj']:.3f} pJ | "
-                     f"{energy['peak_a'] * 1e3:.3f} mA | {peak['energy_j'] * 1e12:.3f} pJ | {peak['peak_a'] * 1e3:.3f} mA | "
-                     f"{peak['rms_a'] * 1e3:.3f} mA | {energy['mean_a'] * 1e6:.1f} uA | "
-                     f"{energy['seconds']:.0f} s, {peak['seconds']:.0f} s, {readall['seconds']:.0f} s |")
+    for case in CASES:
+        for design in DESIGNS:
+            energy, peak = results[(case, design, "energy")], results[(case, design, "peak")]
+            times = [f"{results[(case, design, bench)]['seconds']:.0f} s" for bench in BENCHES[case]]
+            lines.append(f"| {case} | {LABELS[design]} | {energy['energy_j'] * 1e12:.3f} pJ | {energy['deck_pj']:.3f} pJ | "
+                         f"{energy['peak_a'] * 1e3:.3f} mA | {peak['energy_j'] * 1e12:.3f} pJ | {peak['peak_a'] * 1e3:.3f} mA | "
+                         f"{peak['rms_a'] * 1e3:.3f} mA | {energy['mean_a'] * 1e6:.1f} uA | "
+                         f"{', '.join(times)} |")
     lines += [
         "",
-        "The bench's buffers and Q flip-flops sit on a separate supply and are in none of these figures. aarom carries "
-        "its own decoupling (eight thick-oxide gates, about 0.5 pF) and the table none; behind the 1 ohm feed its time "
-        "constant is about 0.5 ps, so it does not smooth what the feed carries.",
+        "The fetch case has no readall run; its two runs are energy and peak. The bench's buffers and Q flip-flops sit on "
+        "a separate supply and are in none of these figures. aarom carries its own decoupling (eight thick-oxide gates, "
+        "about 0.5 pF) and the table none; behind the 1 ohm feed its time constant is about 0.5 ps, so it does not "
+        "smooth what the feed carries.",
         "",
         "## Reads",
         "",
-        "The readall deck is `benches/readall.sp` unchanged, and `benches/reads.py readall` judged each word at the next "
-        "CLK rise, where the flip-flop behind Q samples it. `benches/idle.inc` sets the initial state of two of aarom's "
-        "nodes, which the table does not have; ngspice warns and ignores it there. The delay is from the CLK rise to the "
-        "last Q crossing of each bit that a read changes, worst over the 64 reads of this sequence; it is not the "
-        "access bench, whose reads are chosen for aarom's slowest cells.",
+        "Each read was judged at the next CLK rise, where the flip-flop behind Q samples it, by `benches/reads.py`'s "
+        "`judge`, against the words the design holds. The readall deck is `benches/readall.sp` unchanged. "
+        "`benches/idle.inc` sets the initial state of two of aarom's nodes, which the table does not have; ngspice warns "
+        "and ignores it there. CLK to Q is from the CLK rise to the last Q crossing of each bit that a read changes, "
+        "worst over the reads from the second on (`benches/reads.py`'s `access_time`); it is not the access bench, "
+        "whose reads are chosen for aarom's slowest cells. The fetch case's reads are judged in both of its runs.",
         "",
-        "| design | words right | CLK to Q, worst over the readall reads |",
-        "|---|---|---|",
+        "| case | design | run | words right | CLK to Q, worst |",
+        "|---|---|---|---|---|",
     ]
-    for design in results_order(results):
-        readall = results[(design, "readall")]
-        lines.append(f"| {LABELS[design]} | {readall['words']} of 64 | {readall['delay_s'] * 1e9:.3f} ns |")
+    for case in CASES:
+        for design in DESIGNS:
+            for bench in ("energy", "peak") if case == "fetch" else ("readall",):
+                result = results[(case, design, bench)]
+                label = {"readall": "readall, 64 reads", "energy": f"energy deck as is, {len(fetch)} reads",
+                         "peak": f"energy deck at {fine} ps steps, {len(fetch)} reads"}[bench]
+                lines.append(f"| {case} | {LABELS[design]} | {label} | {words_right(result)} | {result['delay_s'] / NANO:.3f} ns |")
+
     lines += [
         "",
-        "## The table",
+        "## The tables",
         "",
-        f"Cells: {cells}; {stat['num_cells']} in all and {stat['area']:.1f} um2 of Liberty area, of which "
-        f"{stat['sequential_area']:.1f} um2 is the six flip-flops. The netlist is `build/compare/synth/aarom_table.spice`. "
-        "Each of its nets carries the kit's cparasitic as a wire load of 1 fF and 0.5 fF more for each cell input it "
-        "drives (about 7 um of minimum metal and 3 um a pin at 0.15 fF/um, the rate of aarom's top cell), "
-        f"{len(loads)} nets and {sum(float(load) for load in loads):.1f} fF in all. The Q ports see the bench's 2 fF and "
-        "flip-flop, as aarom's do. Yosys reads the case statement as a ROM and by default merges the address register "
-        "into its read port, which puts the flip-flops behind the decode; the flow keeps them on the address "
-        "(`synth -nordff`), as the table is written.",
+        "Each net of a table carries the kit's cparasitic as a wire load of "
+        f"{netlist.wire_load_f(0) * 1e15:.1f} fF and {netlist.wire_load_f(1) * 1e15 - netlist.wire_load_f(0) * 1e15:.1f} fF "
+        f"more for each cell input it drives: about {netlist.WIRE_BASE_UM:.1f} um of wire and "
+        f"{netlist.WIRE_PER_PIN_UM:.1f} um a pin, at {netlist.WIRE_F_PER_UM * 1e15:.2f} fF/um, what a Metal2 wire of "
+        "aarom's drawn core extracts to. These are the lengths of earlier records of this comparison, which loaded "
+        "them at 0.15 fF/um. aarom's top cell (`cells/aarom.spice` of this commit) holds "
+        f"{len(aarom_loads)} wire loads between its blocks, {sum(aarom_loads) * 1e15:.1f} fF in all. The Q ports see "
+        "the bench's 2 fF and flip-flop, as aarom's do. Yosys reads the case statement as a ROM and by default merges "
+        "the address register into its read port, which puts the flip-flops behind the decode; the flow keeps them on "
+        "the address (`synth -nordff`), as the table is written.",
         "",
-        "The stored pattern is the worst case for the array and an easy one for logic: each bit repeats along the "
-        "column address but for one row, so the decode reduces to a few gates. The same flow and benches on 64 words "
-        f"drawn with Python's `random.Random({RANDOM_SEED})` give the last row below. aarom's figures are for the stored "
-        "pattern only; it was not reprogrammed with the random words.",
-        "",
-        "| design | words right | energy per read | peak supply current | rms supply current | area | transistors |",
+        "| table | cells | Liberty area | of which flip-flops | transistors | wire loads | netlist |",
         "|---|---|---|---|---|---|---|",
     ]
-    for design in results_order(results):
-        energy, peak, readall = results[(design, "energy")], results[(design, "peak")], results[(design, "readall")]
-        area = f"{sizes[design]['area']:.1f} um2" + (" drawn core" if design == "aarom" else "")
-        lines.append(
-            f"| {LABELS[design]} | {readall['words']} of 64 | {energy['energy_j'] * 1e12:.3f} pJ | "
-            f"{peak['peak_a'] * 1e3:.3f} mA | {peak['rms_a'] * 1e3:.3f} mA | {area} | {sizes[design]['devices']} |"
-        )
+    for case, folder in (("signoff", "synth"), ("random", "random")):
+        stat = stats[case]
+        loads = re.findall(r"(?m)^xw_\S+ \S+ VSS cparasitic c=(\S+)f$", spice_text[case])
+        cells = ", ".join(f"{number} {kind}" for kind, number in sorted(stat["num_cells_by_type"].items()))
+        lines.append(f"| {case} pattern | {stat['num_cells']}: {cells} | {stat['area']:.1f} um2 | "
+                     f"{stat['sequential_area']:.1f} um2 | {sizes[(case, 'table')]['devices']} | "
+                     f"{len(loads)} nets, {sum(float(load) for load in loads):.1f} fF | "
+                     f"`build/compare/{folder}/aarom_table.spice` |")
     lines += [
+        "",
+        "The sign-off pattern is the worst case for the array and an easy one for logic: each bit repeats along the "
+        "column address but for one row, so its decode reduces to a few gates. The random words need a larger decode.",
         "",
         "## Area of aarom",
         "",
-        f"The drawn core is {macro['area']:.2f} um2, from {core_source}; its drawn boundary measures "
-        f"{macro['core_drawn']:.2f} um2. The control, decoders, address latches, sense row and decoupling are still "
-        "schematics and have no drawn area. The estimate below is device area only: for each transistor, W x (L + "
+    ]
+    for case, macro in (("sign-off", signoff_macro), ("random", random_macro)):
+        if macro["core_signoff"] is not None:
+            lines.append(f"The {case} pattern's drawn core (`{relative(macro['gds'])}`) is {macro['area']:.2f} um2 by "
+                         f"signoff's aarom_core.area_um2, whose report is of this GDS; its drawn boundary measures "
+                         f"{macro['core_drawn']:.2f} um2.")
+        else:
+            lines.append(f"The {case} pattern's drawn core (`{relative(macro['gds'])}`) is {macro['area']:.2f} um2 by its "
+                         "drawn boundary; no signoff report of this GDS was found.")
+    lines += [
+        "",
+        "The control, decoders, address latches, sense row and decoupling are still schematics and have no drawn area. "
+        "The estimate below is device area only: for each transistor, W x (L + "
         f"{netlist.DIFFUSION_UM:.2f} um), the gate and 0.34 um of contacted source and drain on each side. It is not a "
         "layout area, since wells, ties, spacing and wiring add to it; the drawn core and the table's cells show by how much.",
         "",
         "| block | transistors | device area (estimate) | drawn or cell area |",
         "|---|---|---|---|",
     ]
+    blocks = signoff_macro["blocks"]
     for cell in ["aarom_core"] + LEAVES:
-        count, estimate = blocks[cell]
-        drawn = f"{macro['area']:.1f} um2 drawn" if cell == "aarom_core" else "not drawn"
-        lines.append(f"| {cell} | {count} | {estimate:.1f} um2 | {drawn} |")
-    lines += [
-        f"| aarom's schematic blocks together | {sum(blocks[cell][0] for cell in LEAVES)} | "
-        f"{sum(blocks[cell][1] for cell in LEAVES):.1f} um2 | not drawn |",
-    ]
-    for design in ("table", "random"):
-        lines.append(f"| {LABELS[design]} | {sizes[design]['devices']} | {sizes[design]['estimate']:.1f} um2 | "
-                     f"{sizes[design]['area']:.1f} um2 of cells |")
+        number, estimate = blocks[cell]
+        drawn = f"{signoff_macro['area']:.1f} um2 drawn" if cell == "aarom_core" else "not drawn"
+        lines.append(f"| {cell} | {number} | {estimate:.1f} um2 | {drawn} |")
+    lines.append(f"| aarom's schematic blocks together | {sum(blocks[cell][0] for cell in LEAVES)} | "
+                 f"{sum(blocks[cell][1] for cell in LEAVES):.1f} um2 | not drawn |")
+    number, estimate = random_macro["blocks"]["aarom_core"]
+    lines.append(f"| aarom_core, random pattern | {number} | {estimate:.1f} um2 | {random_macro['area']:.1f} um2 drawn |")
+    for case in ("signoff", "random"):
+        size = sizes[(case, "table")]
+        lines.append(f"| standard-cell table, {case} pattern | {size['devices']} | {size['estimate']:.1f} um2 | "
+                     f"{size['area']:.1f} um2 of cells |")
     lines += [
         "",
-        f"Of the schematic blocks' device area, {blocks['aarom_decap'][1]:.1f} um2 is the decoupling's gate area.",
+        f"Of the schematic blocks' device area, {blocks['aarom_decap'][1]:.1f} um2 is the decoupling's gate area. aarom has "
+        f"{signoff_macro['devices']} transistors in all on the sign-off core and {random_macro['devices']} on the random core.",
         "",
     ]
     pathlib.Path(path).write_text("\n".join(lines))
 
 
-def results_order(results):
-    return [design for design in ("table", "aarom", "random") if (design, "energy") in results]
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--record")
-    parser.add_argument("--jobs", type=int, default=2, choices=[1, 2])
+    parser.add_argument("--jobs", type=int, default=3, choices=[1, 2, 3])
     args = parser.parse_args()
     try:
         entry = run.corner(CORNER)
@@ -422,59 +578,87 @@ def main():
             if not (ROOT / "build/stim" / f"{bench}.inc").is_file():
                 raise CompareError(f"build/stim/{bench}.inc is missing: run make stimulus")
 
+        window = energy_window(ENERGY_DECK.read_text())
+        if len(stimulus.energy_sequence()) != warmup_reads(window) + window[2]:
+            raise CompareError(f"benches/stimulus.py's energy sequence has {len(stimulus.energy_sequence())} reads, "
+                               f"the deck's window {warmup_reads(window)} warm-up and {window[2]} counted")
+        sequences = {"signoff": stimulus.readall_sequence(), "random": stimulus.readall_sequence(), "fetch": fetch_sequence(window)}
+        FETCH_STIMULUS.parent.mkdir(parents=True, exist_ok=True)
+        FETCH_STIMULUS.write_text(sequence_include("fetch", sequences["fetch"]))
+
+        read = user_read()
+        words = {"signoff": read.read_contents(stimulus.CONTENTS), "random": random_words()}
+        RANDOM_CONTENTS.parent.mkdir(parents=True, exist_ok=True)
+        RANDOM_CONTENTS.write_text("".join(f"{word:X}\n" for word in words["random"]))
+        if read.read_contents(RANDOM_CONTENTS) != words["random"]:
+            raise CompareError(f"{RANDOM_CONTENTS} does not read back as written")
+        contents = {"signoff": stimulus.CONTENTS, "random": RANDOM_CONTENTS, "fetch": RANDOM_CONTENTS}
+
+        build = read.Build(RANDOM_CONTENTS, CORNER)
+        read.build_core(build)
+        cores = {"signoff": run.EXTRACTED_CORE, "random": build.extracted, "fetch": build.extracted}
+
         library = netlist.subcircuits(STDCELL)
-        generator = random.Random(RANDOM_SEED)
-        patterns = {
-            "table": (stimulus.load_contents(), stimulus.CONTENTS, BUILD / "synth", "rom/contents.hex"),
-            "random": ([generator.randrange(16) for _ in range(64)], BUILD / "random/contents.hex", BUILD / "random",
-                       f"random.Random({RANDOM_SEED})"),
-        }
-        tables, stats, contents, spice_text = {}, {}, {"aarom": stimulus.CONTENTS}, {}
-        for design, (words, hex_path, folder, source) in patterns.items():
-            module, stats[design] = synthesize(words, folder, source)
-            if design == "random":
-                hex_path.write_text("".join(f"{word:X}\n" for word in words))
-            spice = folder / "aarom_table.spice"
-            spice_text[design] = netlist.table_spice(module, "aarom_table", PORTS, library, f"{COMMAND} from {source}")
-            spice.write_text(spice_text[design])
-            tables[design], contents[design] = spice, hex_path
-            print(f"{LABELS[design]}: {stats[design]['num_cells']} cells, {stats[design]['area']:.1f} um2")
+        tables, stats, spice_text = {}, {}, {}
+        for case, folder, source in (("signoff", BUILD / "synth", "rom/contents.hex"),
+                                     ("random", BUILD / "random", f"random.Random({RANDOM_SEED})")):
+            module, stats[case] = synthesize(words[case], folder, source)
+            spice_text[case] = netlist.table_spice(module, "aarom_table", PORTS, library, f"{COMMAND} from {source}")
+            tables[case] = folder / "aarom_table.spice"
+            tables[case].write_text(spice_text[case])
+            print(f"table, {case} pattern: {stats[case]['num_cells']} cells, {stats[case]['area']:.1f} um2", flush=True)
+        tables["fetch"] = tables["random"]
         (BUILD / "macro_table.inc").write_text(bench_include(ROOT / "benches/macro.inc"))
-        decks, window = write_decks(BUILD / "decks", tables)
-        sizes = areas_and_devices({design: (tables[design], stats[design]) for design in tables})
-    except (CompareError, netlist.NetlistError, run.RunError, OSError, ValueError, KeyError) as error:
+
+        sizes = {}
+        for case in ("signoff", "random"):
+            sizes[(case, "table")] = table_size(tables[case], stats[case])
+        sizes[("signoff", "aarom")] = macro_size(run.EXTRACTED_CORE, *SIGNOFF_CORE)
+        sizes[("random", "aarom")] = macro_size(build.extracted, build.gds, build.signoff / "report.json")
+        sizes[("fetch", "table")], sizes[("fetch", "aarom")] = sizes[("random", "table")], sizes[("random", "aarom")]
+
+        decks = write_decks(BUILD / "decks", tables, FETCH_STIMULUS)
+        outs = {key: prepare(deck, entry, BUILD / "runs" / "_".join(key), cores[key[0]] if key[1] == "aarom" else None)
+                for key, deck in decks.items()}
+    except (CompareError, netlist.NetlistError, run.RunError, read.StepError, read.ContentsError, OSError, ValueError,
+            KeyError) as error:
         sys.exit(f"compare.py: {error}")
 
     # the longest runs start first
-    order = sorted(decks, key=lambda key: (key[0] != "aarom", key[1] != "peak"))
+    order = sorted(decks, key=lambda key: (key[1] != "aarom", key[2] != "peak", key[2] != "readall"))
     results, failed = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {pool.submit(simulate, design, bench, decks[(design, bench)], entry): (design, bench) for design, bench in order}
+        futures = {pool.submit(simulate, outs[key]): key for key in order}
         for future in concurrent.futures.as_completed(futures):
-            design, bench = futures[future]
-            out, output, finished, seconds = future.result()
+            key = futures[future]
+            case, design, bench = key
+            out = outs[key]
+            output, finished, seconds = future.result()
             try:
                 if not finished:
                     raise CompareError(f"ngspice stopped, see {out / 'run.log'}")
+                values, text = {}, []
                 if bench in ("energy", "peak"):
                     values = judge_energy(out, output, window)
-                    text = (f"{values['energy_j'] * 1e12:.3f} pJ a read (deck {values['deck_pj']:.3f}), "
-                            f"peak {values['peak_a'] * 1e3:.3f} mA, rms {values['rms_a'] * 1e3:.3f} mA")
-                else:
-                    values = judge_readall(out, entry, contents[design])
-                    text = f"words_ok = {values['words']}, CLK to Q {values['delay_s'] * 1e9:.3f} ns"
-                    if values["words"] != 64:
-                        failed.append(f"{design} {bench}: {values['words']} of 64 words right")
-            except (CompareError, WaveformError, OSError) as error:
-                failed.append(f"{design} {bench}: {error}")
-                print(f"{design:6s} {bench:8s} FAIL  {error}  ({seconds:.0f} s)", flush=True)
+                    text.append(f"{values['energy_j'] * 1e12:.3f} pJ a read (deck {values['deck_pj']:.3f}), "
+                                f"peak {values['peak_a'] * 1e3:.3f} mA, rms {values['rms_a'] * 1e3:.3f} mA")
+                if case == "fetch" or bench == "readall":
+                    values.update(judge_reads(out / "reads.txt", sequences[case], stimulus.load_contents(contents[case]), entry["vdd"]))
+                    text.append(f"{values['words']} of {values['of']} words right, CLK to Q {values['delay_s'] / NANO:.3f} ns")
+                    if values["words"] != values["of"]:
+                        failed.append(f"{case} {design} {bench}: {values['words']} of {values['of']} words right")
+            except (CompareError, WaveformError, OSError, ValueError) as error:
+                failed.append(f"{case} {design} {bench}: {error}")
+                print(f"{case:7s} {design:6s} {bench:8s} FAIL  {error}  ({seconds:.0f} s)", flush=True)
                 continue
             values["seconds"] = seconds
-            results[(design, bench)] = values
-            print(f"{design:6s} {bench:8s} {text}  ({seconds:.0f} s)", flush=True)
+            results[key] = values
+            print(f"{case:7s} {design:6s} {bench:8s} {', '.join(text)}  ({seconds:.0f} s)", flush=True)
 
     if args.record and len(results) == len(decks):
-        write_record(args.record, entry, stats, sizes, results, window, spice_text["table"])
+        setup = {"window": window, "sequences": sequences, "words": words, "stats": stats, "sizes": sizes,
+                 "spice_text": spice_text, "user_core": build.extracted}
+        write_record(args.record, entry, setup, results)
     elif args.record:
         failed.append(f"{args.record} not written: {len(decks) - len(results)} runs gave no figure")
     for line in failed:
