@@ -20,11 +20,12 @@ xcw1 latb VSS cparasitic c=4.2f
 
 * input clocked inverter, open while lat is low
 * clock devices next to the storage node, so a change of d while closed only moves the inner nodes
-* 2x pmos for the series pair: a to q 0.32 ns at ss_cold
-xmp1 nip D VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xmp2 sb LAT nip VDD sg13_lv_pmos w=0.6u l=0.13u
-xmn2 sb LATB nin VSS sg13_lv_nmos w=0.4u l=0.13u
-xmn1 nin D VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+* 1.5x pmos for the series pair; narrow, as the outputs below: the latches open at the clk fall with
+* the precharges, off the read's path, and each bit's edges add to that current step
+xmp1 nip D VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xmp2 sb LAT nip VDD sg13_lv_pmos w=0.3u l=0.13u
+xmn2 sb LATB nin VSS sg13_lv_nmos w=0.2u l=0.13u
+xmn1 nin D VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 
 * storage inverter
 xmp3 s sb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -37,9 +38,12 @@ xmp5 sb LATB nfp VDD sg13_lv_pmos w=0.15u l=0.13u
 xmn5 sb LAT nfn VSS sg13_lv_nmos w=0.15u l=0.13u
 xmn4 nfn s VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* output drivers, about 9 fF each
-xmp6 T sb VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-xmn6 T sb VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-xmp7 B s VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-xmn7 B s VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+* output drivers, about 5 fF each (decoder inputs and 2.4 fF of wire)
+* narrow: every bit that changes switches when the latches open at the clk fall, with the data lines'
+* and the replica's precharge; these edges are off the read's path, so they are slowed to spread
+* that current (its peak was 0.99 mA with 0.8/0.4 um here, about 0.14 mA a bit)
+xmp6 T sb VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+xmn6 T sb VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+xmp7 B s VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+xmn7 B s VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 .ends aarom_alatch_bit

@@ -19,26 +19,31 @@ xn_id1 IDLE WLEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xn_id2 IDLE RWLE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xn_id3 IDLE SAE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* precharge ends: pdb, pcbr, lat = nand(ckb, idle)
+* precharge ends: pdb, lat = nand(ckb, idle); pcbr = nand(ckb, dy3)
 * each p on ckb turns its precharge off at the clk rise, before wlen; p off in standby, so no wider
-* pdb: five 0.3 um precharge gates and 3 fF
+* pdb: five 0.3 um precharge gates and 3 fF; n stack narrow: it starts the data lines' precharge at
+* the clk fall, off the read's path, and its slow edge spreads their charging current
 xp_pd1 PDB CKB VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 xp_pd2 PDB IDLE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xn_pd1 PDB CKB PD1 VSS sg13_lv_nmos w=0.5u l=0.13u
-xn_pd2 PD1 IDLE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* pcbr: six 0.3 um precharge gates and 8.4 fF up the core's edge
+xn_pd1 PDB CKB PD1 VSS sg13_lv_nmos w=0.25u l=0.13u
+xn_pd2 PD1 IDLE VSS VSS sg13_lv_nmos w=0.25u l=0.13u
+* pcbr: six 0.3 um precharge gates and 8.4 fF up the core's edge. dy3 is ckb and idle through three
+* delay stages, so the replica's precharge starts after the data lines' and the address latches' edges
+* at the clk fall and before the column's precharge after pch, and the three charging currents do not
+* add; it still ends one stage after ckb falls. n stack narrow, as pdb's
 xp_pr1 PCBR CKB VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-xp_pr2 PCBR IDLE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xn_pr1 PCBR CKB PR1 VSS sg13_lv_nmos w=0.4u l=0.13u
-xn_pr2 PR1 IDLE VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-* lat: the six latches' clock gates and 12 fF of wire
-xp_la1 LAT CKB VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+xp_pr2 PCBR DY3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xn_pr1 PCBR CKB PR1 VSS sg13_lv_nmos w=0.2u l=0.13u
+xn_pr2 PR1 DY3 VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+* lat: the six latches' clock gates and 12 fF of wire; p 0.6 um, as lat's rise only has to close
+* the latches before the address may move (the hold time), and it falls in the clk rise's current step
+xp_la1 LAT CKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xp_la2 LAT IDLE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xn_la1 LAT CKB LA1 VSS sg13_lv_nmos w=0.5u l=0.13u
 xn_la2 LA1 IDLE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * pro = nand(ckb, idle), precharge off, drives the set and pch
-* the same gate as pdb and pcbr on a light node, so the set waits for no port edge
+* the same gate as pdb and lat on a light node, so the set waits for no port edge
 xp_po1 PRO CKB VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 xp_po2 PRO IDLE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xn_po1 PRO CKB PO1 VSS sg13_lv_nmos w=0.4u l=0.13u
@@ -83,8 +88,9 @@ xp_kp WB WLEN VDD VDD sg13_lv_pmos w=0.15u l=0.4u
 xn_kp WB WLEN VSS VSS sg13_lv_nmos w=0.3u l=0.4u
 
 * wlen driver
-* five gated predecoder inputs of 1.3 um, the control's own inputs and 9.6 fF of wire, about 25 fF
-xp_wd WLEN WB VDD VDD sg13_lv_pmos w=4.0u l=0.13u
+* five gated predecoder inputs of 1.6 um, the control's own inputs and 9.6 fF of wire, about 25 fF;
+* p 2 um: wider makes a larger current step at the clk rise than it gains in access
+xp_wd WLEN WB VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 xn_wd WLEN WB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 * rdl precharge, copy of the data-line precharge
