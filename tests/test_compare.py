@@ -267,14 +267,16 @@ def test_fetch_reads_missing_short_or_garbled_fail(tmp_path):
 
 def test_fetch_decks_take_the_fetch_stimulus_and_write_the_reads():
     decks = compare.energy_decks(ENERGY, "/tmp/fetch.inc")
-    for bench in ("energy", "peak"):
-        assert "build/stim/energy.inc" in decks[bench] and "reads.txt" not in decks[bench]
-        fetch = decks[f"fetch_{bench}"]
-        assert ".include /tmp/fetch.inc" in fetch and "build/stim/energy.inc" not in fetch
-        assert "wrdata reads.txt v(CLK) v(Q0) v(Q1) v(Q2) v(Q3)" in fetch
-        assert "from=25n to=345n" in fetch and "/32*1e12" in fetch
-    assert ".tran 10p {t_stop} 0 10p" in decks["peak"] and ".tran 10p {t_stop} 0 10p" in decks["fetch_peak"]
-    assert ".tran 100p {t_stop} 0 1n" in decks["energy"] and ".tran 100p {t_stop} 0 1n" in decks["fetch_energy"]
+    assert sorted(decks) == ["energy", "fetch_energy"]
+    assert "build/stim/energy.inc" in decks["energy"] and "reads.txt" not in decks["energy"]
+    fetch = decks["fetch_energy"]
+    assert ".include /tmp/fetch.inc" in fetch and "build/stim/energy.inc" not in fetch
+    assert "wrdata reads.txt v(CLK) v(Q0) v(Q1) v(Q2) v(Q3)" in fetch
+    assert "from=25n to=345n" in fetch and "/32*1e12" in fetch
+    # one run gives energy, peak and rms: the deck takes steps of at most 10 ps
+    assert ".tran 10p {t_stop} 0 10p" in decks["energy"] and ".tran 10p {t_stop} 0 10p" in fetch
+    with pytest.raises(compare.CompareError):
+        compare.energy_decks(ENERGY.replace(".tran 10p {t_stop} 0 10p", ".tran 100p {t_stop} 0 1n"), "/tmp/fetch.inc")
     with pytest.raises(compare.CompareError):
         compare.energy_decks(ENERGY.replace("\nrun\n", "\n"), "/tmp/fetch.inc")
     with pytest.raises(compare.CompareError):

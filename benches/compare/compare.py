@@ -15,8 +15,8 @@ Three cases, each on both designs at tt:
 
 Each pattern is written as a table behind six address flip-flops, synthesized
 with Yosys onto the kit's standard cells at typical, and written as a SPICE
-subcircuit with estimated wire loads. Every energy deck runs twice, as it is
-and with steps of at most FINE_STEP for the peak and rms current. Each deck is
+subcircuit with estimated wire loads. The energy deck takes steps of at most
+FINE_STEP, so one run of it gives energy, peak and rms current. Each deck is
 prepared as benches/blocks/run.py prepares it. Everything is written under
 build/compare/. Exits non-zero if a step fails or a word is read wrong.
 """
@@ -64,7 +64,7 @@ NANO = 1e-9
 
 CASES = ("signoff", "random", "fetch")
 DESIGNS = ("table", "aarom")
-BENCHES = {"signoff": ("energy", "peak", "readall"), "random": ("energy", "peak", "readall"), "fetch": ("energy", "peak")}
+BENCHES = {"signoff": ("energy", "readall"), "random": ("energy", "readall"), "fetch": ("energy",)}
 LABELS = {"table": "standard-cell table", "aarom": "aarom"}
 
 
@@ -227,11 +227,13 @@ def energy_decks(energy, fetch_include):
     energy = replace_once(energy, "\nrun\n", "\nset wr_singlescale\nset wr_vecnames\nrun\n"
                           f"wrdata supply.txt {supply.CURRENT} v(VDD_SOURCE)\n", deck)
 
-    # with the deck's own 1 ns limit ngspice took 50 ps steps across the table's edges,
-    # and its peak came out 14% low
-    fine = replace_once(energy, ".tran 100p {t_stop} 0 1n", f".tran {FINE_STEP} {{t_stop}} 0 {FINE_STEP}", deck)
+    # the deck takes steps of at most FINE_STEP, so one run gives energy, peak and rms: with a 1 ns
+    # limit ngspice took 50 ps steps across the table's edges and its peak came out 14% low
+    step = f".tran {FINE_STEP} {{t_stop}} 0 {FINE_STEP}"
+    if energy.count(step) != 1:
+        raise CompareError(f"{deck}: {energy.count(step)} copies of {step!r}, 1 expected")
 
-    decks = {"energy": energy, "peak": fine}
+    decks = {"energy": energy}
     for bench, text in list(decks.items()):
         text = replace_once(text, ENERGY_STIMULUS, f".include {fetch_include}", deck)
         text = replace_once(text, ".save v(VDD_SOURCE) i(vsupply)", ".save v(VDD_SOURCE) i(vsupply) v(CLK) v(Q0) v(Q1) v(Q2) v(Q3)", deck)
@@ -245,9 +247,9 @@ def write_decks(folder, tables, fetch_include):
     """Every (case, design, bench) deck; each table deck includes its case's table netlist."""
     energy = energy_decks(ENERGY_DECK.read_text(), fetch_include)
     sources = {
-        "signoff": {"energy": energy["energy"], "peak": energy["peak"], "readall": READALL_DECK.read_text()},
-        "random": {"energy": energy["energy"], "peak": energy["peak"], "readall": READALL_DECK.read_text()},
-        "fetch": {"energy": energy["fetch_energy"], "peak": energy["fetch_peak"]},
+        "signoff": {"energy": energy["energy"], "readall": READALL_DECK.read_text()},
+        "random": {"energy": energy["energy"], "readall": READALL_DECK.read_text()},
+        "fetch": {"energy": energy["fetch_energy"]},
     }
     folder.mkdir(parents=True, exist_ok=True)
     paths = {}
@@ -418,10 +420,10 @@ def write_record(path, entry, setup, results):
     ]
     for case in CASES:
         for design in DESIGNS:
-            energy, peak = results[(case, design, "energy")], results[(case, design, "peak")]
+            energy = results[(case, design, "energy")]
             lines.append(
                 f"| {case} | {LABELS[design]} | {words_right(reads_result(case, design))} | {energy['energy_j'] * 1e12:.3f} pJ | "
-                f"{peak['peak_a'] * 1e3:.3f} mA | {peak['rms_a'] * 1e3:.3f} mA | "
+                f"{energy['peak_a'] * 1e3:.3f} mA | {energy['rms_a'] * 1e3:.3f} mA | "
                 f"{reads_result(case, design)['delay_s'] / NANO:.3f} ns | {area(case, design)} |")
     lines += [
         "",
@@ -447,26 +449,23 @@ def write_record(path, entry, setup, results):
         f"writes CLK and Q as well. Energy per read is the charge drawn from the supply over the {count} counted reads "
         f"({start / NANO:.0f} to {stop / NANO:.0f} ns) times the supply's mean voltage, divided by {count}. The figure "
         "from the written waveform and the deck's own `e_read_pj` agree within 1% in every run. Peak and rms are of the "
-        "current drawn through the 1 ohm feed of the design's own supply over the same window, taken from a second run "
-        f"of the same deck with steps of at most {fine} ps. The deck's own steps grow to 1 ns between edges and ngspice "
-        "shortens them on every edge, but not enough to find a peak, as the table shows. Run times are each ngspice "
+        "current drawn through the 1 ohm feed of the design's own supply over the same window, in the same run: the "
+        f"deck takes steps of at most {fine} ps, so that the step control cannot move the peak. Run times are each ngspice "
         "run's wall time, one thread a run, with up to the `--jobs` count of runs side by side.",
         "",
-        f"| case | design | energy, deck as is | deck's e_read_pj | peak, deck as is | energy, {fine} ps steps | "
-        f"peak, {fine} ps steps | rms, {fine} ps steps | mean current | runs: energy, peak, readall |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| case | design | energy | deck's e_read_pj | peak | rms | mean current | runs: energy, readall |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for case in CASES:
         for design in DESIGNS:
-            energy, peak = results[(case, design, "energy")], results[(case, design, "peak")]
+            energy = results[(case, design, "energy")]
             times = [f"{results[(case, design, bench)]['seconds']:.0f} s" for bench in BENCHES[case]]
             lines.append(f"| {case} | {LABELS[design]} | {energy['energy_j'] * 1e12:.3f} pJ | {energy['deck_pj']:.3f} pJ | "
-                         f"{energy['peak_a'] * 1e3:.3f} mA | {peak['energy_j'] * 1e12:.3f} pJ | {peak['peak_a'] * 1e3:.3f} mA | "
-                         f"{peak['rms_a'] * 1e3:.3f} mA | {energy['mean_a'] * 1e6:.1f} uA | "
+                         f"{energy['peak_a'] * 1e3:.3f} mA | {energy['rms_a'] * 1e3:.3f} mA | {energy['mean_a'] * 1e6:.1f} uA | "
                          f"{', '.join(times)} |")
     lines += [
         "",
-        "The fetch case has no readall run; its two runs are energy and peak. The bench's buffers and Q flip-flops sit on "
+        "The fetch case has no readall run; its one run is the energy deck's. The bench's buffers and Q flip-flops sit on "
         "a separate supply and are in none of these figures. aarom carries its own decoupling (eight thick-oxide gates, "
         "about 0.5 pF) and the table none; behind the 1 ohm feed its time constant is about 0.5 ps, so it does not "
         "smooth what the feed carries.",
@@ -478,17 +477,17 @@ def write_record(path, entry, setup, results):
         "`benches/idle.inc` sets the initial state of two of aarom's nodes, which the table does not have; ngspice warns "
         "and ignores it there. CLK to Q is from the CLK rise to the last Q crossing of each bit that a read changes, "
         "worst over the reads from the second on (`benches/reads.py`'s `access_time`); it is not the access bench, "
-        "whose reads are chosen for aarom's slowest cells. The fetch case's reads are judged in both of its runs.",
+        "whose reads are chosen for aarom's slowest cells. The fetch case's reads are judged in its energy run.",
         "",
         "| case | design | run | words right | CLK to Q, worst |",
         "|---|---|---|---|---|",
     ]
     for case in CASES:
         for design in DESIGNS:
-            for bench in ("energy", "peak") if case == "fetch" else ("readall",):
+            for bench in ("energy",) if case == "fetch" else ("readall",):
                 result = results[(case, design, bench)]
-                label = {"readall": "readall, 64 reads", "energy": f"energy deck as is, {len(fetch)} reads",
-                         "peak": f"energy deck at {fine} ps steps, {len(fetch)} reads"}[bench]
+                label = {"readall": "readall, 64 reads", "energy": f"energy deck, {len(fetch)} reads",
+                         }[bench]
                 lines.append(f"| {case} | {LABELS[design]} | {label} | {words_right(result)} | {result['delay_s'] / NANO:.3f} ns |")
 
     lines += [
@@ -625,7 +624,7 @@ def main():
         sys.exit(f"compare.py: {error}")
 
     # the longest runs start first
-    order = sorted(decks, key=lambda key: (key[1] != "aarom", key[2] != "peak", key[2] != "readall"))
+    order = sorted(decks, key=lambda key: (key[1] != "aarom", key[2] != "energy", key[2] != "readall"))
     results, failed = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {pool.submit(simulate, outs[key]): key for key in order}
@@ -638,7 +637,7 @@ def main():
                 if not finished:
                     raise CompareError(f"ngspice stopped, see {out / 'run.log'}")
                 values, text = {}, []
-                if bench in ("energy", "peak"):
+                if bench == "energy":
                     values = judge_energy(out, output, window)
                     text.append(f"{values['energy_j'] * 1e12:.3f} pJ a read (deck {values['deck_pj']:.3f}), "
                                 f"peak {values['peak_a'] * 1e3:.3f} mA, rms {values['rms_a'] * 1e3:.3f} mA")

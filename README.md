@@ -7,31 +7,70 @@ The blocks are hand-written SPICE on the kit's `sg13_lv` devices, one block a fi
 ## Block diagram
 
 ```
-            A5..A2 --+                       +-- WL0..15 -->+------------------------------+
- A5..A0 -->[alatch]--+->[rowdec: 2x 2-to-4 --+   RWL  ----->| aarom_core                   |
-             ^  AT/AB|    NAND3-INV x16]     |              | 16x16 NOR cells, replica     |
-             |       +->[coldec: Y0..3,      +-- Y0..3 ---->| 16 BL precharge PMOS         |
- CLK ------>[ctrl]--LAT  PCB0..3=NAND(PCH,Y)]-- PCB0..3 --->| 16 mux NMOS (4:1 x4)         |
-             |  |  +--PCH---------^              PCBR ----->| 6 replica columns, RWL row   |
-             |  +-WLEN-> rowdec                             +--DL0..3----------RDL---------+
-             +-<- RDL (RDL precharge, detector) ----------------|---------+
+            A5..A2 --+                          +-- WL0..15 -->+------------------------------+
+ A5..A0 -->[alatch]--+->[rowdec: A3:A2 predecoder, |  RWL ------>| aarom_core                   |
+             ^  AT/AB|    A5:A4 predecoder gated  --+             | 16x16 NOR cells, replica     |
+             |       |    by WLEN, NAND2-INV x16,   +-- RWLE --+  | 16 BL precharge PMOS         |
+             |       |    RWL through a copy]                  |  | 16 mux NMOS (4:1 x4), holds  |
+             |       +->[coldec: Y0..3,          -- Y0..3 ---->| 6 replica columns, RWL row   |
+ CLK ------>[ctrl]--LAT  PCB0..3=NAND(PCH,Y)]    -- PCB0..3 -->|                              |
+             |  |  +--PCH---------^               PCBR ----->|                              |
+             |  +-WLEN-> rowdec      RWLE --+                  +--DL0..3----------RDL---------+
+             +-<- RWLE, RDL (RDL precharge, detector) ------------|---------+
              +-- SAE/SAEB, PDB --> [aarom_sense: DL precharge, clocked inverter, latch] --> Q0..Q3
 ```
 
 | block | file | function |
 |---|---|---|
 | `aarom_alatch` | `cells/aarom_alatch.spice` | six static address latches, transparent while LAT is low |
-| `aarom_rowdec` | `cells/aarom_rowdec.spice` | two 2-to-4 predecoders and sixteen NAND3-inverter wordline drivers gated by WLEN |
+| `aarom_rowdec` | `cells/aarom_rowdec.spice` | the A3:A2 predecoder, the A5:A4 predecoder gated by WLEN, sixteen NAND2-inverter wordline drivers, and RWL's driver through a copy of the same stages and loads, with RWLE, RWL buffered for the control |
 | `aarom_coldec` | `cells/aarom_coldec.spice` | column select Y0..Y3 and the selected-bitline precharge PCBc = NAND(PCH, Yc) |
 | `aarom_core` | `cells/aarom_core.spice` (generated), drawn by `layout/core.py` | 16 x 16 cells of 0.40/0.13 um, bitline precharge and 4:1 mux, hold devices that keep the unselected columns' bitlines at VSS, replica of two cells on RWL into six columns |
 | `aarom_sense` | `cells/aarom_sense.spice` | per bit: data-line precharge, clocked sense inverter, latch while SAE is low, Q buffer |
-| `aarom_ctrl` | `cells/aarom_ctrl.spice` | clock input, interlocks, WLEN latch, RWL driver, RDL precharge and detector, SAE pulse |
+| `aarom_ctrl` | `cells/aarom_ctrl.spice` | clock input, interlocks, WLEN latch with a set that ends itself, the precharge phases (the column's precharge after the column select settles), RDL precharge and detector, SAE pulse |
 | `aarom_decap` | `cells/aarom_decap.spice` | the macro's own supply decoupling, eight thick-oxide NMOS gates of 10/2 um (about 0.5 pF) |
-| `aarom` | `cells/aarom.spice` | the top: the six blocks and the estimated wire loads between them |
+| `aarom` | `cells/aarom.spice` | the top: the six blocks and the wire loads between them, from the floor plan below |
 
-Ports of `aarom`: `CLK A0 A1 A2 A3 A4 A5 Q0 Q1 Q2 Q3 VDD VSS`. Word w = 4 x row + column, with A1:A0 the column and A5:A2 the row. A read starts at each rising edge of CLK. Precharge and the address latches open only while CLK, WLEN, SAE and RWL are all low, and SAE ends the read by itself, so the read does not depend on how long CLK stays high.
+Ports of `aarom`: `CLK A0 A1 A2 A3 A4 A5 Q0 Q1 Q2 Q3 VDD VSS`. Word w = 4 x row + column, with A1:A0 the column and A5:A2 the row. A read starts at each rising edge of CLK. The data lines' precharge and the address latches open only while CLK, WLEN, SAE and RWL (through RWLE) are all low; the replica's precharge starts three delay stages later and the selected column's once its select has settled, so that their charging currents do not add. SAE ends the read by itself, so the read does not depend on how long CLK stays high.
 
 The stored pattern has one hex digit a line, word 0 first, 64 lines. The default is the worst case for the benches: in each bit one column all 0, one column of fifteen 0s whose lone 1 sits in row 7, one column with a single 0, and one alternating column.
+
+## Floor plan
+
+Only the core is drawn. The other blocks are placed around it as below, and each wire between blocks carries 0.3 fF/um, the Metal2 rate of the drawn core's own bitlines (0.31 to 0.38 fF/um in its extraction), for the length shown here (`cells/aarom.spice`; the long nets inside the control, the decoders and the latches carry the same rate in their own files). Lengths are estimates from this plan, not from a drawing.
+
+```
+   x (um): -14       -8        0                       18.5  21
+  y=25.2    +---------+---------+------------------------+----+
+            |         | PCB0..3 |<- pins at the top left  |    |  PCBR pin at the top right:
+            |         | run up  |                         |    |  28 um from the control
+  y=19      |         | the edge| RWL row (pin at left)   | de |
+            | row     | row     |                         | cap|
+            | predec- | drivers |      aarom_core         |    |
+            | oders   | NAND2-  |   18.46 x 25.17 um      |    |
+            |         | INV x16 |                         |    |
+  y=6       |         +---------+                         |    |
+            |         | coldec  |<- Y0..3 pins            |    |
+  y=0       +---------+---------+--DL0..3------------RDL--+----+
+            | alatch (6 bits)   | aarom_sense (4 bits)  | aarom_ctrl |
+  y=-6      +-------------------+-----------------------+------------+
+```
+
+| net | from, to | length | load |
+|---|---|---|---|
+| LAT | control to the far address latch along the bottom row | 27 um | 8.1 fF, and 4.2 fF along the six latches |
+| WLEN | control to the row decoder's gated predecoders | 27 um | 8.1 fF, and 1.5 fF along them |
+| PCH | control to the column decoder | 23 um | 6.9 fF, and 1.8 fF along its four columns |
+| PCBR | control up the core's right edge to its pin | 28 um | 8.4 fF |
+| RWLE | RWL's buffer in the row decoder to the control | 35 um | 10.5 fF |
+| PCB0..3 | column decoder up the core's left edge to the pins | 20 um | 6 fF each |
+| SAE, SAEB, PDB | control along the four sense bits | 10 um | 3 fF each |
+| AT0..5, AB0..5 | latches to the decoders | 8 um | 2.4 fF each |
+| pl0..3 | A3:A2 predecoder to the drivers and along the sixteen | 20 um | 6 fF each |
+| ph0..3, replica line | A5:A4 predecoder up to its four rows and along them | 13 to 22 um | 3.9 to 6.6 fF; the replica's copy as ph3's |
+| WL0..15, RWL, Y0..3 | drivers into the core | about 3 um | 1 fF each |
+| DL0..3 | mux row to the sense inputs | 5 um | 1.5 fF each |
+| RDL, CLK | pin to the detector; pin to the clock inverter | 2 um | 0.6 fF each |
 
 ## Results
 
