@@ -202,24 +202,8 @@ def test_fetch_stimulus_order_and_timing():
 
 def reads_file(path, sequence, words, delays=None, wrong=()):
     """CLK and Q for `sequence`; each Q takes its stored bit delays[index] ns (0.7 unless given) after
-    its read's CLK rise, flipped where (read, bit) is in `wrong`."""
-    delays = delays or {}
-    # every corner of the waves lies on the 50 ps grid, so the samples hold them exactly
-    time = synthetic.grid(stimulus.stop_ns(len(sequence)) * NS, 0.05 * NS)
-    ns = [t / NS for t in time]
-    clock = [(0, 0)]
-    for edge, level in stimulus.clock_edges(len(sequence)):
-        clock += [(edge, clock[-1][1]), (edge + 0.05, VDD * level)]
-    columns = [synthetic.piecewise(clock, ns)]
-    for bit in range(4):
-        points, level = [(0, 0.0)], 0.0
-        for index, address in enumerate(sequence):
-            value = (words[address] >> bit) & 1 ^ ((index, bit) in wrong)
-            at = stimulus.START_NS + stimulus.PERIOD_NS * index + delays.get(index, 0.7)
-            points += [(at - 0.05, level), (at + 0.05, VDD * value)]
-            level = VDD * value
-        columns.append(synthetic.piecewise(points, ns))
-    synthetic.write(path, ["v(clk)", "v(q0)", "v(q1)", "v(q2)", "v(q3)"], time, columns)
+    its read's CLK rise, flipped where (read, bit) is in `wrong`, on a 50 ps grid."""
+    synthetic.reads_file(path, sequence, words, VDD, delay_ns=0.7, delays=delays, wrong=wrong, step_ns=0.05)
 
 
 WORDS = [(5 * index + 3) % 16 for index in range(64)]

@@ -25,22 +25,8 @@ def words_of(path):
 
 def reads_file(folder, words, wrong=()):
     """readall order; each Q takes its stored bit 1.5 ns after its read's CLK rise, flipped where (read, bit) is in wrong."""
-    sequence = stimulus.readall_sequence()
-    time = synthetic.grid(stimulus.stop_ns(len(sequence)) * NS, 0.02 * NS)
-    ns = [t / NS for t in time]
-    clock = [(0, 0)]
-    for edge, level in stimulus.clock_edges(len(sequence)):
-        clock += [(edge, clock[-1][1]), (edge + 0.05, VDD * level)]
-    columns = [synthetic.piecewise(clock, ns)]
-    for bit in range(4):
-        points, level = [(0, 0.0)], 0.0
-        for index, address in enumerate(sequence):
-            value = (words[address] >> bit) & 1 ^ ((index, bit) in wrong)
-            at = stimulus.START_NS + stimulus.PERIOD_NS * index + 1.5
-            points += [(at - 0.05, level), (at + 0.05, VDD * value)]
-            level = VDD * value
-        columns.append(synthetic.piecewise(points, ns))
-    synthetic.write(folder / "reads.txt", ["v(clk)", "v(q0)", "v(q1)", "v(q2)", "v(q3)"], time, columns)
+    synthetic.reads_file(folder / "reads.txt", stimulus.readall_sequence(), words, VDD, delay_ns=1.5, wrong=wrong,
+                         step_ns=0.02)
 
 
 def read_py(*args):

@@ -83,3 +83,14 @@ The proof is `make phases` (`benches/phases.py`, recorded in `docs/records/phase
 ## With the bitline holds
 
 Once the core held its unselected columns at VSS (`docs/notes/aarom_core-bitline-holds.md`), the read decks stopped again in the same way: `access` at ss_cold at 116.07 ns, `readall` at ss_cold (395.8 ns) and sf_hot (96.07 ns) in a whole run, `energy` at ss_cold, and `make timing`'s least-CLK-low run at ss_cold and least-CLK-high run at ff_hot, each on node vdd about 1 ns after a CLK rise, where the replica discharges and the sense fires. The readall deck at tt was timed outside signoff: with two threads, 6.4 CPU minutes as it was and 11.1 with trtol 1 (1.7 times); with one thread, 240 s as it was, 350 s with trtol 3 and 380 s with a timepoint forced every 50 ps from 0.4 to 1.6 ns after each CLK rise, those two while other runs shared the machine. trtol 3 and the forced timepoints each ran the stalled ss_cold and sf_hot decks through; trtol 1 on the stalled ss_cold deck was stopped before its end, so the whole run is its proof. trtol 1, the mend the ripple and powerup decks already held, now stands in `benches/options.inc`, so every deck that includes it holds it: it acts where the steps are long while the circuit switches, which is the cause, where the other settings only move the numerical path. It costs CI time, counted per bench in the README.
+
+## With the quieter read
+
+The quieter read (`docs/notes/aarom_ctrl-quieter-read.md`) changed the stretch of the read where the stops above fell, and added slow edges to the precharge phase: four long-L delay stages, PCH's NOR, the replica's and the data lines' precharge started by narrow NMOS stacks, and slower address latches. The step control was chosen once on that circuit (commit 856a618 with `benches/options.inc` changed, `signoff sim signoff/aarom.toml` on every bench of CI at its corners, 8 runs side by side; the run was stopped once readall, access and 42 of the 50 margin runs had ended):
+
+| step control | runs that stopped | CPU a run |
+|---|---|---|
+| trtol 7 (the default) | 12 of 42 margin runs (tt samples 2, 5, 7, 9; ff_hot 1, 2, 3, 6, 9, 10; ss_cold 4, 8) and access at sf_hot, each on node vdd 0.54 to 1.90 ns after a CLK fall; readall at all five corners ran through | margin 76 to 96 s, readall 231 to 243 s, access 53 to 58 s |
+| trtol 3, the 13 stopped runs again (their own decks and seeds, ngspice outside signoff, 8 side by side) | none | margin 98 to 120 s, access 67 s |
+
+Every stop now falls in the precharge phase, not in the replica's discharge: the slow edges there let the step grow while many devices are in transition, and the stop is the one above, a failed solve that ngspice cannot retry from. trtol 3 is the step control of every deck (`benches/options.inc`), but the ripple and powerup decks, which keep trtol 1 for the stops of their own (a ripple edge, a supply ramp); the ripple deck now sets it after the include of `benches/options.inc`, so that it holds. Its proof is every run of the clean-clone CI of a87c84e and of `make mismatch` on the same code (`docs/records/ci-time.md`, `docs/records/mismatch.md`).
