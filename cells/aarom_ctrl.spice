@@ -52,7 +52,8 @@ xn_po2 PO1 IDLE VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 * pch = nor(pro, prd): falls with pro's rise at the clk rise, rises only once prd, pro through four
 * slow inverters, has fallen, so the column's precharge starts after the address latches have opened
 * and the column select has settled, and never fights the holds of a column being left
-* long-l inverters: about 0.25 ns at tt, longer than lat, a latch, a nand2 and the y driver
+* long-l inverters: 0.67 ns from pro to prd at ss_cold, longer than lat, a latch, a nand2 and the y
+* driver take there (an access run at ss_cold with its nodes saved: y settled 0.21 ns before pch rose)
 xp_dy1 DY1 PRO VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 xn_dy1 DY1 PRO VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 xp_dy2 DY2 DY1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u
@@ -78,7 +79,7 @@ xn_ar2 ARM SAE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xn_ar3 ARM WLEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * wlen latch, wb low sets
-* set stack needs pro and arm; it only has to pull wb, 5 um of wlen driver gate and 0.9 fF
+* set stack needs pro and arm; it only has to pull wb, 3.5 um of wlen driver gate and 0.9 fF
 xn_wb1 WB PRO WB1 VSS sg13_lv_nmos w=1.6u l=0.13u
 xn_wb2 WB1 ARM VSS VSS sg13_lv_nmos w=1.6u l=0.13u
 * the reset: wide enough for a sharp end of the sae pulse

@@ -52,15 +52,18 @@ xmnb2 RWLE rwlb VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
 * wires at 0.3 fF/um, from the floor plan in the README: the predecoders sit left of the drivers at
 * the bottom, 7 um away. pl lines run 7 um and along the sixteen drivers (13 um); a group line runs
-* 7 um, up to its four rows and along them: 13 um for ph0 to 22 um for ph3; the replica line 22 um up
-* to the RWL row at the top; WLEN along the five gated predecoders, 5 um
+* 7 um, up to its four rows and along them, 22 um for ph3, the farthest; ph0 to ph2 are drawn to the
+* same length, so that every data wordline rises with the others and with RWL: with 13 to 19 um the
+* model, which reads one row's wordline, agreed with the macro only within 54 mV across a stored 0's
+* fall (docs/notes/aarom_ctrl-quieter-read.md); the replica line 22 um up to the RWL row at the top;
+* WLEN along the five gated predecoders, 5 um
 xcwl0 pl0 VSS cparasitic c=6f
 xcwl1 pl1 VSS cparasitic c=6f
 xcwl2 pl2 VSS cparasitic c=6f
 xcwl3 pl3 VSS cparasitic c=6f
-xcwh0 ph0 VSS cparasitic c=3.9f
-xcwh1 ph1 VSS cparasitic c=4.8f
-xcwh2 ph2 VSS cparasitic c=5.7f
+xcwh0 ph0 VSS cparasitic c=6.6f
+xcwh1 ph1 VSS cparasitic c=6.6f
+xcwh2 ph2 VSS cparasitic c=6.6f
 xcwh3 ph3 VSS cparasitic c=6.6f
 xcwr rph VSS cparasitic c=6.6f
 xcwe WLEN VSS cparasitic c=1.5f

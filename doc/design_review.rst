@@ -328,8 +328,14 @@ Fourth review: the landed macro
      - Wire loads between blocks at half the drawn core's Metal2 figure, none
        on the inner nets of the control and the sense block.
      - Optimistic timing and energy
-     - Open: the quieter read takes it.
-     - ``signoff/pending``.
+     - Every net between blocks at 0.3 fF/um for its length in the README's
+       floor plan (``cells/aarom.spice``), and the long inner nets of the
+       control, the decoders and the latches at the same rate in their own
+       files.
+     - Before the redesign, on the cells of cb1631a: energy 0.901 pJ, peak
+       1.046 mA, rms 201 uA at tt (the energy bench at 10 ps steps); access
+       1.446 ns at ss_cold and 0.874 ns at tt against 1.333 and 0.811 with
+       the old loads; the timing record ``docs/records/timing-before.md``.
    * - U4
      - The access bench never timed its first read, word 63.
      - Slow read untimed
@@ -388,8 +394,17 @@ Fourth review: the landed macro
        drivers, the WB latch's fight, oversized clock phases, the old
        column's precharge on a column change).
      - Energy
-     - Open: the quieter read takes it.
-     - ``signoff/pending``.
+     - WLEN gates the A5:A4 predecoder (five gate inputs); a set of the WLEN
+       latch that ends itself (ARM includes WLEN); PCH rises only after the
+       column select has settled; the control sized to its loads; the
+       latches', the data lines', the replica's and the column's charging
+       currents moved apart in time. RWL is not released at the detector's
+       trip (about 10 fJ by the review's count), and the column is still
+       decoded from A1:A0: both stay as they were, with the reason in
+       ``docs/notes/aarom_ctrl-quieter-read.md``.
+     - energy_quiet and peak_current at tt: @ENERGY@. energy_quiet stays in
+       ``signoff/pending`` after seven recorded attempts (same note); the
+       sequential fetch in ``docs/records/compare.md``.
    * - U10
      - Housekeeping that misled a reader.
      - Misleading record
@@ -423,6 +438,26 @@ Fifth review: the plan for the repairs and the quieter read
      - Open: on this session's machine the clean-clone run took 14,912
        core-seconds against 12,000 (``signoff/pending``, ci_time;
        ``docs/records/ci-time.md``).
+   * - V2
+     - A step control proven before the redesign would not be proven on the
+       read that the redesign changes where every stall fell.
+     - CI stops
+     - trtol 1 kept through the repairs; the step control chosen once on the
+       redesigned read: trtol 3 in every deck but ripple and powerup (trtol 1
+       there). At trtol 7 12 of 42 margin runs and one access run stopped,
+       each 0.54 to 1.90 ns after a CLK fall; the 13 ran through at trtol 3
+       (``docs/notes/benches-timestep.md``).
+     - @STEP@
+   * - V3
+     - Folding WLEN into a predecoder adds stages to every data wordline but
+       not to RWL, against 0.18 ns of replica slack at ss_cold.
+     - Replica no longer tracks
+     - RWL is driven in the row decoder through a copy of the gated
+       predecoder, a line loaded as a group line and a wordline driver; the
+       project row ``wordline_lag`` (from the model's SAE runs, at most 90 ps,
+       half the replica's least slack) bounds a data wordline's half-rail
+       rise after RWL's at every corner.
+     - wordline_lag in CI: @LAG@
    * - V4
      - A held neighbour sits at VSS and is no yardstick for bl15's coupling.
      - Check that proves nothing

@@ -7,6 +7,8 @@ usage: python3 docs/plots/plot_datasheet.py
   docs/records/energy.md (make corners);
 - access_crossings.png: access time at the five corners (docs/records/energy.md)
   and the six crossings (docs/records/crossings.md, make crossings) against 4.0 ns;
+- compare_energy.png: energy per read and peak supply current of aarom and the
+  standard-cell table in each case of docs/records/compare.md (make compare);
 - margin_distribution.png: margin_0 and margin_1 over the 100 samples of make
   mismatch, read from build/mismatch/margin_CORNER/spec/values.csv at the corners
   that docs/records/mismatch.md names, against 250 mV and beside CI's 10-sample
@@ -29,6 +31,9 @@ PLOTS = ROOT / "docs/plots"
 ENERGY = ROOT / "docs/records/energy.md"
 CROSSINGS = ROOT / "docs/records/crossings.md"
 MISMATCH = ROOT / "docs/records/mismatch.md"
+COMPARE = ROOT / "docs/records/compare.md"
+COMPARE_CASES = ("signoff", "random", "fetch")
+COMPARE_DESIGNS = ("standard-cell table", "aarom")
 README = ROOT / "README.md"
 DISTRIBUTION = ROOT / "docs/records/margin-distribution.md"
 MISMATCH_RUNS = ROOT / "build/mismatch"
@@ -355,10 +360,61 @@ def plot_margin(out):
     return f"2 x {SAMPLES} samples; wrote {DISTRIBUTION.relative_to(ROOT)}"
 
 
+def compare_figures(path=COMPARE):
+    """{(case, design): (energy pJ, peak mA)} from the first table of docs/records/compare.md."""
+    text = read(path)
+    header = "| case | design | words right | energy per read | peak supply current |"
+    lines = text.splitlines()
+    starts = [i for i, line in enumerate(lines) if line.startswith(header)]
+    if len(starts) != 1:
+        raise InputError(f"{path}: {len(starts)} tables headed {header!r}, 1 expected")
+    figures = {}
+    for line in lines[starts[0] + 2:]:
+        if not line.startswith("|"):
+            break
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) < 5:
+            raise InputError(f"{path}: short row {line!r}")
+        figures[(cells[0], cells[1])] = (quantity(cells[3], "pJ"), quantity(cells[4], "mA"))
+    missing = [f"{case} {design}" for case in COMPARE_CASES for design in COMPARE_DESIGNS
+               if figures.get((case, design), (None, None))[0] is None or figures[(case, design)][1] is None]
+    if missing:
+        raise InputError(f"{path}: no energy or peak for {', '.join(missing)}")
+    return figures
+
+
+def plot_compare(out):
+    figures = compare_figures()
+    command, date = written_on(read(COMPARE), COMPARE)
+    plt = pyplot()
+    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.0), dpi=110)
+    width = 0.38
+    for axis, k, unit, label in ((axes[0], 0, "pJ", "energy per read at 100 MHz (pJ)"),
+                                 (axes[1], 1, "mA", "peak supply current (mA)")):
+        for j, (design, color) in enumerate(zip(COMPARE_DESIGNS, ("tab:gray", "tab:blue"))):
+            x = [i + (j - 0.5) * width for i in range(len(COMPARE_CASES))]
+            values = [figures[(case, design)][k] for case in COMPARE_CASES]
+            axis.bar(x, values, width=width, color=color, label=design)
+            for xi, value in zip(x, values):
+                axis.annotate(f"{value:.3g}", (xi, value), ha="center", va="bottom", fontsize=7)
+        axis.set_xticks(range(len(COMPARE_CASES)), COMPARE_CASES, fontsize=7)
+        axis.tick_params(labelsize=7)
+        axis.set_ylabel(label, fontsize=8)
+        axis.grid(axis="y", linewidth=0.3)
+        axis.legend(fontsize=7, loc="upper left")
+        axis.set_ylim(0, max(figures[key][k] for key in figures) * 1.3)
+    figure.suptitle(f"make compare ({date}, docs/records/compare.md): aarom's extracted core, tables' cell netlists, tt",
+                    fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+    return f"{COMPARE.relative_to(ROOT)}"
+
+
 def main():
     failed = 0
     for name, make in (("energy_corners.png", plot_energy), ("access_crossings.png", plot_access),
-                       ("margin_distribution.png", plot_margin)):
+                       ("compare_energy.png", plot_compare), ("margin_distribution.png", plot_margin)):
         out = PLOTS / name
         try:
             print(f"wrote docs/plots/{name} from {make(out)}")

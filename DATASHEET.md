@@ -1,10 +1,10 @@
 # aarom: 64 x 4 mask-programmed ROM macro, IHP SG13G2
 
-Reference manual. Every figure names the run that made it and whether it comes from the schematic, the extracted layout or the model. "CI" is the last clean-clone run of `.ci/run` (`signoff run signoff/aarom.toml`); "extracted array" means the macro with its drawn core extracted and its other blocks as schematics with estimated wire loads.
+Reference manual. Every figure names the run that made it and whether it comes from the schematic, the extracted layout or the model. "CI" is the last clean-clone run of `.ci/run` (`signoff run signoff/aarom.toml`); "extracted array" means the macro with its drawn core extracted and its other blocks as schematics, with the wire loads of the README's floor plan at 0.3 fF/um.
 
 ## What it is
 
-aarom stores 64 words of 4 bits, fixed by the drain contacts of its array (`rom/contents.hex`, built into the array netlist by `rom/program.py` and into the drawn core by `layout/core.py`). A read starts at each rising edge of CLK. The address latches close while CLK is high; only the four bitlines of the addressed column are precharged (selected-bitline precharge), while the other twelve are held at VSS by hold devices on the other columns' selects, so that they shield the four that are read. A replica bitline times the sense enable, and Q holds the word until the next read's sense. It runs on the kit's 1.2 V `sg13_lv` devices from 1.08 to 1.32 V and -40 to 85 C, with 100 mV of antiphase ripple on each rail. There is no trim: every margin is as built.
+aarom stores 64 words of 4 bits, fixed by the drain contacts of its array (`rom/contents.hex`, built into the array netlist by `rom/program.py` and into the drawn core by `layout/core.py`). A read starts at each rising edge of CLK. The address latches close while CLK is high; only the four bitlines of the addressed column are precharged (selected-bitline precharge), while the other twelve are held at VSS by hold devices on the other columns' selects, so that they shield the four that are read. A replica bitline, whose wordline RWL is driven through a copy of a data wordline's decoder stages, times the sense enable, and Q holds the word until the next read's sense. While CLK is low the data lines precharge first, the replica's bitline three delay stages later and the selected column's bitlines once the column select has settled, so that their charging currents do not add. It runs on the kit's 1.2 V `sg13_lv` devices from 1.08 to 1.32 V and -40 to 85 C, with 100 mV of antiphase ripple on each rail. There is no trim: every margin is as built.
 
 ## Ports
 
@@ -70,7 +70,7 @@ Figures from CI (commit 103fb38, SIGNOFF PASS on both configurations, with the l
 
 ![Two reads at tt](docs/plots/read_waves.png)
 
-Two reads at tt on the extracted core (`make waves`: `benches/waves.sp`, plot by `docs/plots/plot_waves.py`): word 60, a stored 0 on BL0, then word 29, a stored 1 on BL1, both for bit 0. Each column's bitlines precharge while CLK is low before its read, and the other column's are held at VSS. As the column changes at CLK's fall, BL0 rises to 0.93 V about 0.5 ns after the fall and is back under 0.1 V 0.7 ns after it, since PCH rises 0.22 ns before Y0 falls, so PCB0 pulls low for 0.25 ns while BL0's holds are already on (the same run with PCH, PCB0, Y0 and Y1 saved). That charge is spent for nothing (the energy rows count it).
+Two reads at tt on the extracted core (`make waves`: `benches/waves.sp` on the code of a87c84e, plot by `docs/plots/plot_waves.py`): word 60, a stored 0 on BL0, then word 29, a stored 1 on BL1, both for bit 0. Each column's bitlines precharge while CLK is low before its read, once its select has settled, and the other column's are held at VSS. At CLK's fall the data lines' precharge starts before the address latches have moved the column select, so DL0's precharge lifts BL0, discharged by the read of word 60, to 0.51 V through column 0's mux 0.72 ns after the fall; BL0 is back under 0.1 V 0.21 ns later, once Y1's holds take it, and BL1 passes 0.6 V 0.37 ns after that. That charge is spent for nothing (the energy rows count it). Starting the data lines' precharge two delay stages later (`docs/notes/aarom_ctrl-quieter-read.md`, attempt 6) took 18 fJ off a read but raised the peak current, since its end then came with WLEN's rise.
 
 ![A read at tt](docs/plots/read_tt.png)
 
@@ -78,7 +78,7 @@ Bit 0's data line, SAE and trip point in two reads of the margin bench at tt on 
 
 ![Access time over corners and crossings](docs/plots/access_crossings.png)
 
-Access time, CLK rise to the last Q crossing, worst over the access bench's reads, on the extracted array: the five corners from `make corners` (`docs/records/energy.md`) and six crossings of process, supply, temperature and passives from `make crossings` (`docs/records/crossings.md`, on the core with the bitline holds; every block bench passed at every crossing), against the 4.0 ns limit. The slowest crossing is ss_hot_low (ss, 1.08 V, 85 C) at 1.32 ns.
+Access time, CLK rise to the last Q crossing, worst over the access bench's reads, on the extracted array: the five corners from `make corners` (`docs/records/energy.md`) and six crossings of process, supply, temperature and passives from `make crossings` (`docs/records/crossings.md`, on the core with the bitline holds; every block bench passed at every crossing), against the 4.0 ns limit. The slowest crossing is ss_hot_low (ss, 1.08 V, 85 C) at 1.32 ns. Both records ran on the blocks and wire loads before the quieter read and were not rerun; on the present macro CI's access runs give the five corners (the rows' table above).
 
 ![Margin distributions](docs/plots/margin_distribution.png)
 
@@ -86,7 +86,7 @@ margin_0 at fs_cold and margin_1 at sf_hot over seeds 1 to 100 of `make mismatch
 
 ![Energy and standby per corner](docs/plots/energy_corners.png)
 
-Energy per read at 100 MHz (32 counted reads of fixed-seed random words) and standby current with CLK held low, at each corner, on the extracted array (`make corners`, `docs/records/energy.md`, on the core before the shield; plot by `docs/plots/plot_datasheet.py`). Energy is 0.818 pJ at tt (0.825 pJ in CI on the core with the shield), 1.025 pJ at ff_hot and 0.653 to 0.666 pJ at the 1.08 V corners. Standby is 0.517 uA at ff_hot, 0.107 uA at sf_hot, 0.0087 uA at tt, 0.0020 uA at fs_cold and 0.0007 uA at ss_cold. The limits apply at tt (energy, 1.2 pJ) and ff_hot (standby, 1 uA) only. The bitline holds raised energy at tt from 0.759 pJ: each read of another column now precharges its four bitlines from 0 V.
+Energy per read at 100 MHz (32 counted reads of fixed-seed random words) and standby current with CLK held low, at each corner, on the extracted array (`make corners`, `docs/records/energy.md`, on the core before the shield and with the blocks and wire loads before the quieter read; not rerun since; plot by `docs/plots/plot_datasheet.py`). Energy is 0.818 pJ at tt (0.825 pJ in CI on the core with the shield), 1.025 pJ at ff_hot and 0.653 to 0.666 pJ at the 1.08 V corners. Standby is 0.517 uA at ff_hot, 0.107 uA at sf_hot, 0.0087 uA at tt, 0.0020 uA at fs_cold and 0.0007 uA at ss_cold. The limits apply at tt (energy, 1.2 pJ) and ff_hot (standby, 1 uA) only. The bitline holds raised energy at tt from 0.759 pJ: each read of another column now precharges its four bitlines from 0 V.
 
 ![Model margin against ripple frequency](docs/plots/model_ripple.png)
 

@@ -69,3 +69,9 @@ model_margin, from `signoff sim signoff/aarom.toml model --corner C` on a side b
 The least stored 0 moved by less than 1 mV at every corner. The extra aggressors cost the sweep CPU time, measured on the same params.json with both codes (user and system, on a machine shared with other runs). Before, the sweep took 47.3 s at sf_hot, 29.0 s at tt, 68.5 s at ss_cold, 25.0 s at ff_hot and 32.1 s at fs_cold. After, it took 69.6, 41.9, 98.4, 29.6 and 53.9 s. That is 92 s more over the five corners, plus the fault's copy. The whole model bench took 168, 149, 213, 142 and 162 s after the change. The agreement bench took 605 s at tt, and its comparison took 6.6 s against 8.9 s before.
 
 The model fault (`tests/faults/sense_trip.patch`, bit 3's input PMOS at 10 um) was planted on a copy of a side branch whose model code commit 00407e8 took over unchanged and run with `signoff sim signoff/aarom.toml model --corner sf_hot`. model_margin came to 55.38 mV (bit 3's stored 1 on BL14, 316 MHz, along (0, +0.96, -0.29)), so the fault is still caught. The code of 2f32ce8 on that run's params.json gives 58.55 mV.
+
+## With the quieter read's decoder
+
+In the clean-clone CI of a87c84e, model_agreement missed: 54.5 mV still and 70.4 mV under ripple at tt. Still, a stored 0's data line fell faster in the model than in the macro across its swing (errors of +31 to +55 mV at the instants, +7 mV at SAE). The model reads one row's wordline edge from its SAE run, that of the word with the most stored 1s, word 6 in row 1; with WLEN gating the A5:A4 predecoder, a row's wordline rose with its group line, and the group lines' wires ran 13 um (ph0, rows 0 to 3) to 22 um (ph3), so row 1's wordline rose a few ps before those of the rows that the margin sequence's middle stored 0 reads. With the four group lines drawn to ph3's length (6.6 fF each), `signoff sim signoff/aarom.toml agreement --corner tt` on a copy of a87c84e gave 11.7 mV still (8.4 mV across the swing).
+
+Under ripple it gave 68.8 mV: every comparison within 13 mV but the last instant of bits 1 and 3's stored 1, 338 and 346 ps after RWL, where the macro's line still stood at 415.9 and 417.6 mV and the model's had already dropped by the sense's kick (347.1 and 356.4 mV; at each one's own SAE they agree within 8 mV). Those instants come from the middle stored 0's fall in a read whose rail is low, and lie within a few ps of the macro's SAE, so the model's SAE instant under a moving rail decides them. This was not resolved; model_agreement stands in `signoff/pending`.
