@@ -23,7 +23,7 @@ srdl xdut.rdl 0 FORCE 0 forcing
 .model forcing sw vt={vdd/2} vh=0.05 ron=10 roff=1e12
 
 .include $ROOT/benches/options.inc
-* the step control held to trtol 1 (3 in the other decks, 7 by default): in the 10 us ramp at ss_cold a 1 ns step
+* the step control held to trtol 1 (7 by default): in the 10 us ramp at ss_cold a 1 ns step
 * carried the row predecoders through their switching at 0.80 V, Newton failed there, and
 * ngspice restarts the kit's devices (OSDI) from the failed iterate, so no cut step recovered
 .option trtol=1

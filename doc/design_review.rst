@@ -402,9 +402,12 @@ Fourth review: the landed macro
        trip (about 10 fJ by the review's count), and the column is still
        decoded from A1:A0: both stay as they were, with the reason in
        ``docs/notes/aarom_ctrl-quieter-read.md``.
-     - energy_quiet and peak_current at tt: @ENERGY@. energy_quiet stays in
-       ``signoff/pending`` after seven recorded attempts (same note); the
-       sequential fetch in ``docs/records/compare.md``.
+     - CI of 53e5034 at tt: energy 0.810 pJ (energy_quiet, at most 0.60,
+       stays in ``signoff/pending`` after seven recorded attempts, same note),
+       peak supply current 0.632 mA (peak_current met), rms 148 uA. On the same
+       words and reads the standard-cell table takes 0.727 pJ on random words
+       and 0.570 pJ on the sequential fetch, against 0.793 and 0.790 pJ
+       (``docs/records/compare.md``, code of a87c84e).
    * - U10
      - Housekeeping that misled a reader.
      - Misleading record
@@ -443,11 +446,15 @@ Fifth review: the plan for the repairs and the quieter read
        read that the redesign changes where every stall fell.
      - CI stops
      - trtol 1 kept through the repairs; the step control chosen once on the
-       redesigned read: trtol 3 in every deck but ripple and powerup (trtol 1
-       there). At trtol 7 12 of 42 margin runs and one access run stopped,
-       each 0.54 to 1.90 ns after a CLK fall; the 13 ran through at trtol 3
-       (``docs/notes/benches-timestep.md``).
-     - @STEP@
+       redesigned read. At trtol 7 12 of 42 margin runs and one access run
+       stopped, each 0.54 to 1.90 ns after a CLK fall; the 13 ran through at
+       trtol 3, which then lost 4 of 200 runs of ``make mismatch``; trtol 1
+       kept in every deck.
+     - Open. Every run of two clean-clone CI runs finished at trtol 3, but
+       ``make mismatch`` lost 4 of 200 margin runs (fs_cold sample 66, sf_hot
+       36, 69 and 98) and ``make timing`` one run, so the decks went back to
+       trtol 1; no whole CI run or ``make mismatch`` has been made on trtol 1
+       with the new blocks (``docs/notes/benches-timestep.md``).
    * - V3
      - Folding WLEN into a predecoder adds stages to every data wordline but
        not to RWL, against 0.18 ns of replica slack at ss_cold.
@@ -457,7 +464,11 @@ Fifth review: the plan for the repairs and the quieter read
        project row ``wordline_lag`` (from the model's SAE runs, at most 90 ps,
        half the replica's least slack) bounds a data wordline's half-rail
        rise after RWL's at every corner.
-     - wordline_lag in CI: @LAG@
+     - wordline_lag in CI of 53e5034: -5.8 to -7.1 ps at the five corners
+       (a data wordline rises first), with the four group lines drawn to one
+       length; with them unequal (a87c84e) -9.3 to -15.7 ps, and the model,
+       reading row 1's wordline, missed the macro by 54 mV across a stored
+       0's fall (``docs/notes/model-agreement.md``).
    * - V4
      - A held neighbour sits at VSS and is no yardstick for bl15's coupling.
      - Check that proves nothing

@@ -10,12 +10,12 @@ aarom stores 64 words of 4 bits, fixed by the drain contacts of its array (`rom/
 
 | port | direction | function | capacitance at tt |
 |---|---|---|---|
-| CLK | in | a read starts at each rising edge; the read ends by itself | 11.04 fF rising, 11.07 fF falling |
-| A5..A0 | in | word address: A1:A0 the column, A5:A2 the row (word = 4 x row + column) | 1.88 fF rising, 1.84 to 1.87 fF falling, each |
+| CLK | in | a read starts at each rising edge; the read ends by itself | 6.87 fF rising, 6.85 fF falling |
+| A5..A0 | in | word address: A1:A0 the column, A5:A2 the row (word = 4 x row + column) | 0.93 fF rising, 0.91 fF falling, each |
 | Q3..Q0 | out | the word, valid within the access time after CLK's rise, held to the next read's sense | drives a kit flip-flop's D and 2 fF of wire in the benches |
 | VDD, VSS | supply | 1.08 to 1.32 V | 0.5 pF of the macro's own decoupling between them |
 
-Pin capacitance: each pin driven alone through 1.5 kohm with an 80 ps source edge, the macro idle with CLK low (the address latches open), charge over a full edge over the swing (`make timing`, `docs/records/timing.md`, extracted array).
+Pin capacitance: each pin driven alone through 1.5 kohm with an 80 ps source edge, the macro idle with CLK low (the address latches open), charge over a full edge over the swing (`make timing` on the code of a87c84e, `docs/records/timing.md`, extracted array).
 
 ## Timing
 
@@ -31,16 +31,16 @@ Q     ========X=== word ==========X======
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| access time, CLK rise to Q valid (CI `access`) | 0.811 ns | 1.333 ns | 0.566 ns |
-| address setup to CLK rise | 0.336 ns | 0.579 ns | 0.286 ns |
-| address hold after CLK rise | -0.005 ns | -0.015 ns | 0.002 ns |
-| least CLK high | 0.078 ns | 0.125 ns | 0.078 ns |
-| least CLK low | 0.551 ns | 0.898 ns | 0.383 ns |
-| highest clock frequency, 50 % duty | 592.2 MHz | 353.9 MHz | 861.2 MHz |
-| Q hold after CLK rise (a Q bit 10 % of the supply off its rail) | 0.742 ns | 1.231 ns | 0.517 ns |
-| clock held low or high for 10 us | | | every read right, Q within 6.7 mV of its rail |
+| access time, CLK rise to Q valid (CI `access`) | 0.920 ns | 1.530 ns | 0.634 ns |
+| address setup to CLK rise | 0.476 ns | 0.764 ns | 0.330 ns |
+| address hold after CLK rise | -0.001 ns | -0.011 ns | 0.003 ns |
+| least CLK high | 0.072 ns | 0.131 ns | not found: its first run stopped (trtol 3) |
+| least CLK low | 0.845 ns | 1.380 ns | 0.624 ns |
+| highest clock frequency, 50 % duty | 407.2 MHz | 243.4 MHz | 565.1 MHz |
+| Q hold after CLK rise (a Q bit 10 % of the supply off its rail) | 0.874 ns | 1.467 ns | 0.602 ns |
+| clock held low or high for 10 us | | | every read right, Q within 6.5 mV of its rail |
 
-Setup fails as the new column's bitlines are not yet precharged (a stored 1 reads 0); hold is about zero, so the address may change at CLK's rise. Any CLK-high pulse wider than about 0.13 ns at the pin starts a whole read, which ends by itself. With CLK held low for 10 us or held high for 10 us at ff_hot, Q stayed within 6.7 mV of its rail and every following read was right (`make timing`), so there is no lowest clock frequency. The access times are CI's `access` bench (the slowest of 13 timed reads chosen to toggle every Q both ways on the slowest cells, after an untimed first read of word 3 that sets every Q against word 63's); the other figures are `make timing`'s bisections, on the core before the shield beside the replica (`docs/records/README.md`), on reads alternating word 0 and word 29, which differ in every bit (`docs/records/timing.md`, its criteria there; extracted array, no ripple).
+Setup fails as the new column's bitlines are not yet precharged (a stored 1 reads 0); hold is about zero, so the address may change at CLK's rise. Any CLK-high pulse wider than about 0.13 ns at the pin starts a whole read at tt and ss_cold, which ends by itself; at ff_hot the bisection's first run stopped in ngspice (`docs/notes/benches-timestep.md`), so that figure is not found. The least CLK low grew with the quieter read (0.622 ns at tt before it, `docs/records/timing-before.md`): the column's precharge now starts only after the column select has settled, and the least CLK low is the time it needs. With CLK held low for 10 us or held high for 10 us at ff_hot, Q stayed within 6.5 mV of its rail and every following read was right (`make timing`), so there is no lowest clock frequency. The access times are CI's `access` bench (the slowest of 13 timed reads chosen to toggle every Q both ways on the slowest cells, after an untimed first read of word 3 that sets every Q against word 63's); the other figures are `make timing`'s bisections on the code of a87c84e, on reads alternating word 0 and word 29, which differ in every bit (`docs/records/timing.md`, its criteria there; extracted array, no ripple).
 
 ## Operating range and rows
 
@@ -48,23 +48,26 @@ Supply 1.08 to 1.32 V, -40 to 85 C: the five corners are tt (1.20 V, 27 C), ss_c
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
-| access_time | at most 4.0 ns | 1.33 ns (tt 0.81, ff_hot 0.57, sf_hot 1.05, fs_cold 1.03) | ss_cold | extracted array |
-| access_time_stretch (stretch) | at most 2.5 ns at tt | 0.81 ns | tt | extracted array |
+| access_time | at most 4.0 ns | 1.53 ns (tt 0.92, ff_hot 0.63, sf_hot 1.18, fs_cold 1.19) | ss_cold | extracted array |
+| access_time_stretch (stretch) | at most 2.5 ns at tt | 0.92 ns | tt | extracted array |
 | read_tt | 64 words at tt | 64 | tt | extracted array |
 | read_all | 64 words | 64 at every corner | all five | extracted array |
-| margin_0 | at least 250 mV | 510.8 mV, all 50 samples finished | fs_cold | extracted array |
-| margin_1 | at least 250 mV | 405.4 mV, all 50 samples finished | sf_hot | extracted array |
+| margin_0 | at least 250 mV | 511.0 mV, all 50 samples finished | fs_cold | extracted array |
+| margin_1 | at least 250 mV | 410.7 mV, all 50 samples finished | sf_hot | extracted array |
 | ripple_read | 64 words | 64 | ss_cold and ff_hot | extracted array |
-| energy | at most 1.2 pJ | 0.825 pJ | tt | extracted array |
-| standby | at most 1.0 uA | 0.517 uA | ff_hot | extracted array |
-| model_margin | at least 60 mV at 4.5 sigma, 10 MHz to 1 GHz | 152.6 mV (tt 262.4, ss_cold 237.6, ff_hot 301.7, fs_cold 263.7) | sf_hot | model on block runs at the corner |
-| model_agreement | at most 30 mV at tt | 22.0 mV (under ripple at SAE; still 17.0 mV) | tt | model against the extracted array |
+| energy | at most 1.2 pJ | 0.810 pJ | tt | extracted array |
+| standby | at most 1.0 uA | 0.534 uA | ff_hot | extracted array |
+| model_margin | at least 60 mV at 4.5 sigma, 10 MHz to 1 GHz | 149.3 mV (tt 250.3, ss_cold 238.5, ff_hot 296.8, fs_cold 263.7) | sf_hot | model on block runs at the corner |
+| model_agreement | at most 30 mV at tt | 68.8 mV, in `signoff/pending` | tt | model against the extracted array |
+| energy_quiet (project) | at most 0.60 pJ at tt | 0.810 pJ, in `signoff/pending` | tt | extracted array |
+| peak_current (project) | at most 0.7 mA at tt, 10 ps steps | 0.632 mA | tt | extracted array |
+| wordline_lag (project) | at most 90 ps | -5.8 ps (tt -6.5, ss_cold -5.9, sf_hot -6.6, fs_cold -7.1); negative: the data wordline rises first | ff_hot | model's SAE runs on the extracted core |
 | powerup (project) | 25 reads | 25 | ss_cold and ff_hot | extracted array |
 | runt (project) | 8 reads | 8 | ss_cold and ff_hot | extracted array |
 | narrow (project) | 10 reads | 10 | ss_cold and ff_hot | extracted array |
 | core_discharge (aarom_core, project) | at most 1.2 ns | 0.30 ns | ss_cold | extracted core |
 
-Figures from CI (commit 103fb38, SIGNOFF PASS on both configurations, with the layout fault and both circuit faults caught).
+Figures from CI (commit 53e5034, SIGNOFF OPEN on `signoff/aarom.toml`, the layout fault and both circuit faults caught; open only the rows in signoff/pending).
 
 ## Curves
 
@@ -74,7 +77,7 @@ Two reads at tt on the extracted core (`make waves`: `benches/waves.sp` on the c
 
 ![A read at tt](docs/plots/read_tt.png)
 
-Bit 0's data line, SAE and trip point in two reads of the margin bench at tt on the extracted core: a stored 0 and the lone 1's first read after its column sat discharged (`docs/plots/plot_read.py` on the margin run of tt sample 1 in CI, commit 103fb38).
+Bit 0's data line, SAE and trip point in two reads of the margin bench at tt on the extracted core: a stored 0 and the lone 1's first read after its column sat discharged (`docs/plots/plot_read.py` on the margin run of tt sample 1 in CI, commit 53e5034).
 
 ![Access time over corners and crossings](docs/plots/access_crossings.png)
 
@@ -82,7 +85,7 @@ Access time, CLK rise to the last Q crossing, worst over the access bench's read
 
 ![Margin distributions](docs/plots/margin_distribution.png)
 
-margin_0 at fs_cold and margin_1 at sf_hot over seeds 1 to 100 of `make mismatch` (`docs/records/mismatch.md`, `docs/records/margin-distribution.md`, 2 mV bins; plot by `docs/plots/plot_datasheet.py`), on the extracted array with the bitline holds, before the shield beside the replica: margin_0 mean 516.6 mV, sigma 5.8 mV, least 501.1 mV; margin_1 mean 410.8 mV, sigma 8.3 mV, least 387.6 mV. Seeds 1 to 10 are CI's samples; on that core they gave 508.1 and 400.9 mV, and on the core with the shield CI gives 510.8 and 405.4 mV. The 100 samples were not rerun on the new core. The model's first-order spread of the same margins, from the cell and the sense inverter's two input devices only, is 8.4 mV for margin_1 at sf_hot and 8.3 mV for margin_0 at fs_cold (CI's block runs, no ripple), against the 8.3 and 5.8 mV sigma of the 100 transistor samples, which vary every device of the macro. The model's figures are each for one read on one bit, while each transistor sample's margin is the least over the bench's reads and four bits; that difference was not separated in these runs.
+margin_0 at fs_cold and margin_1 at sf_hot over seeds 1 to 100 of `make mismatch` (`docs/records/mismatch.md`, `docs/records/margin-distribution.md`, 2 mV bins; plot by `docs/plots/plot_datasheet.py`), on the extracted array with the bitline holds, before the shield beside the replica: margin_0 mean 516.6 mV, sigma 5.8 mV, least 501.1 mV; margin_1 mean 410.8 mV, sigma 8.3 mV, least 387.6 mV. Seeds 1 to 10 are CI's samples; on that core they gave 508.1 and 400.9 mV, and on the present macro CI gives 511.0 and 410.7 mV. The 100 samples were not rerun on the present macro: `make mismatch` on the code of a87c84e, with the step control at trtol 3, lost 4 of its 200 runs and was stopped (`docs/notes/benches-timestep.md`). The model's first-order spread of the same margins, from the cell and the sense inverter's two input devices only, is 8.4 mV for margin_1 at sf_hot and 8.3 mV for margin_0 at fs_cold (CI's block runs, no ripple), against the 8.3 and 5.8 mV sigma of the 100 transistor samples, which vary every device of the macro. The model's figures are each for one read on one bit, while each transistor sample's margin is the least over the bench's reads and four bits; that difference was not separated in these runs.
 
 ![Energy and standby per corner](docs/plots/energy_corners.png)
 
@@ -90,7 +93,7 @@ Energy per read at 100 MHz (32 counted reads of fixed-seed random words) and sta
 
 ![Model margin against ripple frequency](docs/plots/model_ripple.png)
 
-The model's 4.5-sigma margin of each state against the ripple's frequency, the worst over its phase, at each corner (`docs/plots/plot_model.py` on CI's model runs, commit 103fb38; model on block runs of the extracted core at each corner). Each curve is the least over the four bits.
+The model's 4.5-sigma margin of each state against the ripple's frequency, the worst over its phase, at each corner (`docs/plots/plot_model.py` on CI's model runs, commit 53e5034; model on block runs of the extracted core at each corner). Each curve is the least over the four bits.
 
 ![The drawn core](docs/plots/aarom_core_layout.png)
 
@@ -98,16 +101,21 @@ The drawn core, 464.6 um2 by signoff's `aarom_core.area_um2` (`layout/plot.py`):
 
 ## The model
 
-`model/readpath.py` integrates each read's bitline and data line from the block runs of `benches/model/params.py` at the corner: the cell's current against its gate and drain with its threshold shifted, the mux's against its gate, bitline and data line, the off currents, the precharge devices' on-current from before CLK's rise, each line's capacitance with the drains' junctions and the extracted wires and its couplings to the lines that move beside it (the same column's bitlines and data lines in the other bits, the replica's bitline and data line), the data wordline's and RWL's edges and the selected Y's sag from a read of the core with the decoders and control, each bit's own sense inverter's trip point with its input devices shifted, and SAE's timing. Its sigmas are the kit's Vt mismatch coefficients over each device's area. Every bit's heaviest stored 0 and weakest stored 1 are read in one batch under 100 mV of antiphase ripple from 10 MHz to 1 GHz at every phase against the read; the 4.5-sigma point is taken along the direction of steepest fall, found again at each read's worst ripple, and each device alone at 4.5 sigma is read too; the least is the figure. In CI its 4.5-sigma margin under ripple is 152.6 mV at sf_hot, the worst corner (bit 1's stored 1 beside two falling data lines, at 316 MHz), and it agrees with the macro within 17.0 mV still and 22.0 mV under ripple at tt (`docs/records/agreement.md`, `docs/notes/model-agreement.md`, `docs/notes/model-every-bit.md`); without the drains' junctions and gate capacitance it misses by 901.2 mV across a stored 0's swing on the same macro run. It always takes the kick of a sense latch that flips, so a read that repeats the word before is about 22 mV pessimistic under ripple. Its fault is bit 3's sense inverter with its input PMOS at 10 um in place of 1.0 um (`tests/faults/sense_trip.patch`), which model_margin catches (23.15 mV at ss_cold, against the 60 mV limit, in CI's faults check).
+`model/readpath.py` integrates each read's bitline and data line from the block runs of `benches/model/params.py` at the corner: the cell's current against its gate and drain with its threshold shifted, the mux's against its gate, bitline and data line, the off currents, the precharge devices' on-current from before CLK's rise, each line's capacitance with the drains' junctions and the extracted wires and its couplings to the lines that move beside it (the same column's bitlines and data lines in the other bits, the replica's bitline and data line), the data wordline's and RWL's edges and the selected Y's sag from a read of the core with the decoders and control, each bit's own sense inverter's trip point with its input devices shifted, and SAE's timing. Its sigmas are the kit's Vt mismatch coefficients over each device's area. Every bit's heaviest stored 0 and weakest stored 1 are read in one batch under 100 mV of antiphase ripple from 10 MHz to 1 GHz at every phase against the read; the 4.5-sigma point is taken along the direction of steepest fall, found again at each read's worst ripple, and each device alone at 4.5 sigma is read too; the least is the figure. In CI of 53e5034 its 4.5-sigma margin under ripple is 149.3 mV at sf_hot, the worst corner, and it agrees with the macro within 11.7 mV still but only within 68.8 mV under ripple at tt, where two stored 1s are compared at an instant within a few ps of the macro's SAE (`signoff/pending`, `docs/notes/model-agreement.md`; the record `docs/records/agreement.md` is of 103fb38, 17.0 and 22.0 mV); without the drains' junctions and gate capacitance it missed by 901.2 mV across a stored 0's swing in the record's run. It always takes the kick of a sense latch that flips, so a read that repeats the word before is about 22 mV pessimistic under ripple. Its fault is bit 3's sense inverter with its input PMOS at 10 um in place of 1.0 um (`tests/faults/sense_trip.patch`), which model_margin catches (15.69 mV at ss_cold against the 60 mV limit, in CI's faults check of 53e5034).
 
 ## Against a standard-cell table
 
-The same 64 words synthesized from the kit's standard cells (Yosys on the typical Liberty; six address flip-flops and the decode) and run on the same energy and readall benches at tt (`make compare`, `docs/records/compare.md`, aarom on its extracted core with the bitline holds, before the shield; not rerun on the core with the shield):
+The same 64 words synthesized from the kit's standard cells (Yosys on the typical Liberty; six address flip-flops and the decode, each net loaded at 0.3 fF/um as aarom's wires) and run with aarom on the same benches at tt (`make compare` on the code of a87c84e, `docs/records/compare.md`; aarom on its extracted core, programmed and drawn for each pattern, the other blocks schematic). signoff: the sign-off pattern, the energy bench's 32 random reads; random: 64 random words, the same reads; fetch: the random words, words 0 to 33 in order as the sequencer fetches them.
 
-| design | words right | energy a read | peak supply current | rms supply current | area |
-|---|---|---|---|---|---|
-| standard-cell table, this pattern | 64 of 64 | 0.253 pJ | 0.863 mA | 0.097 mA | 415.5 um2 of cells, unplaced |
-| aarom | 64 of 64 | 0.818 pJ | 1.043 mA | 0.191 mA | 415.6 um2 drawn core; other blocks not drawn |
-| standard-cell table, 64 random words | 64 of 64 | 0.660 pJ | 1.906 mA | 0.210 mA | 1014.2 um2 |
+| case | design | words right | energy a read | peak supply current | rms supply current | area |
+|---|---|---|---|---|---|---|
+| signoff | standard-cell table | 64 of 64 | 0.263 pJ | 0.874 mA | 0.098 mA | 415.5 um2 of cells, unplaced |
+| signoff | aarom | 64 of 64 | 0.807 pJ | 0.632 mA | 0.147 mA | 464.6 um2 drawn core; other blocks not drawn |
+| random | standard-cell table | 64 of 64 | 0.727 pJ | 1.948 mA | 0.222 mA | 1014.2 um2 of cells, unplaced |
+| random | aarom | 64 of 64 | 0.793 pJ | 0.603 mA | 0.145 mA | 464.6 um2 drawn core |
+| fetch | standard-cell table | 34 of 34 | 0.570 pJ | 2.421 mA | 0.173 mA | 1014.2 um2 of cells, unplaced |
+| fetch | aarom | 34 of 34 | 0.790 pJ | 0.665 mA | 0.142 mA | 464.6 um2 drawn core |
 
-The stored pattern is the array's worst case and easy for logic, and aarom was not reprogrammed with the random words. At this size and on these runs the table takes less energy a read than aarom for either pattern, and more peak current for random words.
+![Energy and peak current against the table](docs/plots/compare_energy.png)
+
+On the same words and reads aarom draws a third of the table's peak supply current and about two thirds of its rms current on random words, but still more energy a read: 0.793 against 0.727 pJ on random words and 0.790 against 0.570 pJ on the sequential fetch, where the column, decoded from A1:A0, changes on every read. On the sign-off pattern, which is the array's worst case and easy for logic, the table takes a third of aarom's energy. Peak and rms come from the energy deck itself, which takes steps of at most 10 ps (plot by `docs/plots/plot_datasheet.py` from the record).

@@ -74,29 +74,34 @@ Only the core is drawn. The other blocks are placed around it as below, and each
 
 ## Results
 
-From the last clean-clone run of `.ci/run` (commit 103fb38: SIGNOFF PASS on `signoff/aarom_core.toml` and SIGNOFF PASS on `signoff/aarom.toml`, the layout fault and both circuit faults caught); worst over the row's corners.
+From the last clean-clone run of `.ci/run` (commit 53e5034: SIGNOFF PASS on `signoff/aarom_core.toml` and SIGNOFF OPEN on `signoff/aarom.toml`, the layout fault and both circuit faults caught; open only the rows in signoff/pending); worst over the row's corners.
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
-| access_time | at most 4.0 ns | 1.33 ns (tt 0.81, ff_hot 0.57, sf_hot 1.05, fs_cold 1.03) | ss_cold | extracted array |
-| access_time_stretch (stretch) | at most 2.5 ns at tt | 0.81 ns | tt | extracted array |
+| access_time | at most 4.0 ns | 1.53 ns (tt 0.92, ff_hot 0.63, sf_hot 1.18, fs_cold 1.19) | ss_cold | extracted array |
+| access_time_stretch (stretch) | at most 2.5 ns at tt | 0.92 ns | tt | extracted array |
 | read_tt | 64 words at tt | 64 | tt | extracted array |
 | read_all | 64 words | 64 at every corner | all five | extracted array |
-| margin_0 | at least 250 mV | 510.8 mV, all 50 samples finished | fs_cold | extracted array |
-| margin_1 | at least 250 mV | 405.4 mV, all 50 samples finished | sf_hot | extracted array |
+| margin_0 | at least 250 mV | 511.0 mV, all 50 samples finished | fs_cold | extracted array |
+| margin_1 | at least 250 mV | 410.7 mV, all 50 samples finished | sf_hot | extracted array |
 | ripple_read | 64 words | 64 | ss_cold and ff_hot | extracted array |
-| energy | at most 1.2 pJ | 0.825 pJ | tt | extracted array |
-| standby | at most 1.0 uA | 0.517 uA | ff_hot | extracted array |
-| model_margin | at least 60 mV at 4.5 sigma, 10 MHz to 1 GHz | 152.6 mV (tt 262.4, ss_cold 237.6, ff_hot 301.7, fs_cold 263.7) | sf_hot | model on block runs at the corner |
-| model_agreement | at most 30 mV at tt | 22.0 mV (under ripple at SAE; still 17.0 mV) | tt | model against the extracted array |
+| energy | at most 1.2 pJ | 0.810 pJ | tt | extracted array |
+| standby | at most 1.0 uA | 0.534 uA | ff_hot | extracted array |
+| model_margin | at least 60 mV at 4.5 sigma, 10 MHz to 1 GHz | 149.3 mV (tt 250.3, ss_cold 238.5, ff_hot 296.8, fs_cold 263.7) | sf_hot | model on block runs at the corner |
+| model_agreement | at most 30 mV at tt | 68.8 mV, in `signoff/pending` | tt | model against the extracted array |
+| energy_quiet (project) | at most 0.60 pJ at tt | 0.810 pJ, in `signoff/pending` | tt | extracted array |
+| peak_current (project) | at most 0.7 mA at tt, 10 ps steps | 0.632 mA | tt | extracted array |
+| wordline_lag (project) | at most 90 ps | -5.8 ps (tt -6.5, ss_cold -5.9, sf_hot -6.6, fs_cold -7.1); negative: the data wordline rises first | ff_hot | model's SAE runs on the extracted core |
 | powerup (project) | 25 reads | 25 | ss_cold and ff_hot | extracted array |
 | runt (project) | 8 reads | 8 | ss_cold and ff_hot | extracted array |
 | narrow (project) | 10 reads | 10 | ss_cold and ff_hot | extracted array |
 | core_discharge (aarom_core, project) | at most 1.2 ns | 0.30 ns | ss_cold | extracted core |
 
-The core is 464.6 um2 (signoff's `aarom_core.area_um2`, against 600 um2 in the plan). The sign-off pattern holds the heaviest bitline (an all-0 column) and the weakest stored 1 (a lone 1 under fifteen 0s) that any pattern can, and reads stored 1s on the bitline beside the replica; a user's own words were read back at typical and ss_cold with every word right and no read slower than the sign-off pattern's access figure by more than 1.2 ps (`docs/records/user-patterns.md`, on the core before the shield beside the replica), but their sense margin under mismatch was run only on the sign-off pattern. On the same benches at tt the same words in the kit's standard cells took 0.253 pJ a read on this pattern and 0.660 pJ on random words, against aarom's 0.818 pJ, with 0.86 and 1.91 mA of peak supply current against aarom's 1.04 mA (`make compare`, `docs/records/compare.md`, on the core before the shield): at this size aarom is not the lower-energy choice, which the quieter read takes up next.
+The core is 464.6 um2 (signoff's `aarom_core.area_um2`, against 600 um2 in the plan). The sign-off pattern holds the heaviest bitline (an all-0 column) and the weakest stored 1 (a lone 1 under fifteen 0s) that any pattern can, and reads stored 1s on the bitline beside the replica; a user's own words were read back at typical and ss_cold with every word right (`docs/records/user-patterns.md`, on the core before the shield beside the replica and the blocks before the quieter read), but their sense margin under mismatch was run only on the sign-off pattern.
 
-Notes in `docs/notes/` keep each design failure with its cause and fix, among them the bitline holds (`aarom_core-bitline-holds.md`), the shield and the replica drawn as the array (`aarom_core-replica-neighbours.md`), the step control of the decks (`benches-timestep.md`) and the model's agreement (`model-agreement.md`, `model-every-bit.md`). `docs/records/README.md` lists the recorded runs (timing, crossings, mismatch over 100 samples, phases, energy per corner, the standard-cell comparison, user patterns, CI time) with the commit each ran on. `doc/design_review.rst` names the test or run of every case that the reviews found. `signoff/pending` holds what is open: CI's time and the array's left edge without a dummy column.
+The quieter read (`docs/notes/aarom_ctrl-quieter-read.md`) took the macro from 0.901 pJ a read and 1.046 mA of peak supply current at tt, with the wire loads of the floor plan on the old blocks, to the figures above. On the same benches, the same stored words and the same reads at tt, the kit's standard cells take 0.727 pJ a read on random words against aarom's 0.793 pJ, and 0.570 against 0.790 pJ on a sequential fetch of words 0 to 33, with 1.95 and 2.42 mA of peak supply current against aarom's 0.60 and 0.67 mA (`make compare` on the code of a87c84e, `docs/records/compare.md`): aarom draws a third of the table's peak current and less rms current, but still more energy a read. What it swings in every read, and why 0.60 pJ needs the array or the floor plan changed, is in the note.
+
+Notes in `docs/notes/` keep each design failure with its cause and fix, among them the bitline holds (`aarom_core-bitline-holds.md`), the shield and the replica drawn as the array (`aarom_core-replica-neighbours.md`), the quieter read (`aarom_ctrl-quieter-read.md`), the step control of the decks (`benches-timestep.md`) and the model's agreement (`model-agreement.md`, `model-every-bit.md`). `docs/records/README.md` lists the recorded runs (timing before and after the quieter read, mismatch over 100 samples, the standard-cell comparison, and older ones) with the commit each ran on. `doc/design_review.rst` names the test or run of every case that the reviews found. `signoff/pending` holds what is open: CI's time, the array's left edge without a dummy column, energy_quiet, and model_agreement under ripple.
 
 ## Commands
 
@@ -114,30 +119,31 @@ The project needs `signoff`, the sign-off command installed on these machines, w
 
 `.ci/run` installs the Python packages of `requirements.txt` and runs `make test`. It fails on SIGNOFF FAIL or ERROR, a failed rule or coupling check, and any pytest failure. Each ngspice run is one process on one thread; signoff runs them side by side, in the order of the locked rows.
 
-The last clean-clone run of `.ci/run` (commit 103fb38, 8 cores, empty HOME; make agreement, one ngspice run, shared the machine for its first 8 minutes) ended SIGNOFF PASS on both configurations in 41.3 minutes, and `/usr/bin/time` counted 14,912 (14,857 user and 55 system) core-seconds. The table splits it by bench, from each process's own CPU time sampled every 0.5 s during the run (processes shorter than that are missed: the rows sum to 14,543), and counts each bench's reads:
+The last clean-clone run of `.ci/run` (commit 53e5034, 8 cores, empty HOME, the decks at trtol 3) ended SIGNOFF PASS on `signoff/aarom_core.toml` and SIGNOFF OPEN on `signoff/aarom.toml` (only the rows in `signoff/pending` failed; both circuit faults caught) in 62.0 minutes, and `/usr/bin/time` counted 13,728 (13,675 user and 53 system) core-seconds. It shared the machine with `make mismatch` on the code of a87c84e (8 runs at the lowest priority) for its first 51 minutes, so its wall time and, by the cores' shared caches, its CPU count are above what it takes alone. The table splits it by bench, from each process's own CPU time sampled every 0.5 s during the run (processes shorter than that are missed: the rows sum to 13,376), and counts each bench's reads:
 
 | bench | simulated | corners | runs | CPU a run | core-seconds |
 |---|---|---|---|---|---|
-| margin | 20 reads and a DC trip sweep | all five, 10 samples each | 50 | 115 to 147 s | 6,567 |
-| readall | 64 reads | all five | 5 | 366 to 398 s | 1,937 |
-| ripple | 164 reads, steps of at most 0.2 ns | ss_cold, ff_hot | 2 | 933 to 958 s | 1,891 |
-| powerup | five cases, two with a 10 us ramp | ss_cold, ff_hot | 2 | 472 to 501 s | 973 |
-| model | block runs and the ripple sweep of eight reads | all five | 5 | 89 to 96 s | 459 |
-| access | 14 reads, 13 timed | all five | 5 | 88 to 94 s | 457 |
-| agreement | 20 reads still and 20 under ripple, and block runs | tt | 1 | 444 s | 444 |
-| faults: model on the sense_trip copy |  | all five | 5 | 78 to 89 s | 418 |
-| faults: access on the column_select_swap copy |  | all five | 5 | 70 to 83 s | 384 |
-| energy | 34 reads | tt | 1 | 205 s | 205 |
-| runt | 10 reads | ss_cold, ff_hot | 2 | 61 to 63 s | 124 |
-| narrow | 10 reads | ss_cold, ff_hot | 2 | 57 to 62 s | 119 |
-| standby | 6 us, CLK held low | ff_hot | 1 | 49 s | 49 |
-| the model's Python (its sweep, in the model runs and the fault's copy) | | | | | 279 |
-| the agreement's Python (its comparison) | | | | | 10 |
-| pytest | | | | | 151 |
-| aarom_core: DRC, LVS, extraction, core row, layout fault, coupling check | | | | | 47 |
-| signoff's own work, the rules script, set-up | | | | | 29 |
+| margin | 20 reads and a DC trip sweep | all five, 10 samples each | 50 | 100 to 118 s | 5,422 |
+| ripple | 164 reads, steps of at most 0.2 ns, trtol 1 | ss_cold, ff_hot | 2 | 1,014 to 1,076 s | 2,090 |
+| readall | 64 reads | all five | 5 | 283 to 323 s | 1,529 |
+| powerup | five cases, two with a 10 us ramp, trtol 1 | ss_cold, ff_hot | 2 | 460 to 493 s | 952 |
+| energy | 34 reads, steps of at most 10 ps | tt | 1 | 528 s | 528 |
+| model | block runs and the ripple sweep of eight reads | all five | 5 | 97 to 106 s | 503 |
+| faults: model on the sense_trip copy |  | all five | 5 | 83 to 97 s | 446 |
+| agreement | 20 reads still and 20 under ripple, and block runs | tt | 1 | 440 s | 440 |
+| access | 14 reads, 13 timed | all five | 5 | 76 to 80 s | 388 |
+| faults: access on the column_select_swap copy |  | all five | 5 | 59 to 64 s | 306 |
+| runt | 10 reads | ss_cold, ff_hot | 2 | 51 to 52 s | 103 |
+| narrow | 10 reads | ss_cold, ff_hot | 2 | 46 to 52 s | 98 |
+| standby | 6 us, CLK held low | ff_hot | 1 | 46 s | 46 |
+| the model's Python (its sweep, in the model runs and the fault's copy) | | | | | 280 |
+| the agreement's Python (its comparison) | | | | | 7 |
+| pytest | | | | | 149 |
+| aarom_core: DRC, LVS, extraction, core row, layout fault, coupling check | | | | | 52 |
+| signoff's own work, the rules script, set-up | | | | | 35 |
+sampled sum 13376
 
-That is 2,912 core-seconds over the budget of 12,000 (100 minutes on 2 cores), against an aim of 10,000, so `ci_time` stays open. The same benches took 11,970 to 12,259 core-seconds in earlier sessions; on this session's machine every deck runs 20 to 35 % slower (`docs/records/ci-time.md`, with every attempt and with the repairs' work counted before it was built). The decks hold trtol 1 (`docs/notes/benches-timestep.md`) until the step control is chosen on the redesigned read. The longer sweeps are make targets outside CI: on earlier machines `make mismatch` took about 8 core-hours, `make phases` 3, `make timing` about 100 core-minutes and each other one under an hour.
+That is over the budget of 12,000 core-seconds (100 minutes on 2 cores) and the aim of 10,000, so `ci_time` stays open. The step control was chosen on the redesigned read (`docs/notes/benches-timestep.md`): at the default 12 of 42 margin runs stopped, and trtol 3, on which this run was made, then lost 4 of 200 runs of `make mismatch`, so the committed decks are back at trtol 1. No whole run has been made on trtol 1 with the new blocks; a margin run takes about 50 % more CPU there than at trtol 3, about 2,500 core-seconds more over CI. The energy deck now takes steps of at most 10 ps (528 s against 205 s) so that its peak current is a figure the step control cannot move. Every attempt is in `docs/records/ci-time.md`. The longer sweeps are make targets outside CI: `make timing` took 8,517 core-seconds on the code of a87c84e, sharing the machine (`docs/records/timing.md`, with one run lost); `make mismatch` runs about 220 margin runs of about 110 to 170 s each.
 
 ## Folders
 

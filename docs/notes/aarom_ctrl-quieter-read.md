@@ -29,6 +29,7 @@ On the cells of cb1631a, by block (fJ a read at tt, 10 ps steps): control 487, c
 | 5 | PCBR = OR(PRO, PRD's second delay stage): the replica's precharge 0.2 to 0.3 ns after the CLK fall | 0.814 pJ | 0.760 mA | 1.495 ns |
 | 6 | PDB from the same OR: the data lines' precharge moved with the replica's | 0.796 pJ | 0.839 mA | 1.489 ns |
 | 7 | PDB back to NAND(CKB, IDLE); PCBR = NAND(CKB, DY3), which ends the replica's precharge one stage after CKB falls and starts it three delay stages after the CLK fall; the WLEN driver's PMOS at 2 um; 856a618 | 0.807 pJ | 0.632 mA | 1.513 ns |
+| in CI | attempt 7 with the row decoder's four group lines drawn to one length (for the model's agreement); the clean-clone CI of 53e5034 | 0.810 pJ | 0.632 mA | 1.530 ns |
 
 By block at attempt 2 (fJ a read at tt): control 347, core 106, the RWL path in the row decoder 96, sense 87, latches 69, predecoders 60, column decoder 40, wordline drivers 34. The RWL path costs more than the old RWL driver in the control (53): the copy of a group line and the return to the control (RWLE, 10.5 fF) swing in every read, and RWL's own row is a data wordline's load.
 

@@ -10,6 +10,8 @@ The budget: a clean-clone `.ci/run` within 12,000 core-seconds (user plus system
 | 30d4d67 | the model's ripple sweep in one batch over the band (59 s to 9 s at ss_cold in a run alone, the same margins) | 14,842 | 42.0 | 6,016 | 2,235 | 2,058 | 1,140 | 632 |
 | 00407e8 | the repairs: two more margin reads (words 3 and 59), word 3 first in access, the shield and the replica's dummies (67 devices), the model reading every bit, the agreement also under ripple; ended SIGNOFF FAIL on the faults check (the model bench stopped on the fault's copy at ff_hot), so one fault run is short | 15,104 | 42.4 | 6,457 | 2,007 | 1,962 | 994 | 739 |
 | 103fb38 | the coupling check admits the fault copy's leaky DL3 (2.5 % of the share); the same benches as 00407e8; SIGNOFF PASS on both; `make agreement` shared the machine for its first 8 minutes | 14,912 | 41.3 | 6,567 | 1,891 | 1,937 | 973 | 459 and 279 of Python, with the fault's copy 418 |
+| a87c84e | the quieter read's blocks; trtol 3 in every deck but ripple and powerup (trtol 1); the energy deck at steps of at most 10 ps; stopped after its aarom spec runs, with ripple near its end and the faults check not run, since its model_agreement (70.4 mV) had already failed; it shared the machine with `make mismatch`, `make timing` and `make compare` on the same code, 16 to 20 runs on 8 cores | 13,996 sampled, without the faults check | | 6,278 | 2,117 (near its end) | 1,722 | 1,048 | 568 and 320 of Python |
+| 53e5034 | the row decoder's group lines matched; the same benches as a87c84e; SIGNOFF PASS on aarom_core and SIGNOFF OPEN on aarom (energy_quiet and model_agreement pending), both circuit faults caught; shared the machine with `make mismatch` at the lowest priority | 13,728 | 62.0 | 5,422 | 2,090 | 1,529 | 952 | 503 and 280 of Python, with the fault's copy 446 |
 
 The run of 30d4d67 came in a later session, on a machine on which every deck took 20 to 35 % more CPU than in the run of b266476 (a tt margin run 117 to 142 s against 89 to 118 s, on the same deck and core). One tt margin run of the 30d4d67 deck, alone on the machine after CI had ended, took 126 s, within the CI run's own range, so the concurrency of CI's runs does not explain it.
 
@@ -17,6 +19,13 @@ Tried and not kept, each measured on one run of a deck of 30d4d67:
 
 - The margin deck's DC trip sweep over 0.25 to 0.75 of the rail in place of 0 to the rail, at the same 2 mV step, alone on the machine: 13.8 s against 14.9 s for the operating point, 2 ns of transient and the sweep; the sweep's cost is its first solve, with every forcing switch changed, not its points.
 - The model's SAE read ending at 8 ns in place of 12 ns after the 3 ns idle, with two other simulations on the machine: 12.1 s against 13.0 s a run, for ten runs a corner; the operating point (3.3 s) and the read itself carry the rest.
+
+Tried on the quieter read's circuit, each on CI's benches (`docs/notes/benches-timestep.md`, "With the quieter read"):
+
+- The default step control (trtol 7) in every deck: 12 of 42 margin runs and one of five access runs stopped; the margin runs that finished took 76 to 96 s, readall 231 to 243 s, access 53 to 58 s (8 runs side by side, nothing else on the machine). Not kept.
+- trtol 3: the 13 stopped runs ran through, margin at 98 to 120 s a run against 76 to 96 s at trtol 7. Kept; it brings the margin runs to about 110 s against about 130 s at trtol 1, which leaves CI near 14,000 core-seconds on this machine with the energy deck at 10 ps steps (576 s against 205 s).
+
+After the run of 53e5034 the decks went back to trtol 1, since trtol 3 lost 4 of 200 runs of `make mismatch`; no whole run has been made on trtol 1 with the quieter read's blocks. At trtol 1 a margin run took 161 to 171 s against 107 to 114 s at trtol 3 on the same two decks and the same loaded machine, so CI on trtol 1 would take about 2,500 core-seconds more than the run of 53e5034.
 
 Best figure: 11,970 core-seconds (26e3f37), before the repairs. On the machine of the last runs, the work before the repairs took 14,842 and the work after them 14,912.
 
