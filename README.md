@@ -67,7 +67,7 @@ Only the core is drawn. The other blocks are placed around it as below, and each
 | SAE, SAEB, PDB | control along the four sense bits | 10 um | 3 fF each |
 | AT0..5, AB0..5 | latches to the decoders | 8 um | 2.4 fF each |
 | pl0..3 | A3:A2 predecoder to the drivers and along the sixteen | 20 um | 6 fF each |
-| ph0..3, replica line | A5:A4 predecoder up to its four rows and along them | 13 to 22 um | 3.9 to 6.6 fF; the replica's copy as ph3's |
+| ph0..3, replica line | A5:A4 predecoder up to its four rows and along them | 22 um each: ph3's, the farthest, with ph0 to ph2 drawn to its length | 6.6 fF each, the replica's copy too |
 | WL0..15, RWL, Y0..3 | drivers into the core | about 3 um | 1 fF each |
 | DL0..3 | mux row to the sense inputs | 5 um | 1.5 fF each |
 | RDL, CLK | pin to the detector; pin to the clock inverter | 2 um | 0.6 fF each |
