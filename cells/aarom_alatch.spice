@@ -41,7 +41,8 @@ xmn4 nfn s VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * output drivers, about 5 fF each (decoder inputs and 2.4 fF of wire)
 * narrow: every bit that changes switches when the latches open at the clk fall, with the data lines'
 * and the replica's precharge; these edges are off the read's path, so they are slowed to spread
-* that current (its peak was 0.99 mA with 0.8/0.4 um here, about 0.14 mA a bit)
+* that current (the macro's peak was 0.99 mA with 0.8/0.4 um here, about 0.14 mA a bit: the energy
+* bench at tt, attempt 2 of docs/notes/aarom_ctrl-quieter-read.md)
 xmp6 T sb VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 xmn6 T sb VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 xmp7 B s VDD VDD sg13_lv_pmos w=0.4u l=0.13u

@@ -24,11 +24,13 @@ xmpy Y yb VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 xmny Y yb VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 
 * pcb = nand(pch, y), four 0.3 um precharge gates and 6 fF up the core's edge
-* pch rises only once y has settled (aarom_ctrl), so y never has to end a precharge: its p is small
+* pch rises only once y has settled (aarom_ctrl), so for an address that moves while clk is high y
+* does not end a precharge, and its p is small; an address that moves while clk is low still has y
+* end the old column's precharge, through this p, more slowly
 * pch next to the output: y is static when pch moves; p on pch ends the precharge at the clk rise
 xmpp PCB PCH VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 xmpy2 PCB Y VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-* n stack narrow: the precharge starts over about 0.1 ns, which spreads the bitlines' charging current
+* n stack narrow: a slow start of the precharge spreads the bitlines' charging current
 xmnp PCB PCH pn VSS sg13_lv_nmos w=0.5u l=0.13u
 xmny2 pn Y VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends aarom_coldec_col

@@ -44,7 +44,8 @@ xrl1 VSS rph rwd1 VDD VSS aarom_rowdec_drv
 xrl2 VSS rph rwd2 VDD VSS aarom_rowdec_drv
 xrl3 VSS rph rwd3 VDD VSS aarom_rowdec_drv
 * RWLE, RWL buffered for the control, which waits for RWL's fall before a precharge: the 35 um to
-* the control hangs on this buffer, so RWL carries a data wordline's load alone
+* the control hangs on this buffer, so RWL carries a data wordline's load alone: its first inverter
+* at the least size, a small load on RWL; its second drives the 10.5 fF run, off the read's path
 xmpb1 rwlb RWL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xmnb1 rwlb RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xmpb2 RWLE rwlb VDD VDD sg13_lv_pmos w=0.8u l=0.13u
@@ -55,7 +56,7 @@ xmnb2 RWLE rwlb VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 * 7 um, up to its four rows and along them, 22 um for ph3, the farthest; ph0 to ph2 are drawn to the
 * same length, so that every data wordline rises with the others and with RWL: with 13 to 19 um the
 * model, which reads one row's wordline, agreed with the macro only within 54 mV across a stored 0's
-* fall (docs/notes/aarom_ctrl-quieter-read.md); the replica line 22 um up to the RWL row at the top;
+* fall (docs/notes/model-agreement.md); the replica line 22 um up to the RWL row at the top;
 * WLEN along the five gated predecoders, 5 um
 xcwl0 pl0 VSS cparasitic c=6f
 xcwl1 pl1 VSS cparasitic c=6f
@@ -92,7 +93,7 @@ xmne pb WLEN pn1 VSS sg13_lv_nmos w=1.2u l=0.13u
 xmna pn1 A pn2 VSS sg13_lv_nmos w=1.2u l=0.13u
 xmnb pn2 B VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
-* group line driver, four driver inputs and 4 to 7 fF, on the read's path
+* group line driver, four driver inputs and 6.6 fF, on the read's path
 xmpi P pb VDD VDD sg13_lv_pmos w=1.8u l=0.13u
 xmni P pb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 .ends aarom_rowdec_gate
