@@ -485,3 +485,22 @@ Fifth review: the plan for the repairs and the quieter read
        CLK rise, compares the model at each read's phase, and model_agreement
        is the worse of the still and the rippled comparison.
      - pytest; model_agreement in CI: 22.0 mV (under ripple; still 17.0 mV; CI of 103fb38), and ``docs/records/agreement.md``.
+
+Seventh review: the quieter read's control under the ripple
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - Y1
+     - Timing measured on still rails; at ss_cold a CLK-low phase near the
+       least, in the trough, reads wrong words.
+     - Misleading datasheet
+     - Figures marked still rails; trough timing waits for its row.
+     - ``ripple_read`` in CI: 64 words.

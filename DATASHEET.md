@@ -12,7 +12,7 @@ aarom stores 64 words of 4 bits, fixed by the drain contacts of its array (`rom/
 |---|---|---|---|
 | CLK | in | a read starts at each rising edge; the read ends by itself | 6.87 fF rising, 6.85 fF falling |
 | A5..A0 | in | word address: A1:A0 the column, A5:A2 the row (word = 4 x row + column) | 0.93 fF rising, 0.91 fF falling, each |
-| Q3..Q0 | out | the word, valid within the access time after CLK's rise, held to the next read's sense | drives a kit flip-flop's D and 2 fF of wire in the benches |
+| Q3..Q0 | out | the word, valid within the access time after CLK's rise on still rails, and within 4.0 ns under the specification's ripple; held to the next read's sense | drives a kit flip-flop's D and 2 fF of wire in the benches |
 | VDD, VSS | supply | 1.08 to 1.32 V | 0.5 pF of the macro's own decoupling between them |
 
 Pin capacitance: each pin driven alone through 1.5 kohm with an 80 ps source edge, the macro idle with CLK low (the address latches open), charge over a full edge over the swing (`make timing` on the code of a87c84e, `docs/records/timing.md`, extracted array).
@@ -31,7 +31,7 @@ Q     ========X=== word ==========X======
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| access time, CLK rise to Q valid (CI `access`) | 0.920 ns | 1.530 ns | 0.634 ns |
+| access time, CLK rise to Q valid, still rails (CI `access`) | 0.920 ns | 1.530 ns | 0.634 ns |
 | address setup to CLK rise | 0.476 ns | 0.764 ns | 0.330 ns |
 | address hold after CLK rise | -0.001 ns | -0.011 ns | 0.003 ns |
 | least CLK high | 0.072 ns | 0.131 ns | not found: its first run stopped (trtol 3) |
@@ -40,7 +40,7 @@ Q     ========X=== word ==========X======
 | Q hold after CLK rise (a Q bit 10 % of the supply off its rail) | 0.874 ns | 1.467 ns | 0.602 ns |
 | clock held low or high for 10 us | | | every read right, Q within 6.5 mV of its rail |
 
-Setup fails as the new column's bitlines are not yet precharged (a stored 1 reads 0); hold is about zero, so the address may change at CLK's rise. Any CLK-high pulse wider than about 0.13 ns at the pin starts a whole read at tt and ss_cold, which ends by itself; at ff_hot the bisection's first run stopped in ngspice (`docs/notes/benches-timestep.md`), so that figure is not found. The least CLK low grew with the quieter read (0.622 ns at tt before it, `docs/records/timing-before.md`): the column's precharge now starts only after the column select has settled, and the least CLK low is the time it needs. With CLK held low for 10 us or held high for 10 us at ff_hot, Q stayed within 6.5 mV of its rail and every following read was right (`make timing`), so there is no lowest clock frequency. The access times are CI's `access` bench (the slowest of 13 timed reads chosen to toggle every Q both ways on the slowest cells, after an untimed first read of word 3 that sets every Q against word 63's); the other figures are `make timing`'s bisections on the code of a87c84e, on reads alternating word 0 and word 29, which differ in every bit (`docs/records/timing.md`, its criteria there; extracted array, no ripple).
+Every figure of the table was measured on still rails. Under the specification's ripple at ss_cold a CLK-low phase near the table's least, falling in the ripple's trough, reads wrong words, so the least CLK low holds on still rails only. Under ripple the macro is checked at 100 MHz with 50 % duty, where every word holds from 4.0 ns after CLK's rise (`ripple_read`). Setup fails as the new column's bitlines are not yet precharged (a stored 1 reads 0); hold is about zero, so the address may change at CLK's rise. Any CLK-high pulse wider than about 0.13 ns at the pin starts a whole read at tt and ss_cold, which ends by itself; at ff_hot the bisection's first run stopped in ngspice (`docs/notes/benches-timestep.md`), so that figure is not found. The least CLK low grew with the quieter read (0.622 ns at tt before it, `docs/records/timing-before.md`): the column's precharge now starts only after the column select has settled, and the least CLK low is the time it needs. With CLK held low for 10 us or held high for 10 us at ff_hot, Q stayed within 6.5 mV of its rail and every following read was right (`make timing`), so there is no lowest clock frequency. The access times are CI's `access` bench (the slowest of 13 timed reads chosen to toggle every Q both ways on the slowest cells, after an untimed first read of word 3 that sets every Q against word 63's); the other figures are `make timing`'s bisections on the code of a87c84e, on reads alternating word 0 and word 29, which differ in every bit (`docs/records/timing.md`, its criteria there; extracted array).
 
 ## Operating range and rows
 
@@ -48,7 +48,7 @@ Supply 1.08 to 1.32 V, -40 to 85 C: the five corners are tt (1.20 V, 27 C), ss_c
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
-| access_time | at most 4.0 ns | 1.53 ns (tt 0.92, ff_hot 0.63, sf_hot 1.18, fs_cold 1.19) | ss_cold | extracted array |
+| access_time | at most 4.0 ns | 1.53 ns, still rails (tt 0.92, ff_hot 0.63, sf_hot 1.18, fs_cold 1.19) | ss_cold | extracted array |
 | access_time_stretch (stretch) | at most 2.5 ns at tt | 0.92 ns | tt | extracted array |
 | read_tt | 64 words at tt | 64 | tt | extracted array |
 | read_all | 64 words | 64 at every corner | all five | extracted array |
@@ -81,7 +81,7 @@ Bit 0's data line, SAE and trip point in two reads of the margin bench at tt on 
 
 ![Access time over corners and crossings](docs/plots/access_crossings.png)
 
-Access time, CLK rise to the last Q crossing, worst over the access bench's reads, on the extracted array: the five corners from `make corners` (`docs/records/energy.md`) and six crossings of process, supply, temperature and passives from `make crossings` (`docs/records/crossings.md`, on the core with the bitline holds; every block bench passed at every crossing), against the 4.0 ns limit. The slowest crossing is ss_hot_low (ss, 1.08 V, 85 C) at 1.32 ns. Both records ran on the blocks and wire loads before the quieter read and were not rerun; on the present macro CI's access runs give the five corners (the rows' table above).
+Access time, CLK rise to the last Q crossing, worst over the access bench's reads, on the extracted array and still rails: the five corners from `make corners` (`docs/records/energy.md`) and six crossings of process, supply, temperature and passives from `make crossings` (`docs/records/crossings.md`, on the core with the bitline holds; every block bench passed at every crossing), against the 4.0 ns limit. The slowest crossing is ss_hot_low (ss, 1.08 V, 85 C) at 1.32 ns. Both records ran on the blocks and wire loads before the quieter read and were not rerun; on the present macro CI's access runs give the five corners (the rows' table above).
 
 ![Margin distributions](docs/plots/margin_distribution.png)
 

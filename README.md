@@ -78,7 +78,7 @@ From the last clean-clone run of `.ci/run` (commit 53e5034: SIGNOFF PASS on `sig
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
-| access_time | at most 4.0 ns | 1.53 ns (tt 0.92, ff_hot 0.63, sf_hot 1.18, fs_cold 1.19) | ss_cold | extracted array |
+| access_time | at most 4.0 ns | 1.53 ns, still rails (tt 0.92, ff_hot 0.63, sf_hot 1.18, fs_cold 1.19) | ss_cold | extracted array |
 | access_time_stretch (stretch) | at most 2.5 ns at tt | 0.92 ns | tt | extracted array |
 | read_tt | 64 words at tt | 64 | tt | extracted array |
 | read_all | 64 words | 64 at every corner | all five | extracted array |
