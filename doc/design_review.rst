@@ -453,8 +453,9 @@ Fifth review: the plan for the repairs and the quieter read
      - Open. Every run of two clean-clone CI runs finished at trtol 3, but
        ``make mismatch`` lost 4 of 200 margin runs (fs_cold sample 66, sf_hot
        36, 69 and 98) and ``make timing`` one run, so the decks went back to
-       trtol 1; no whole CI run or ``make mismatch`` has been made on trtol 1
-       with the new blocks (``docs/notes/benches-timestep.md``).
+       trtol 1; the clean-clone CI of b6639db on trtol 1 finished every run,
+       and no ``make mismatch`` has been made on trtol 1 with the new blocks
+       (``docs/notes/benches-timestep.md``).
    * - V3
      - Folding WLEN into a predecoder adds stages to every data wordline but
        not to RWL, against 0.18 ns of replica slack at ss_cold.

@@ -1,6 +1,6 @@
 # aarom: 64 x 4 mask-programmed ROM macro, IHP SG13G2
 
-Reference manual. Every figure names the run that made it and whether it comes from the schematic, the extracted layout or the model. "CI" is the last clean-clone run of `.ci/run` (`signoff run signoff/aarom.toml`); "extracted array" means the macro with its drawn core extracted and its other blocks as schematics, with the wire loads of the README's floor plan at 0.3 fF/um.
+Reference manual. Every figure names the run that made it and whether it comes from the schematic, the extracted layout or the model. "CI" is a clean-clone run of `.ci/run` (`signoff run signoff/aarom.toml`) on commit 53e5034 where no other commit is named; "extracted array" means the macro with its drawn core extracted and its other blocks as schematics, with the wire loads of the README's floor plan at 0.3 fF/um.
 
 ## What it is
 
@@ -40,7 +40,7 @@ Q     ========X=== word ==========X======
 | Q hold after CLK rise (a Q bit 10 % of the supply off its rail) | 0.874 ns | 1.467 ns | 0.602 ns |
 | clock held low or high for 10 us | | | every read right, Q within 6.5 mV of its rail |
 
-Every figure of the table was measured on still rails. Under the specification's ripple at ss_cold a CLK-low phase near the table's least, falling in the ripple's trough, reads wrong words, so the least CLK low holds on still rails only. Under ripple the macro is checked at 100 MHz with 50 % duty, where every word holds from 4.0 ns after CLK's rise (`ripple_read`). Setup fails as the new column's bitlines are not yet precharged (a stored 1 reads 0); hold is about zero, so the address may change at CLK's rise. Any CLK-high pulse wider than about 0.13 ns at the pin starts a whole read at tt and ss_cold, which ends by itself; at ff_hot the bisection's first run stopped in ngspice (`docs/notes/benches-timestep.md`), so that figure is not found. The least CLK low grew with the quieter read (0.622 ns at tt before it, `docs/records/timing-before.md`): the column's precharge now starts only after the column select has settled, and the least CLK low is the time it needs. With CLK held low for 10 us or held high for 10 us at ff_hot, Q stayed within 6.5 mV of its rail and every following read was right (`make timing`), so there is no lowest clock frequency. The access times are CI's `access` bench (the slowest of 13 timed reads chosen to toggle every Q both ways on the slowest cells, after an untimed first read of word 3 that sets every Q against word 63's); the other figures are `make timing`'s bisections on the code of a87c84e, on reads alternating word 0 and word 29, which differ in every bit (`docs/records/timing.md`, its criteria there; extracted array).
+Every figure of the table was measured on still rails. Under the specification's ripple at ss_cold a CLK-low phase near the table's least, falling in the ripple's trough, reads wrong words, so the least CLK low holds on still rails only. Under ripple the macro is checked at 100 MHz with 50 % duty, where every word holds from 4.0 ns after CLK's rise (`ripple_read`). Setup fails as the new column's bitlines are not yet precharged (a stored 1 reads 0); hold is about zero, so the address may change at CLK's rise. Any CLK-high pulse wider than about 0.13 ns at the pin starts a whole read at tt and ss_cold, which ends by itself; at ff_hot the bisection's first run stopped in ngspice (`docs/notes/benches-timestep.md`), so that figure is not found. The least CLK low grew with the quieter read (0.622 ns at tt before it, `docs/records/timing-before.md`): the column's precharge now starts only after the column select has settled, and the least CLK low is the time it needs. With CLK held low for 10 us or held high for 10 us at ff_hot, Q stayed within 6.5 mV of its rail and every following read was right (`make timing`), so there is no lowest clock frequency. The access times are CI's `access` bench on commit 53e5034 (the slowest of 13 timed reads chosen to toggle every Q both ways on the slowest cells, after an untimed first read of word 3 that sets every Q against word 63's); the other figures are `make timing`'s bisections on the code of a87c84e, on reads alternating word 0 and word 29, which differ in every bit (`docs/records/timing.md`, its criteria there; extracted array).
 
 ## Operating range and rows
 

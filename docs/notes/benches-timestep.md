@@ -95,6 +95,6 @@ The quieter read (`docs/notes/aarom_ctrl-quieter-read.md`) changed the stretch o
 
 Every stop now falls in the precharge phase, not in the replica's discharge: the slow edges there let the step grow while many devices are in transition, and the stop is the one above, a failed solve that ngspice cannot retry from.
 
-trtol 3 was then taken into every deck but ripple and powerup (a87c84e, 53e5034), and every run of two clean-clone CI runs finished (all 50 margin runs in each; the first was stopped before its faults check). `make mismatch` on the code of a87c84e, though, lost 4 of its 200 margin runs at fs_cold and sf_hot (fs_cold sample 66 at 91.39 ns; sf_hot samples 36, 69 and 98 at 120.61, 130.62 and 191.42 ns), again each on node vdd 0.6 to 1.4 ns after a CLK fall; it was stopped there, before its ss_cold and ripple runs. At about 2 % a run, a CI's 50 margin runs would meet one about half the time. The decks went back to trtol 1, on which no run of this session stopped (the design runs of the quieter read and the two margin runs rerun from the trtol 7 stops). No whole CI run and no `make mismatch` has been made on trtol 1 with the quieter read's blocks; the last clean-clone CI ran on trtol 3 (53e5034).
+trtol 3 was then taken into every deck but ripple and powerup (a87c84e, 53e5034), and every run of two clean-clone CI runs finished (all 50 margin runs in each; the first was stopped before its faults check). `make mismatch` on the code of a87c84e, though, lost 4 of its 200 margin runs at fs_cold and sf_hot (fs_cold sample 66 at 91.39 ns; sf_hot samples 36, 69 and 98 at 120.61, 130.62 and 191.42 ns), again each on node vdd 0.6 to 1.4 ns after a CLK fall; it was stopped there, before its ss_cold and ripple runs. At about 2 % a run, a CI's 50 margin runs would meet one about half the time. The decks went back to trtol 1, on which no run of this session stopped (the design runs of the quieter read and the two margin runs rerun from the trtol 7 stops). The clean-clone CI of b6639db, the first whole run on trtol 1 with the quieter read's blocks, finished every run, all 50 margin runs with them (`docs/records/ci-time.md`); no `make mismatch` has been made on trtol 1 with them.
 
 `make timing` on the code of a87c84e (outside CI) lost one run at trtol 3: the least-CLK-high bisection at ff_hot stopped in its first run, a CLK-high pulse of 0.16 ns at the source, at 6.75 ns on node vdd (`docs/records/timing.md` lists it; every other one of its runs finished). So trtol 3 is not free of the stop either; it is the setting on which every run of CI's benches finished in the runs above.

@@ -1,6 +1,6 @@
 # CI time: the attempts on the row ci_time
 
-The budget: a clean-clone `.ci/run` within 12,000 core-seconds (user plus system CPU under `/usr/bin/time`), so that a 2-core machine finishes within its 120 minutes; the aim is 10,000. Every row and sample stays, and the decks keep trtol 1 until the read is redesigned (`docs/notes/benches-timestep.md`). Each line is a clean-clone run on 8 cores with an empty HOME; the per-bench splits are in the README of the commit named.
+The budget: a clean-clone `.ci/run` within 12,000 core-seconds (user plus system CPU under `/usr/bin/time`), so that a 2-core machine finishes within its 120 minutes; the aim is 10,000. Every row and sample stays, and the decks keep trtol 1 until the read is redesigned (`docs/notes/benches-timestep.md`). Each line is a clean-clone run on 8 cores with an empty HOME; the per-bench splits are in the README of the commit named, and that of b6639db below the table.
 
 | commit | what changed for CPU | core-seconds | minutes | margin | ripple | readall | powerup | model |
 |---|---|---|---|---|---|---|---|---|
@@ -9,6 +9,7 @@ The budget: a clean-clone `.ci/run` within 12,000 core-seconds (user plus system
 | b266476 | none | 12,259 | 33.9 | 5,111 | 1,736 | 1,610 | 850 | 636 |
 | 30d4d67 | the model's ripple sweep in one batch over the band (59 s to 9 s at ss_cold in a run alone, the same margins) | 14,842 | 42.0 | 6,016 | 2,235 | 2,058 | 1,140 | 632 |
 | 00407e8 | the repairs: two more margin reads (words 3 and 59), word 3 first in access, the shield and the replica's dummies (67 devices), the model reading every bit, the agreement also under ripple; ended SIGNOFF FAIL on the faults check (the model bench stopped on the fault's copy at ff_hot), so one fault run is short | 15,104 | 42.4 | 6,457 | 2,007 | 1,962 | 994 | 739 |
+| b6639db | the decks back at trtol 1 (ripple and powerup were already); the first whole run on trtol 1 with the quieter read's blocks; every run finished; SIGNOFF PASS on aarom_core and SIGNOFF OPEN on aarom (energy_quiet and model_agreement pending), both circuit faults caught; nothing else on the machine, but a machine about 2.5 times slower a run (below) | 39,984 | 111.0 | 17,548 | 5,444 | 4,989 | 2,395 | 1,932 |
 | 103fb38 | the coupling check admits the fault copy's leaky DL3 (2.5 % of the share); the same benches as 00407e8; SIGNOFF PASS on both; `make agreement` shared the machine for its first 8 minutes | 14,912 | 41.3 | 6,567 | 1,891 | 1,937 | 973 | 459 and 279 of Python, with the fault's copy 418 |
 | a87c84e | the quieter read's blocks; trtol 3 in every deck but ripple and powerup (trtol 1); the energy deck at steps of at most 10 ps; stopped after its aarom spec runs, with ripple near its end and the faults check not run, since its model_agreement (70.4 mV) had already failed; it shared the machine with `make mismatch`, `make timing` and `make compare` on the same code, 16 to 20 runs on 8 cores | 13,996 sampled, without the faults check | | 6,278 | 2,117 (near its end) | 1,722 | 1,048 | 568 and 320 of Python |
 | 53e5034 | the row decoder's group lines matched; the same benches as a87c84e; SIGNOFF PASS on aarom_core and SIGNOFF OPEN on aarom (energy_quiet and model_agreement pending), both circuit faults caught; shared the machine with `make mismatch` at the lowest priority | 13,728 | 62.0 | 5,422 | 2,090 | 1,529 | 952 | 503 and 280 of Python, with the fault's copy 446 |
@@ -25,7 +26,9 @@ Tried on the quieter read's circuit, each on CI's benches (`docs/notes/benches-t
 - The default step control (trtol 7) in every deck: 12 of 42 margin runs and one of five access runs stopped; the margin runs that finished took 76 to 96 s, readall 231 to 243 s, access 53 to 58 s (8 runs side by side, nothing else on the machine). Not kept.
 - trtol 3: the 13 stopped runs ran through, margin at 98 to 120 s a run against 76 to 96 s at trtol 7. Kept; it brings the margin runs to about 110 s against about 130 s at trtol 1, which leaves CI near 14,000 core-seconds on this machine with the energy deck at 10 ps steps (576 s against 205 s).
 
-After the run of 53e5034 the decks went back to trtol 1, since trtol 3 lost 4 of 200 runs of `make mismatch`; no whole run has been made on trtol 1 with the quieter read's blocks. At trtol 1 a margin run took 161 to 171 s against 107 to 114 s at trtol 3 on the same two decks and the same loaded machine, so CI on trtol 1 would take about 2,500 core-seconds more than the run of 53e5034.
+After the run of 53e5034 the decks went back to trtol 1, since trtol 3 lost 4 of 200 runs of `make mismatch`. At trtol 1 a margin run took 161 to 171 s against 107 to 114 s at trtol 3 on the same two decks and the same loaded machine, so CI on trtol 1 would take about 2,500 core-seconds more than the run of 53e5034.
+
+The run of b6639db: its per-bench figures are each run's wall time, from its run folder's deck to its log's last write, summed over the bench's runs; every run is one ngspice process on one thread and the machine carried about 8 of them on its 8 cores, so each is an upper bound of the run's CPU. model is the five model folders' wall time, block runs and Python together. The other benches: access 1,132 (215 to 241 s a run), energy 1,394, narrow 328, runt 359, standby 130; the agreement folder 552 s, the two fault copies 504 and 609 s of wall time. Against the run of 53e5034 every deck took 2.5 to 3.3 times as long a run, the ripple and powerup decks too, which ran at trtol 1 in both runs and are otherwise unchanged (2,655 to 2,789 s against 1,014 to 1,076 s; 1,158 to 1,237 s against 460 to 493 s). One tt margin run without mismatch (`signoff sim signoff/aarom.toml margin --corner tt --samples 0`), alone on the idle machine after the run, took 313 s of CPU (312.9 user and 0.8 system) against 161 to 171 s for a margin run at trtol 1 on the machine of 53e5034, loaded. So most of the rise is the machine (an "Intel Xeon Processor @ 2.00GHz", 8 cores, one thread a core), and trtol 1's own share, about 50 % on a margin run, was not separated in this run.
 
 Best figure: 11,970 core-seconds (26e3f37), before the repairs. On the machine of the last runs, the work before the repairs took 14,842 and the work after them 14,912.
 
