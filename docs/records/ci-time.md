@@ -9,7 +9,7 @@ The budget: a clean-clone `.ci/run` within 12,000 core-seconds (user plus system
 | b266476 | none | 12,259 | 33.9 | 5,111 | 1,736 | 1,610 | 850 | 636 |
 | 30d4d67 | the model's ripple sweep in one batch over the band (59 s to 9 s at ss_cold in a run alone, the same margins) | 14,842 | 42.0 | 6,016 | 2,235 | 2,058 | 1,140 | 632 |
 | 00407e8 | the repairs: two more margin reads (words 3 and 59), word 3 first in access, the shield and the replica's dummies (67 devices), the model reading every bit, the agreement also under ripple; ended SIGNOFF FAIL on the faults check (the model bench stopped on the fault's copy at ff_hot), so one fault run is short | 15,104 | 42.4 | 6,457 | 2,007 | 1,962 | 994 | 739 |
-| b6639db | the decks back at trtol 1 (ripple and powerup were already); the first whole run on trtol 1 with the quieter read's blocks; every run finished; SIGNOFF PASS on aarom_core and SIGNOFF OPEN on aarom (energy_quiet and model_agreement pending), both circuit faults caught; nothing else on the machine, but a machine about 2.5 times slower a run (below) | 39,984 | 111.0 | 17,548 | 5,444 | 4,989 | 2,395 | 1,932 |
+| b6639db | the decks back at trtol 1 (ripple and powerup were already); the first whole run on trtol 1 with the quieter read's blocks; every run finished; SIGNOFF PASS on aarom_core and SIGNOFF OPEN on aarom (energy_quiet and model_agreement pending), both circuit faults caught; nothing else on the machine, but a slower machine (below); the bench columns are wall time | 39,984 | 111.0 | 17,548 | 5,444 | 4,989 | 2,395 | 1,932 |
 | 103fb38 | the coupling check admits the fault copy's leaky DL3 (2.5 % of the share); the same benches as 00407e8; SIGNOFF PASS on both; `make agreement` shared the machine for its first 8 minutes | 14,912 | 41.3 | 6,567 | 1,891 | 1,937 | 973 | 459 and 279 of Python, with the fault's copy 418 |
 | a87c84e | the quieter read's blocks; trtol 3 in every deck but ripple and powerup (trtol 1); the energy deck at steps of at most 10 ps; stopped after its aarom spec runs, with ripple near its end and the faults check not run, since its model_agreement (70.4 mV) had already failed; it shared the machine with `make mismatch`, `make timing` and `make compare` on the same code, 16 to 20 runs on 8 cores | 13,996 sampled, without the faults check | | 6,278 | 2,117 (near its end) | 1,722 | 1,048 | 568 and 320 of Python |
 | 53e5034 | the row decoder's group lines matched; the same benches as a87c84e; SIGNOFF PASS on aarom_core and SIGNOFF OPEN on aarom (energy_quiet and model_agreement pending), both circuit faults caught; shared the machine with `make mismatch` at the lowest priority | 13,728 | 62.0 | 5,422 | 2,090 | 1,529 | 952 | 503 and 280 of Python, with the fault's copy 446 |
@@ -28,7 +28,7 @@ Tried on the quieter read's circuit, each on CI's benches (`docs/notes/benches-t
 
 After the run of 53e5034 the decks went back to trtol 1, since trtol 3 lost 4 of 200 runs of `make mismatch`. At trtol 1 a margin run took 161 to 171 s against 107 to 114 s at trtol 3 on the same two decks and the same loaded machine, so CI on trtol 1 would take about 2,500 core-seconds more than the run of 53e5034.
 
-The run of b6639db: its per-bench figures are each run's wall time, from its run folder's deck to its log's last write, summed over the bench's runs; every run is one ngspice process on one thread and the machine carried about 8 of them on its 8 cores, so each is an upper bound of the run's CPU. model is the five model folders' wall time, block runs and Python together. The other benches: access 1,132 (215 to 241 s a run), energy 1,394, narrow 328, runt 359, standby 130; the agreement folder 552 s, the two fault copies 504 and 609 s of wall time. Against the run of 53e5034 every deck took 2.5 to 3.3 times as long a run, the ripple and powerup decks too, which ran at trtol 1 in both runs and are otherwise unchanged (2,655 to 2,789 s against 1,014 to 1,076 s; 1,158 to 1,237 s against 460 to 493 s). One tt margin run without mismatch (`signoff sim signoff/aarom.toml margin --corner tt --samples 0`), alone on the idle machine after the run, took 313 s of CPU (312.9 user and 0.8 system) against 161 to 171 s for a margin run at trtol 1 on the machine of 53e5034, loaded. So most of the rise is the machine (an "Intel Xeon Processor @ 2.00GHz", 8 cores, one thread a core), and trtol 1's own share, about 50 % on a margin run, was not separated in this run.
+The run of b6639db: its per-bench figures are each run's wall time, from its run folder's deck to its log's last write, summed over the bench's runs; every run is one ngspice process on one thread, so each is an upper bound of the run's CPU, and the closer one the fewer runs shared the machine (up to 8 on its 8 cores during the margin runs, 1 in the last ten minutes of the ripple run at ss_cold). model is the five model folders' wall time, block runs and Python together. The other benches: access 1,132 (215 to 241 s a run), energy 1,394, narrow 328, runt 359, standby 130; the agreement folder 552 s, the two fault copies 504 and 609 s of wall time. Against the CPU a run of 53e5034 every deck took 2.5 to 3.7 times as long a run in wall time (margin 3.0 to 3.4, readall 3.3, runt and narrow 3.2 to 3.7), the ripple and powerup decks too, which ran at trtol 1 in both runs and are otherwise unchanged (2,655 to 2,789 s against 1,014 to 1,076 s; 1,158 to 1,237 s against 460 to 493 s). One tt margin run without mismatch (`signoff sim signoff/aarom.toml margin --corner tt --samples 0`), alone on the idle machine after the run, took 313 s of CPU (312.9 user and 0.8 system) against 161 to 171 s for a margin run at trtol 1 on the machine of 53e5034, loaded. CPU against CPU that is 1.8 to 1.9 times as long on the same trtol, so most of the rise is the machine (an "Intel Xeon Processor @ 2.00GHz", 8 cores, one thread a core), with more lost to sharing it than on the machine of 53e5034; trtol 1's own share (about 50 % on a margin run on the machine of 53e5034) was not separated in this run.
 
 Best figure: 11,970 core-seconds (26e3f37), before the repairs. On the machine of the last runs, the work before the repairs took 14,842 and the work after them 14,912.
 
