@@ -143,7 +143,7 @@ The clean-clone run of `.ci/run` of commit 53e5034 (8 cores, empty HOME, the dec
 | signoff's own work, the rules script, set-up | | | | | 35 |
 sampled sum 13376
 
-That is over the budget of 12,000 core-seconds (100 minutes on 2 cores) and the aim of 10,000, so `ci_time` stays open. The step control was chosen on the redesigned read (`docs/notes/benches-timestep.md`): at the default 12 of 42 margin runs stopped, and trtol 3, on which this run was made, then lost 4 of 200 runs of `make mismatch`, so the committed decks are back at trtol 1. The first whole run on trtol 1 with the new blocks, a clean-clone run of b6639db (8 cores, empty HOME, nothing else on the machine), ended the same way, SIGNOFF PASS on the core and SIGNOFF OPEN on the macro with only energy_quiet and model_agreement failing and both circuit faults caught, with every run finished (all 50 margin runs), but `/usr/bin/time` counted 39,984 (39,866 user and 118 system) core-seconds in 111.0 minutes. Most of that is the machine: the ripple and powerup decks, at trtol 1 in both runs and otherwise unchanged, took 2,655 to 2,789 s and 1,158 to 1,237 s a run in wall time against 1,014 to 1,076 s and 460 to 493 s of CPU, and one tt margin run alone on it took 313 s of CPU against 161 to 171 s at trtol 1 on the machine of 53e5034 (`docs/records/ci-time.md`). On 2 such cores CI would take about 5.6 hours. The energy deck now takes steps of at most 10 ps (528 s against 205 s) so that its peak current is a figure the step control cannot move. Every attempt is in `docs/records/ci-time.md`. The longer sweeps are make targets outside CI: `make timing` took 8,517 core-seconds on the code of a87c84e, sharing the machine (`docs/records/timing.md`, with one run lost); `make mismatch` runs about 220 margin runs of about 110 to 170 s each.
+That is over the budget of 12,000 core-seconds (100 minutes on 2 cores) and the aim of 10,000, so `ci_time` stays open. The step control was chosen on the redesigned read (`docs/notes/benches-timestep.md`): at the default 12 of 42 margin runs stopped, and trtol 3, on which this run was made, then lost 4 of 200 runs of `make mismatch`, so the committed decks are back at trtol 1. The first whole run on trtol 1 with the new blocks, a clean-clone run of b6639db (8 cores, empty HOME, nothing else on the machine), ended the same way, SIGNOFF PASS on the core and SIGNOFF OPEN on the macro with only energy_quiet and model_agreement failing and both circuit faults caught, with every run finished (all 50 margin runs), but `/usr/bin/time` counted 39,984 (39,866 user and 118 system) core-seconds in 111.0 minutes; a second one, of b2fcadd (documents only against b6639db), gave the same verdicts and figures in 39,895 core-seconds and 109.7 minutes. Most of that is the machine: the ripple and powerup decks, at trtol 1 in both runs and otherwise unchanged, took 2,655 to 2,789 s and 1,158 to 1,237 s a run in wall time against 1,014 to 1,076 s and 460 to 493 s of CPU, and one tt margin run alone on it took 313 s of CPU against 161 to 171 s at trtol 1 on the machine of 53e5034 (`docs/records/ci-time.md`). On 2 such cores CI would take about 5.6 hours. The energy deck now takes steps of at most 10 ps (528 s against 205 s) so that its peak current is a figure the step control cannot move. Every attempt is in `docs/records/ci-time.md`. The longer sweeps are make targets outside CI: `make timing` took 8,517 core-seconds on the code of a87c84e, sharing the machine (`docs/records/timing.md`, with one run lost); `make mismatch` runs about 220 margin runs of about 110 to 170 s each.
 
 ## Folders
 

@@ -10,6 +10,7 @@ The budget: a clean-clone `.ci/run` within 12,000 core-seconds (user plus system
 | 30d4d67 | the model's ripple sweep in one batch over the band (59 s to 9 s at ss_cold in a run alone, the same margins) | 14,842 | 42.0 | 6,016 | 2,235 | 2,058 | 1,140 | 632 |
 | 00407e8 | the repairs: two more margin reads (words 3 and 59), word 3 first in access, the shield and the replica's dummies (67 devices), the model reading every bit, the agreement also under ripple; ended SIGNOFF FAIL on the faults check (the model bench stopped on the fault's copy at ff_hot), so one fault run is short | 15,104 | 42.4 | 6,457 | 2,007 | 1,962 | 994 | 739 |
 | b6639db | the decks back at trtol 1 (ripple and powerup were already); the first whole run on trtol 1 with the quieter read's blocks; every run finished; SIGNOFF PASS on aarom_core and SIGNOFF OPEN on aarom (energy_quiet and model_agreement pending), both circuit faults caught; nothing else on the machine, but a slower machine (below); the bench columns are wall time | 39,984 | 111.0 | 17,548 | 5,444 | 4,989 | 2,395 | 1,932 |
+| b2fcadd | none: documents only against b6639db; the same verdicts and figures (model_agreement 71.24 mV, energy 0.80947 pJ), both circuit faults caught, every run finished | 39,895 | 109.7 | | | | | |
 | 103fb38 | the coupling check admits the fault copy's leaky DL3 (2.5 % of the share); the same benches as 00407e8; SIGNOFF PASS on both; `make agreement` shared the machine for its first 8 minutes | 14,912 | 41.3 | 6,567 | 1,891 | 1,937 | 973 | 459 and 279 of Python, with the fault's copy 418 |
 | a87c84e | the quieter read's blocks; trtol 3 in every deck but ripple and powerup (trtol 1); the energy deck at steps of at most 10 ps; stopped after its aarom spec runs, with ripple near its end and the faults check not run, since its model_agreement (70.4 mV) had already failed; it shared the machine with `make mismatch`, `make timing` and `make compare` on the same code, 16 to 20 runs on 8 cores | 13,996 sampled, without the faults check | | 6,278 | 2,117 (near its end) | 1,722 | 1,048 | 568 and 320 of Python |
 | 53e5034 | the row decoder's group lines matched; the same benches as a87c84e; SIGNOFF PASS on aarom_core and SIGNOFF OPEN on aarom (energy_quiet and model_agreement pending), both circuit faults caught; shared the machine with `make mismatch` at the lowest priority | 13,728 | 62.0 | 5,422 | 2,090 | 1,529 | 952 | 503 and 280 of Python, with the fault's copy 446 |
